@@ -1,0 +1,63 @@
+* loop: core and PTAT extraction loop gains by current and voltage injection
+* ------------------------------------------------------------------------------
+* loop.sp           core and extraction loop phase margin
+* ------------------------------------------------------------------------------
+* The macro is built from its leaves so that each amplifier output can be
+* opened from its gate line. loopgain.py combines the two injections of each
+* loop and prints pm_deg, the smaller of the two phase margins.
+
+.param vinj1=0 iinj1=0 vinj2=0 iinj2=0
+
+* supply and trim code 16
+VDD  VDD  0    {vdd}
+RT4  T4   VDD  10k
+RT3  T3   0    10k
+RT2  T2   0    10k
+RT1  T1   0    10k
+RT0  T0   0    10k
+
+* macro, from its leaves
+XNPN  A QB 0 bor_npn
+XRES  A B QB Y HB X 0 bor_res
+XMOS  VDD 0 A B Y X N PGA PG NGA NG bor_coremos
+XTRIM VDD 0 T4 T3 T2 T1 T0 HA HB bor_trim
+XHYST HA HB RST VDD bor_hyst
+XKEEP VDD 0 N NRST NG bor_keeper
+XBUF  VDD 0 N PG NRST RST bor_buffer
+CL    NRST 0 1p
+
+* injection at each amplifier output
+VI1 PGA PG  dc 0 ac {vinj1}
+II1 0   PG  dc 0 ac {iinj1}
+VI2 NGA NG  dc 0 ac {vinj2}
+II2 0   NG  dc 0 ac {iinj2}
+
+.control
+* core loop, voltage then current injection
+alterparam vinj1=1
+reset
+ac dec 20 1 100meg
+wrdata loop_core_v.txt v(pg) i(vi1)
+alterparam vinj1=0
+alterparam iinj1=1
+reset
+ac dec 20 1 100meg
+wrdata loop_core_i.txt v(pg) i(vi1)
+alterparam iinj1=0
+
+* extraction loop
+alterparam vinj2=1
+reset
+ac dec 20 1 100meg
+wrdata loop_extraction_v.txt v(ng) i(vi2)
+alterparam vinj2=0
+alterparam iinj2=1
+reset
+ac dec 20 1 100meg
+wrdata loop_extraction_i.txt v(ng) i(vi2)
+
+* operating point that the loops were taken at
+op
+print v(a) v(b) v(y) v(ng) v(pg) v(xmos.d)
+.endc
+.end

@@ -1,0 +1,218 @@
+=========================
+artbrownout design notes
+=========================
+
+These notes record the failures met in the first cut of the macro, each with the
+run that showed it, its cause and the change. All runs are on the schematic, at
+tt unless a corner is named.
+
+1 Core
+======
+
+1.1 Extraction amplifier output range
+-------------------------------------
+
+The output of a five-transistor OTA stops near VB - VGS. At ff and -40 C, where
+B sits at 0.64 V, this left Y 57 mV below B in simulation, and the extracted PTAT
+current was wrong. The extraction amplifier is now a symmetric OTA, whose output
+lies between a PMOS and an NMOS mirror, so NG can swing below the input tail
+node.
+
+1.2 Leg conveyor type
+---------------------
+
+A PMOS conveyor needs its gate about 0.35 V below X, which is under the output
+range of the conveyor amplifier. The conveyor is an NMOS with its drain on X and
+its source on N.
+
+1.3 Conveyor strength
+---------------------
+
+With the conveyor at w=0.5u l=20u its gate reached the rail and X was not held.
+The conveyor is now w=1u l=4u.
+
+1.4 Extraction loop ringing
+---------------------------
+
+The start-up transient showed NG ringing with a period of about 30 µs, and the
+loop bench gave a phase margin of 27 to 33°. The cause was the OTA mirror poles
+near 110 kHz together with the gate capacitance on NG. The OTA mirrors were
+shortened, and a 20 µm × 20 µm PMOS Miller capacitor with a series rhigh resistor
+was placed across the sink. The margins that the loop bench gave with this change
+are listed in the artbrownout design review, section 2 (R14).
+
+1.5 Start-up pull-up
+--------------------
+
+With four long PMOS in series, the pull-up on start-up node D carried 28 to
+37 nA, as much as the sink. D then sat at 0.29 V at -40 C, the injector leaked
+into PG and the core was 34 mV off balance. The pull-up is now eight PMOS in
+series against two sink units, so D falls at roughly half the nominal PTAT
+current.
+
+1.6 Slow start
+--------------
+
+On a 1 µs ramp node D rose slowly, and the core started only after about 12 µs.
+A gate capacitor from D to VDD now lifts D with the supply.
+
+1.7 Injector strength
+---------------------
+
+An injector of w=0.3u l=2u pulled PG to 0.27 V. B and Y overshot above 1 V, and
+the core collapsed and restarted. The injector is now w=0.15u l=10u, and an NMOS
+diode from Y to B clamps Y.
+
+1.8 NG slew at start-up
+-----------------------
+
+After the Miller capacitor of note 1.4 was added, NG slewed into it for about
+40 µs during start-up. The sink units were reduced to w=0.5u l=20u and the
+extraction amplifier tail was set to 120 nA. The core then settled about 15 to
+20 µs after a 1 µs ramp at tt.
+
+1.9 Dead core lifting N
+-----------------------
+
+In the ramp transients at ff_hot, N followed VDD - 0.11 V with up to about
+0.8 µA while the core was dead, because the conveyor conducted with its amplifier
+unbiased. The keeper's override (w=1u l=1u) could not hold N below the level of
+the restorer at 0.35 V, and only the backup NMOS on NRST kept the output in
+reset. A wider override is not a fix, because it leaks tens of nA into N when hot
+and shifts the trip by that current times R_L. Start-up node D now holds the
+conveyor gate low until the core runs.
+
+2 Leg
+=====
+
+2.1 Trim segment order
+----------------------
+
+With the MSB segment at the VDD end, the gate leakage of the wide LSB switch
+(0.77 nA at tt while on) flowed through every segment above it and bent the trim
+steps. A deck of the segment chain alone, fed by an ideal current sink, gave
+steps of 3.85 to 4.07 mV at tt and 2.87 to 3.45 mV at ff and 85 C. With the LSB
+segment at the VDD end and the MSB at HA, the same deck gave 3.91 to 3.95 mV at
+tt and 3.93 to 3.98 mV at ff and 27 C. Tying the bulk of each switch to its
+source made no difference.
+
+3 Keeper and buffer
+===================
+
+3.1 Level restorer input
+------------------------
+
+A restorer input of w=0.15u l=10u raised the hysteresis to 115 mV, because the
+NRST-gated pull-up on the restorer output then outweighed the input. The input
+is back at w=0.3u l=4u, and the trip bench gave 31.0 mV of hysteresis at tt.
+
+3.2 Settle timer
+----------------
+
+Ramp transients with an earlier state of the core showed it settling 35 to
+40 µs after a 1 µs ramp at tt, and later than 60 µs at ss_cold, while the timer
+ran out about 10 to 20 µs after the core started. The startup bench at tt returned ok = 0, with the PTAT
+current still drifting by 31.6 % over its last 10 µs. The timer is now discharged
+by three sink units in series into a 7 µm × 7 µm gate capacitor, and NRST is
+released at 29 µs at tt on a 1 µs ramp.
+
+3.3 Release just below the rising trip
+--------------------------------------
+
+The function bench holds VDD 20 mV below the rising trip after a 1 µs ramp.
+With the keeper pulling N to VSS, NRST was released at 27 µs at tt and then
+stayed released, since that supply lies above the falling trip. A transient at
+1.0125 V showed why. While N is held at VSS the PTAT sink runs deep in triode,
+and when the hold lets go its channel charge kicks NG up by 13 mV and then down
+by 7 mV. The sink is 25 % off for a few µs and N overshoots the restorer's
+threshold. A longer timer (10 µm × 10 µm capacitor, release at 48 µs) still
+released. The keeper now drives HOLD into the buffer, where an NMOS holds the
+Schmitt output in reset, and N is left at its own level. The same transient
+then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
+
+4 Simulation
+============
+
+4.1 HBT self-heating
+--------------------
+
+DC sweeps stalled with "the temperature limiting function received NaN". Every
+npn13G2 carries selft=0, because at 5 nA a device warms by microkelvins only.
+
+4.2 Transient time step
+-----------------------
+
+Transients stopped with "timestep too small" in a core npn13G2 during start-up
+whenever the maximum step was 100 ns, whatever the integration options. A 10 ns
+maximum step with reltol 1e-4, gear integration and trtol 1 ran. The benches use
+tran 10n.
+
+4.3 Trip search
+---------------
+
+A fresh operating point of the macro costs about 1.1 s of dynamic gmin stepping.
+Near the trip it sometimes failed outright (gmin and source stepping both failed
+at 1.0 V), and the run hung for 5 minutes. Consecutive op analyses in ngspice do
+not reuse the previous solution either. The trip search is therefore one DC
+sweep along a piecewise supply path, so every point starts from the solution of
+the point before. Each trip is bracketed in 4 mV steps and the bracket is then
+crossed in 0.05 mV steps.
+
+Steps of 25 mV inside the hysteresis window jumped to reset about 25 mV early,
+so every step below 1.12 V is 4 mV or less. Fine steps right at a fold hit
+singular matrices and fell back to source stepping, for 30 to 90 s and once for
+more than 10 minutes. The search sets rshunt=1e12 (1 pA/V at each node), which
+removed this in every run since. Its effect on the trip is estimated at well
+under 0.05 mV.
+
+4.4 Folds in the fine sweep
+---------------------------
+
+With the 0.05 mV pass the sweep follows a state right to its fold. At the fold
+the solver fell back to gmin and source stepping for minutes, and in other runs
+the fine pass ran past its 4 mV bracket without a transition. The fine pass now
+runs 8 mV past its bracket, and each sweep starts from a reset circuit. The
+function and hold benches use the 4 mV bracket alone, and hold 20 mV below its
+upper end. 14 of 100 samples of the trip bench still gave no trip in one full
+run, and the bench stays on the pending list.
+
+5 Open items
+============
+
+5.1 Detection delay
+-------------------
+
+The detection delay at tt was 2.1 to 2.2 µs, above the specification's limit
+of 2 µs. After the step X and N fall together at about 0.1 V/µs. This item is
+open.
+
+5.2 Supply detector at ff_hot
+-----------------------------
+
+On the 100 µs ramp the detector output DL crossed mid-rail between 0.72 and
+0.84 V of supply at tt. At ff_hot DL was already low (54 mV) at a supply of
+0.36 V, so the detector threshold lies below 0.36 V and the detector does
+nothing at that corner. The hold then comes from the settle timer alone. A DC
+sweep of candidate detector stacks showed a VBE + VGS stack spanning about 0.9
+to 1.1 V at ss_cold and 0.5 to 0.7 V at ff_hot, so one stack cannot reach the
+threshold of about 0.93 V at -40 C given in the artbrownout architecture,
+section 6 (Sequences), and still sit above the dead zone of the core at ff_hot
+(about 0.6 to 0.65 V of supply). The final sizes were not swept per corner.
+This item is open.
+
+5.3 Supply detector at ss_cold
+------------------------------
+
+At ss_cold a DC sweep showed HOLD asserted up to 1.139 V, above the falling
+trip, so the trip and function benches found the macro never released below
+1.12 V. The NMOS diode of the detector (w=0.15u l=10u) adds too much VGS in the
+cold. With w=4u l=0.5u a DC sweep put the threshold at 0.94 V at ss_cold and
+0.61 V at tt. That change is not yet in the cell, and this item is open.
+
+5.4 Low level of N near the trip
+--------------------------------
+
+On the slow ramp at ff_hot, N sat at 0.16 to 0.2 V below the trip rather than at
+VSS, and rose gradually from 0.2 to 0.43 V through the trip with no sharp edge.
+N high near the trip is 0.3 to 0.45 V at that corner, so the switching level of
+the restorer cannot sit safely between the two. This item is open.

@@ -1,0 +1,140 @@
+==========================
+artbrownout design review
+==========================
+
+1 Review of the plan
+====================
+
+The plan of the macro, as given in the artbrownout architecture, was reviewed
+before any design work with only the specification and the plan as input. Every
+finding is a concrete case worked through the plan by reading and hand
+calculation, together with the failure it leads to. The plan was corrected for
+each finding, and no requirement of the specification was eased.
+
+Cases R13 to R15 were found later by reading the plan and the specification,
+without simulation. They are kept in the same table.
+
+2 Cases and coverage
+====================
+
+Table 1 gives each case with its severity, the fix or the reason for none, and
+the rows or runs that cover it. Row names are those of the locked limits, and
+simulated figures are from the schematic.
+
+.. table:: Table 1. Review cases
+
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | Case                                           | Severity | Fix or reason for none                             | Covered by             |
+   +================================================+==========+====================================================+========================+
+   | R1. The trip is not flat in temperature with   | serious  | w is set from the simulated trip of the core       | trim bench             |
+   | the specification's weight of 0.13. The kit's  |          | against temperature at tt, with j = 3/8 (three     | (trip_trimmed,         |
+   | npn13G2 extrapolates to 1.02 to 1.07 V rather  |          | PMOS mirror units into N) and a leg of about       | release_trimmed)       |
+   | than 1.17 V, so at tt with the code found at   |          | 680 kΩ at code 16. A DC sweep of the core with a   |                        |
+   | 27 C the trip reads about 0.99 V at -40 C and  |          | fixed rhigh leg put the code-16 falling trip at    |                        |
+   | 1.05 V at 85 C. trip_trimmed fails and the     |          | 1.0240, 1.0226 and 1.0211 V at -40, 27 and 85 C.   |                        |
+   | 85 C release reaches the 1.08 V limit.         |          | The slope is larger at ss and ff and is open for   |                        |
+   |                                                |          | the next work package.                             |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R2. The untrimmed sigma was budgeted at 9.7 mV | serious  | Q1 and Q2 are 25 and 200 repeated npn13G2          | trip_sigma             |
+   | but comes to about 14 mV with the correct      |          | instances.                                         |                        |
+   | gains (100 samples at tt). The bipolar area    |          |                                                    |                        |
+   | error, the core amplifier offset and the copy  |          |                                                    |                        |
+   | of I_P into the PTAT extraction dominate, and  |          |                                                    |                        |
+   | an error in that copy counts twice because     |          |                                                    |                        |
+   | half of I_P is CTAT.                           |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R3. A PMOS conveyor into an NMOS diode does    | serious  | The PTAT sink is a regulated NMOS sink at Y. The   | trim and stability     |
+   | not fit under VBE at ff_hot. VBE is about      |          | extraction amplifier is a symmetric OTA, so NG can | rows at every corner   |
+   | 0.45 V at the trip, while VGS of the diode     |          | swing below its input tail node. The leg conveyor  |                        |
+   | plus VSD,sat of the conveyor needs 0.45 to     |          | is an NMOS with its source on N, because a PMOS    |                        |
+   | 0.55 V. Both conveyors then leave saturation   |          | conveyor needs a gate below the amplifier's output |                        |
+   | and the trip moves about 18 mV from its 27 C   |          | range.                                             |                        |
+   | trim.                                          |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R4. The start-up branch can turn off while the | serious  | Start-up node D stays high until the PTAT sink     | startup and hold rows  |
+   | core runs on its resistors. With Q1 and Q2     |          | (two sink units) overcomes a weak pull-up of eight |                        |
+   | off, VA equals VB at any mirror current, so    |          | long PMOS in series, at roughly half the nominal   |                        |
+   | the mirror conducts at a few nA while the PTAT |          | PTAT current. D also holds the conveyor off, so a  |                        |
+   | current is near zero. The leg then wins at N   |          | dead core cannot lift N. The settle timer is       |                        |
+   | and the settle timer still runs out (ss_cold,  |          | discharged by PTAT sink units.                     |                        |
+   | 1 µs ramp, amplifier offset of the             |          |                                                    |                        |
+   | unfavourable sign).                            |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R5. With no PTAT current the output chain of   | serious  | The keeper pulls N to its reset level through an   | hold and function rows |
+   | the plan rests in release, because the leg     |          | override NMOS and has a backup NMOS on NRST. The   |                        |
+   | holds N low without the core and a low N meant |          | level restorer's output is held high in reset by a |                        |
+   | release. A keeper on NRST would have to        |          | pull-up gated by NRST.                             |                        |
+   | overpower the output PMOS sized for 1 pF,      |          |                                                    |                        |
+   | about 100 µA at 1.2 V (power-up from 0.35 V,   |          |                                                    |                        |
+   | or a stuck core).                              |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R6. The trim step does not fit its window of   | serious  | Binary-weighted rhigh segments 2 µm wide, with the | trim_range rows        |
+   | ±1.6 % (trim_range at 27 C, every corner). The |          | LSB at the VDD end. Segment k is bypassed by a     | (trim_span, trim_step) |
+   | first values gave a step of 4.1 to 4.2 mV.     |          | PMOS of 2^(4-k) fingers, so the on-resistance of   |                        |
+   | Segments 0.5 µm wide carry heads of 6.9 % that |          | each switch scales with its segment.               |                        |
+   | do not follow the sheet corner, and a          |          |                                                    |                        |
+   | five-level tap tree places five switches in    |          |                                                    |                        |
+   | series whose on-resistance changes with the    |          |                                                    |                        |
+   | tap voltage.                                   |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R7. Mirroring the leg current makes detection  | serious  | The leg current enters N through the conveyor, and | delay row              |
+   | too slow (ss_cold, step to 0.95 V). Matching   |          | only static currents are mirrored. Open, because   |                        |
+   | needs about 340 µm² per NMOS mirror device,    |          | the delay at tt is still above its limit           |                        |
+   | and the gate line of several pF must be        |          | (artbrownout design notes, section 5.1).           |                        |
+   | recharged before N moves, about 3.6 µs in all. |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R8. CI time and ramp-rate error. The benches   | serious  | Trips are found by DC sweeps along a supply path,  | trip bench, CI time    |
+   | need about 440 trip measurements, and a slow   |          | first in 4 mV steps and then in 0.05 mV steps.     | recorded in the README |
+   | ramp reads each edge late by the slew time of  |          | Fresh operating points are not used, because near  |                        |
+   | N, about 3.6 mV at 1 mV/µs at ff_hot, which    |          | the trip one can land in either state or fail to   |                        |
+   | adds 7 mV to the hysteresis.                   |          | converge.                                          |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R9. Shorting the hysteresis segment while NRST | minor    | The hysteresis PMOS shorts its segment while NRST  | hysteresis row         |
+   | is low, as the block list of the specification |          | is high.                                           |                        |
+   | reads, gives about -25 mV of hysteresis,       |          |                                                    |                        |
+   | because the trip rises with R_L.               |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R10. Injecting the leg into the core's VBE     | minor    | The leg ends on X, which the conveyor amplifier    | trip rows              |
+   | node unbalances the core, since about 0.8 µA   |          | holds at the potential of A.                       |                        |
+   | would enter a node whose bipolars carry        |          |                                                    |                        |
+   | 0.13 µA.                                       |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R11. A hysteresis segment of 5.5 % was         | minor    | Hysteresis segment of 23.7 kΩ.                     | hysteresis row at      |
+   | estimated at 35.0 mV at ff_hot, on the limit,  |          |                                                    | every corner           |
+   | and at ss_cold the switch's on-resistance can  |          |                                                    |                        |
+   | take the hysteresis below its 15 mV floor.     |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R12. The supply budget left out a turnaround   | minor    | The mirror is removed with the change of R7. The   | iq and iq_stretch rows |
+   | mirror and exceeded the 3 µA stretch row.      |          | iq bench gave 2.52 µA at tt, 1.2 V and 27 C on the |                        |
+   |                                                |          | schematic.                                         |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R13. No bench tested whether the settle timer  | serious  | The function bench holds VDD 20 mV below that      | function and hold rows |
+   | outlasts the settling of the core. On a 1 µs   |          | run's rising trip for 100 µs after a 1 µs ramp and |                        |
+   | ramp to a level 20 mV below the rising trip,   |          | requires NRST below 10 % of VDD. The hold bench    |                        |
+   | held for 100 µs, a timer that ends while the   |          | runs the same early case in its mismatch runs.     |                        |
+   | PTAT current is still low lets NRST release    |          |                                                    |                        |
+   | below the trip.                                |          |                                                    |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R14. The loop of the PTAT extraction amplifier | serious  | The loop bench opens the core amplifier and the    | loop row               |
+   | had no stability check. An estimate gave about |          | extraction amplifier at their outputs, which the   |                        |
+   | 40° of phase margin, with the pole of the      |          | core cell brings out as ports, and prints the      |                        |
+   | extraction node near 90 kHz.                   |          | smaller margin as pm_deg. The OTA mirrors are      |                        |
+   |                                                |          | short, and a 20 µm × 20 µm PMOS Miller capacitor   |                        |
+   |                                                |          | with a series rhigh resistor is placed across the  |                        |
+   |                                                |          | sink. At tt the loop bench gave 73° and 66° for    |                        |
+   |                                                |          | the core loop and 53° and 52° for the extraction   |                        |
+   |                                                |          | loop (VDD 1.0 and 1.32 V). A variant run of the    |                        |
+   |                                                |          | same deck gave 48° and 50° for the extraction loop |                        |
+   |                                                |          | at ss_cold.                                        |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | R15. Headroom below VBE was budgeted at ff and | minor    | NMOS thresholds in this PDK are low (an NMOS w=2u  | crossing runs of the   |
+   | 85 C, but slow MOS at 85 C is tighter for the  |          | l=10u at 30 nA has a VGS of 0.17 V at tt and       | next work package      |
+   | core amplifier tail and the conveyor           |          | 0.09 V at ff and 85 C), so the stacks below VBE    | (open)                 |
+   | reference. VBE is still about 0.42 to 0.45 V   |          | have headroom. The binding stack was the           |                        |
+   | there, and the slow VGS is higher.             |          | extraction amplifier output at cold, where a VBE   |                        |
+   |                                                |          | of 0.64 to 0.69 V lifts the tail node, and the     |                        |
+   |                                                |          | symmetric OTA of R3 removes it. Slow MOS at 85 C   |                        |
+   |                                                |          | is not a locked corner and is open.                |                        |
+   +------------------------------------------------+----------+----------------------------------------------------+------------------------+
+
+R1, R7 and R15 are open as stated in Table 1.

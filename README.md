@@ -1,0 +1,86 @@
+# artbrownout
+
+artbrownout is a brown-out and power-on reset macro for the 1.2 V core rail of
+an image-sensor SoC in IHP SG13G2. NRST is held low while the rail is below a
+falling trip of 1.02 V (±20 mV after trim) and released about 25 mV higher,
+below the 1.08 V lowest operating supply. NRST is defined from 0.35 V of supply
+upward. The decision is made in current inside a Banba bandgap core, so there is
+no reference voltage handed to a separate comparator that could chatter while
+the reference itself starts or collapses.
+
+## Design
+
+The leg current (VDD - VBE)/R_L enters the decision node N through a conveyor
+that holds the leg's low end X at the core's VBE node A. A PMOS copy of the core
+current adds j·I_P at N, and an NMOS mirror of the extracted PTAT current sinks
+c·I_PTAT. N rises when the sourced currents win, which happens above
+
+    V_trip = (1 - w)·VBE + m·(R_L/R1)·ΔVBE,   w = j·R_L/R2,  m = c - j
+
+with c = 7 and j = 3/8 in this cut. The block diagram is below.
+
+                 TRIM4..0
+                    │
+    VDD ─────► bor_trim ──HA──► bor_hyst ──HB──► bor_core ───── N ─────► bor_buffer ───► NRST
+                                   ▲               │    │                 ▲   ▲  │      (1 pF)
+                                   │               │    └─ PG ────────────┘   │  │
+                                   │               └─ NG ──► bor_keeper ─HOLD─┘  │
+                                   │                          (backup on NRST)   │
+                                   └──────────────────── RST ◄───────────────────┘
+
+| Cell | Block | Contents |
+|---|---|---|
+| bor_npn | core | Q1 (25 npn13G2) and Q2 (200 npn13G2), 3 × 3 units of 5 × 5 |
+| bor_res | core, leg | R1, three R2 and the leg body, rhigh unit segments |
+| bor_coremos | core | core amplifier, mirrors, PTAT extraction, conveyor, start-up |
+| bor_core | core | wiring of the three leaves |
+| bor_trim | leg | five binary rhigh segments with PMOS bypass, hysteresis segment |
+| bor_hyst | hysteresis | PMOS that shorts the hysteresis segment while NRST is high |
+| bor_keeper | keeper | supply detector, settle timer, HOLD to the buffer, backup on NRST |
+| bor_buffer | buffer | level restorer on N, Schmitt inverter held by HOLD, NRST drivers |
+| artbrownout | top | the macro |
+
+The macro has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | monitored 1.2 V rail, 1.08 V to 1.32 V in operation |
+| VSS | ground | ground and substrate |
+| TRIM4 to TRIM0 | input | static trim code, CMOS levels on VDD, code 16 untrimmed |
+| NRST | output | reset, active low, valid from VDD = 0.35 V, drives 1 pF |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make          # the macro at typical: every bench once at tt, figures printed
+    make test     # pytest, then signoff run on every configuration in signoff/
+
+`make test` is what CI runs (.ci/run installs what it needs and calls it).
+ngspice and signoff come with the machine image; .ci/run installs make and the
+Python packages (numpy, scipy, matplotlib, pytest) and stops if either tool is
+missing.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine. `signoff run signoff/artbrownout.toml` simulates every row of the
+specification at its corners and samples and judges it against the locked
+limits in signoff/artbrownout.limits.toml. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending, which CI prints and which holds every row not yet
+met and every part of the specification not built yet.
+
+CI_TIME
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one subcircuit a file (bor_npn and bor_res are written by tools/arrays.py) |
+| benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | pytest for the measurement code |
+| doc/ | design review and design notes |
