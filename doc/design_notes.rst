@@ -169,12 +169,16 @@ under 0.05 mV.
 ---------------------------
 
 With the 0.05 mV pass the sweep follows a state right to its fold. At the fold
-the solver fell back to gmin and source stepping for minutes, and in other runs
-the fine pass ran past its 4 mV bracket without a transition. The fine pass now
-runs 8 mV past its bracket, and each sweep starts from a reset circuit. The
-function and hold benches use the 4 mV bracket alone, and hold 20 mV below its
-upper end. 14 of 100 samples of the trip bench still gave no trip in one full
-run, and the bench stays on the pending list.
+the solver fell back to gmin and source stepping for minutes, so the trip bench
+ran out of time at tt, and in other runs the fine pass ran past its 4 mV bracket
+without a transition. In one full run before these changes 14 of 100 trip
+samples gave no trip. The fine pass now runs 8 mV past its bracket and each
+sweep starts from a reset circuit. Only trim_range, whose step is judged to
+0.05 mV, keeps the fine pass. The trip, trim, function and hold benches use the
+4 mV bracket alone, so their trips carry up to ±2 mV. At tt the trip bench then
+gave a falling trip of 1004.1 mV, a rising trip of 1031.6 mV and 27.5 mV of
+hysteresis, and trim_range gave a span of 120.69 mV and a largest step of
+3.93 mV (`signoff sim` at tt).
 
 5 Open items
 ============

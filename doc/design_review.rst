@@ -60,13 +60,13 @@ simulated figures are from the schematic.
    | 1 µs ramp, amplifier offset of the             |          |                                                    |                        |
    | unfavourable sign).                            |          |                                                    |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | R5. With no PTAT current the output chain of   | serious  | The keeper pulls N to its reset level through an   | hold and function rows |
-   | the plan rests in release, because the leg     |          | override NMOS and has a backup NMOS on NRST. The   |                        |
-   | holds N low without the core and a low N meant |          | level restorer's output is held high in reset by a |                        |
-   | release. A keeper on NRST would have to        |          | pull-up gated by NRST.                             |                        |
-   | overpower the output PMOS sized for 1 pF,      |          |                                                    |                        |
-   | about 100 µA at 1.2 V (power-up from 0.35 V,   |          |                                                    |                        |
-   | or a stuck core).                              |          |                                                    |                        |
+   | R5. With no PTAT current the output chain of   | serious  | The keeper drives HOLD into the buffer, where an   | hold and function rows |
+   | the plan rests in release, because the leg     |          | NMOS holds the Schmitt output in reset, and it has |                        |
+   | holds N low without the core and a low N meant |          | a backup NMOS on NRST. N is left free, because     |                        |
+   | release. A keeper on NRST would have to        |          | pulling it to VSS put the PTAT sink into triode    |                        |
+   | overpower the output PMOS sized for 1 pF,      |          | and its channel charge kicked NG when N was let    |                        |
+   | about 100 µA at 1.2 V (power-up from 0.35 V,   |          | go. The level restorer's output is held high in    |                        |
+   | or a stuck core).                              |          | reset by a pull-up gated by NRST.                  |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | R6. The trim step does not fit its window of   | serious  | Binary-weighted rhigh segments 2 µm wide, with the | trim_range rows        |
    | ±1.6 % (trim_range at 27 C, every corner). The |          | LSB at the VDD end. Segment k is bypassed by a     | (trim_span, trim_step) |
@@ -84,10 +84,14 @@ simulated figures are from the schematic.
    | recharged before N moves, about 3.6 µs in all. |          |                                                    |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | R8. CI time and ramp-rate error. The benches   | serious  | Trips are found by DC sweeps along a supply path,  | trip bench, CI time    |
-   | need about 440 trip measurements, and a slow   |          | first in 4 mV steps and then in 0.05 mV steps.     | recorded in the README |
-   | ramp reads each edge late by the slew time of  |          | Fresh operating points are not used, because near  |                        |
-   | N, about 3.6 mV at 1 mV/µs at ff_hot, which    |          | the trip one can land in either state or fail to   |                        |
-   | adds 7 mV to the hysteresis.                   |          | converge.                                          |                        |
+   | need about 440 trip measurements, and a slow   |          | first in 4 mV steps. trim_range then crosses each  | recorded in the README |
+   | ramp reads each edge late by the slew time of  |          | bracket in 0.05 mV steps. The trip, trim, function |                        |
+   | N, about 3.6 mV at 1 mV/µs at ff_hot, which    |          | and hold benches use the 4 mV bracket alone,       |                        |
+   | adds 7 mV to the hysteresis.                   |          | because fine steps through a fold made the solver  |                        |
+   |                                                |          | stall for minutes, so their trips carry up to ±2   |                        |
+   |                                                |          | mV. Fresh operating points are not used, because   |                        |
+   |                                                |          | near the trip one can land in either state or fail |                        |
+   |                                                |          | to converge.                                       |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | R9. Shorting the hysteresis segment while NRST | minor    | The hysteresis PMOS shorts its segment while NRST  | hysteresis row         |
    | is low, as the block list of the specification |          | is high.                                           |                        |
@@ -108,12 +112,14 @@ simulated figures are from the schematic.
    | mirror and exceeded the 3 µA stretch row.      |          | iq bench gave 2.52 µA at tt, 1.2 V and 27 C on the |                        |
    |                                                |          | schematic.                                         |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | R13. No bench tested whether the settle timer  | serious  | The function bench holds VDD 20 mV below that      | function and hold rows |
-   | outlasts the settling of the core. On a 1 µs   |          | run's rising trip for 100 µs after a 1 µs ramp and |                        |
-   | ramp to a level 20 mV below the rising trip,   |          | requires NRST below 10 % of VDD. The hold bench    |                        |
-   | held for 100 µs, a timer that ends while the   |          | runs the same early case in its mismatch runs.     |                        |
-   | PTAT current is still low lets NRST release    |          |                                                    |                        |
-   | below the trip.                                |          |                                                    |                        |
+   | R13. No bench tested whether the settle timer  | serious  | The function bench holds VDD at most 20 mV below   | function and hold rows |
+   | outlasts the settling of the core. On a 1 µs   |          | that run's rising trip for 100 µs after a 1 µs     |                        |
+   | ramp to a level 20 mV below the rising trip,   |          | ramp and requires NRST below 10 % of VDD. The hold |                        |
+   | held for 100 µs, a timer that ends while the   |          | bench runs the same early case in its mismatch     |                        |
+   | PTAT current is still low lets NRST release    |          | runs. The case failed at first (release at 27 µs   |                        |
+   | below the trip.                                |          | at tt) and passed once the keeper held the buffer  |                        |
+   |                                                |          | instead of N (early_pct 0.67 % at tt, function     |                        |
+   |                                                |          | bench).                                            |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | R14. The loop of the PTAT extraction amplifier | serious  | The loop bench opens the core amplifier and the    | loop row               |
    | had no stability check. An estimate gave about |          | extraction amplifier at their outputs, which the   |                        |

@@ -51,7 +51,37 @@ The macro has the following ports.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives each row of the specification as the last full sign-off
+run in the work tree measured it (`signoff run signoff/artbrownout.toml`, the
+same command as CI, on the schematic of every cell; no layout is drawn yet). A
+row marked pending stands in signoff/pending with its reason. The loop rows
+come from `signoff sim signoff/artbrownout.toml loop`, run after its deck was
+corrected, and the early-hold row from the function bench of the same run.
+
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical | ok ≥ 1 | 1 | tt | schematic | met |
+| function | ok ≥ 1 | 1 at tt and ff_hot, none at ss_cold | all | schematic | pending |
+| early_hold (own row) | ≤ 10 % | 0.67 % at tt, 0.04 % at ff_hot, none at ss_cold | all | schematic | pending |
+| trip_trimmed | 1000 to 1040 mV | 1059 mV | tt, -40 C | schematic | pending |
+| release_trimmed | ≤ 1080 mV | 1098 mV | ff_hot, 85 C | schematic | pending |
+| hysteresis | 15 to 35 mV | 27.5 mV at tt, 70.7 mV at ff_hot | all | schematic | pending |
+| trip_sigma | ≤ 15 mV | 14.39 mV | tt, 100 samples | schematic | met |
+| trip_mean (stretch) | none | 1002.0 mV | tt, 100 samples | schematic | measured |
+| trim_span | ≥ 120 mV | 119.998 mV | ff_hot, 27 C | schematic | pending |
+| trim_step | ≤ 4 mV | 3.98 mV | ss_cold, 27 C | schematic | met |
+| hold | ≤ 10 % | 0.045 % at ff_hot, none at ss_cold | ss_cold, ff_hot, 20 samples | schematic | pending |
+| startup | ok ≥ 1 | 0 | ss_cold, 1 µs ramp | schematic | pending |
+| delay | ≤ 2 µs | 2.44 µs | ff_hot | schematic | pending |
+| stability | ≥ 45° | 45.7° | ss_cold, 1.32 V | schematic | met |
+| stability_extraction (own row) | ≥ 45° | 45.7° | ss_cold, 1.32 V | schematic | met |
+| iq | ≤ 6 µA | 2.59 µA | tt | schematic | met |
+| iq_stretch (stretch) | ≤ 3 µA | 2.59 µA | tt | schematic | met |
+| noise (stretch) | ≤ 1000 µV | 1936 µV | ss_cold | schematic, .noise estimate | missed |
+| model_mean, model_sigma (stretch) | within 3 and 2 mV of the transistors | none | tt | model | not built |
+
+Most misses at ss_cold share one cause. The keeper's supply detector holds
+reset up to 1.14 V there, above the falling trip.
 
 ## Use
 
@@ -73,7 +103,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
 met and every part of the specification not built yet.
 
-CI_TIME
+CI_TIME_PLACEHOLDER
 
 ## Files
 
