@@ -121,17 +121,17 @@ simulated figures are from the schematic.
    |                                                |          | instead of N (early_pct 0.67 % at tt, function     |                        |
    |                                                |          | bench).                                            |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | R14. The loop of the PTAT extraction amplifier | serious  | The loop bench opens the core amplifier and the    | loop row               |
-   | had no stability check. An estimate gave about |          | extraction amplifier at their outputs, which the   |                        |
-   | 40° of phase margin, with the pole of the      |          | core cell brings out as ports, and prints the      |                        |
+   | R14. The loop of the PTAT extraction amplifier | serious  | The loop bench opens the core amplifier and the    | loop rows (stability,  |
+   | had no stability check. An estimate gave about |          | extraction amplifier at their outputs, which the   | and the own row        |
+   | 40° of phase margin, with the pole of the      |          | core cell brings out as ports, and prints the      | stability_extraction)  |
    | extraction node near 90 kHz.                   |          | smaller margin as pm_deg. The OTA mirrors are      |                        |
    |                                                |          | short, and a 20 µm × 20 µm PMOS Miller capacitor   |                        |
    |                                                |          | with a series rhigh resistor is placed across the  |                        |
-   |                                                |          | sink. At tt the loop bench gave 73° and 66° for    |                        |
-   |                                                |          | the core loop and 53° and 52° for the extraction   |                        |
-   |                                                |          | loop (VDD 1.0 and 1.32 V). A variant run of the    |                        |
-   |                                                |          | same deck gave 48° and 50° for the extraction loop |                        |
-   |                                                |          | at ss_cold.                                        |                        |
+   |                                                |          | sink. In the clean-clone CI run of commit f6e655f  |                        |
+   |                                                |          | the extraction loop had 47.9° and 47.4° at tt (VDD |                        |
+   |                                                |          | 1.0 and 1.32 V) and 45.7° at ss_cold and 1.32 V,   |                        |
+   |                                                |          | its worst case, and the core loop 55.0° or more.   |                        |
+   |                                                |          |                                                    |                        |
    +------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | R15. Headroom below VBE was budgeted at ff and | minor    | NMOS thresholds in this PDK are low (an NMOS w=2u  | crossing runs of the   |
    | 85 C, but slow MOS at 85 C is tighter for the  |          | l=10u at 30 nA has a VGS of 0.17 V at tt and       | next work package      |

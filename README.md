@@ -51,12 +51,12 @@ The macro has the following ports.
 
 ## Results
 
-The table below gives each row of the specification as the last full sign-off
-run in the work tree measured it (`signoff run signoff/artbrownout.toml`, the
-same command as CI, on the schematic of every cell; no layout is drawn yet). A
-row marked pending stands in signoff/pending with its reason. The loop rows
-come from `signoff sim signoff/artbrownout.toml loop`, run after its deck was
-corrected, and the early-hold row from the function bench of the same run.
+The table below gives each row of the specification as the clean-clone CI run
+of commit f6e655f measured it (`.ci/run`, which calls `signoff run
+signoff/artbrownout.toml`), on the schematic of every cell, since no layout is
+drawn yet. Where a row gave no figure because one corner failed, the values of
+the other corners are read from the run logs of that run. A row marked pending
+stands in signoff/pending with its reason.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -103,7 +103,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
 met and every part of the specification not built yet.
 
-CI_TIME_PLACEHOLDER
+On this machine (8 cores) the clean-clone run of `.ci/run` for commit f6e655f
+took 1083 s for `make test`, nearly all of it in `signoff run`.
 
 ## Files
 
