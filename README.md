@@ -85,7 +85,7 @@ reset up to 1.14 V there, above the falling trip.
 
 ## Use
 
-    make          # the macro at typical: every bench once at tt, figures printed
+    make          # the macro at typical: function, trip, delay, iq, loop and noise at tt
     make test     # pytest, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs (.ci/run installs what it needs and calls it).
