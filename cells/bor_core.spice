@@ -2,8 +2,8 @@
 * bor_core.spice     Banba core with the in-core decision node
 * ------------------------------------------------------------------------------
 * The leg from VDD to X is about 680 kohm at code 16. At tt and 27 C the leg
-* carries about 0.75 uA at the falling trip, so one kohm moves the trip by
-* about 0.75 mV.
+* carries about 0.7 uA at the falling trip, so one kohm moves the trip by
+* about 0.7 mV.
 
 .subckt bor_core VDD VSS HB N PG NG
 

@@ -101,9 +101,7 @@ XL2S NGA D2Y VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL2T D2T D2B VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN2D D2T D2T VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XN2O NGA D2T VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Gate capacitors to VDD make the PMOS mirror gates follow a supply step.
-* Without them the mirrors lag, NG dips and the PTAT sink weakens just
-* when a brown-out must pull N down.
+* mirror gates decoupled to VDD
 XC2Y VDD D2Y VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XC2B VDD D2B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -163,8 +161,8 @@ XL3O G3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * NMOS with its source on N: a PMOS here would need a gate below the
 * amplifier's output range
 XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Above the trip the amplifier drives G3 toward VDD. The clamp holds it
-* about a VGS above X, so a supply step need not slew G3 down from the rail.
+* Above the trip the amplifier drives G3 toward VDD; the clamp holds it
+* about a VGS above X.
 XGC G3 G3 X VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* bor_keeper.spice   low-supply detector, settle timer and N override
+* bor_keeper.spice   low-supply detector, settle timer and hold
 * ------------------------------------------------------------------------------
 
 .subckt bor_keeper VDD VSS HOLD NRST NG

@@ -80,7 +80,8 @@ unbiased. The keeper's override (w=1u l=1u) could not hold N below the level of
 the restorer at 0.35 V, and only the backup NMOS on NRST kept the output in
 reset. A wider override is not a fix, because it leaks tens of nA into N when hot
 and shifts the trip by that current times R_L. Start-up node D now holds the
-conveyor gate low until the core runs.
+conveyor gate low until the core runs, and the override on N has since been
+removed (note 3.3).
 
 2 Leg
 =====
@@ -105,16 +106,20 @@ source made no difference.
 A restorer input of w=0.15u l=10u raised the hysteresis to 115 mV, because the
 NRST-gated pull-up on the restorer output then outweighed the input. The input
 is back at w=0.3u l=4u, and the trip bench gave 31.0 mV of hysteresis at tt.
+With the later changes and the 4 mV search of note 4.4 the clean-clone CI run
+of commit f6e655f gave 27.5 mV at tt.
 
 3.2 Settle timer
 ----------------
 
 Ramp transients with an earlier state of the core showed it settling 35 to
 40 µs after a 1 µs ramp at tt, and later than 60 µs at ss_cold, while the timer
-ran out about 10 to 20 µs after the core started. The startup bench at tt returned ok = 0, with the PTAT
-current still drifting by 31.6 % over its last 10 µs. The timer is now discharged
-by three sink units in series into a 7 µm × 7 µm gate capacitor, and NRST is
-released at 29 µs at tt on a 1 µs ramp.
+ran out about 10 to 20 µs after the core started. The startup bench at tt
+returned ok = 0, with the PTAT current still drifting by 31.6 % over its last
+10 µs. The timer is now discharged by three sink units in series into a
+7 µm × 7 µm gate capacitor. A 100 µs ramp transient of the macro at tt then
+released NRST at 29 µs, and in the clean-clone CI run of commit f6e655f the
+startup bench gave ok = 1 at tt and ff_hot on both ramps.
 
 3.3 Release just below the rising trip
 --------------------------------------
@@ -187,8 +192,14 @@ hysteresis, and trim_range gave a span of 120.69 mV and a largest step of
 -------------------
 
 The detection delay at tt was 2.1 to 2.2 µs, above the specification's limit
-of 2 µs. After the step X and N fall together at about 0.1 V/µs. This item is
-open.
+of 2 µs. After the step X and N fall together at about 0.1 V/µs. Three changes
+were tried in the delay bench at tt: a clamp that keeps the conveyor gate a VGS
+above X (2.15 µs), 120 nA instead of 60 nA in the conveyor amplifier (2.11 µs)
+and gate capacitors to VDD on the extraction OTA's PMOS mirrors (2.18 µs). None
+moved the delay below 2 µs, and all three stay in the cell. A transient
+showed NG dipping by 14 mV after the step, which cuts the PTAT sink by a
+quarter while N must fall. The clean-clone CI run of commit f6e655f gave
+2.23 µs at tt and 2.44 µs at ff_hot. This item is open.
 
 5.2 Supply detector at ff_hot
 -----------------------------
