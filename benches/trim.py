@@ -14,7 +14,7 @@ SEARCH_TEMP = 27.0
 
 def main():
     root = Path(__file__).resolve().parent.parent
-    include = root / "benches" / "trip_search.inc"
+    include = root / "benches" / "trip.inc"
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]

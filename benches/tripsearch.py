@@ -92,27 +92,20 @@ def nearest_code(falling_trip, target=TARGET_MV, nominal_step=NOMINAL_STEP_MV):
 BENCH = """\
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
-ET4      T4S  0  VDD 0  0
-ET3      T3S  0  VDD 0  0
-ET2      T2S  0  VDD 0  0
-ET1      T1S  0  VDD 0  0
-ET0      T0S  0  VDD 0  0
-RT4      T4S  T4 10k
-RT3      T3S  T3 10k
-RT2      T2S  T2 10k
-RT1      T1S  T1 10k
-RT0      T0S  T0 10k
 """
 
 REPORT = """\
 .control
-if $trip_ok = 1
-  let trip_fall_mv = $trip_fall * 1000
+if $trip_ok = 0
+  quit 1
+end
+foreach trip $trip_fall
+  let trip_fall_mv = $trip * 1000
   print trip_fall_mv
-  if $trip_rising = 1
-    let trip_rise_mv = $trip_rise * 1000
-    print trip_rise_mv
-  end
+end
+foreach trip $trip_rise
+  let trip_rise_mv = $trip * 1000
+  print trip_rise_mv
 end
 .endc
 """
@@ -126,10 +119,10 @@ def build_deck(header, netlist, include, code, rising, temperature=None):
         if len(temps) != 1:
             raise SearchError(f"expected one .temp line in the header, found {len(temps)}")
         lines[temps[0]] = f".temp {temperature:g}"
+    edges = "-1 1" if rising else "-1"
     control = (".control\n"
                f"set trip_codes = ( {int(code)} )\n"
-               "set trip_passes = 1\n"
-               f"set trip_rising = {1 if rising else 0}\n"
+               f"set trip_edges = ( {edges} )\n"
                ".endc\n")
     return ("trim search deck\n" + "\n".join(lines) + "\n"
             f".include {netlist}\n" + BENCH + control

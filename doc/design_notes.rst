@@ -155,35 +155,46 @@ tran 10n.
 4.3 Trip search
 ---------------
 
-A fresh operating point of the macro costs about 1.1 s of dynamic gmin stepping.
-Near the trip it sometimes failed outright (gmin and source stepping both failed
-at 1.0 V), and the run hung for 5 minutes. Consecutive op analyses in ngspice do
-not reuse the previous solution either. The trip search is therefore one DC
-sweep along a piecewise supply path, so every point starts from the solution of
-the point before. Each trip is bracketed in 4 mV steps and the bracket is then
-crossed in 0.05 mV steps.
+A fresh operating point of the macro costs about 1.1 s of dynamic gmin stepping,
+and near the trip it can fail outright or land in either state. Every trip is
+therefore taken from DC sweeps in which each point starts from the last.
 
-Steps of 25 mV inside the hysteresis window jumped to reset about 25 mV early,
-so every step below 1.12 V is 4 mV or less. Fine steps right at a fold hit
-singular matrices and fell back to source stepping, for 30 to 90 s and once for
-more than 10 minutes. The search sets rshunt=1e12 (1 pA/V at each node), which
-removed this in every run since. Its effect on the trip is estimated at well
-under 0.05 mV.
+The first cut swept a seven-knot piecewise supply path with a 4 mV bracket and
+a 0.05 mV pass through the whole macro's fold. The fine pass stalled at the fold
+for minutes, so only trim_range kept it and every other trip sat on a 4 mV grid.
+In one trip run at tt, samples 14, 23 and 89 gave 103 to 124 mV of hysteresis,
+because a knot of zero length put one point of the path at 1.2 V and the rising
+trip was read as the mean of 1.2 V and 1.018 V.
 
-4.4 Folds in the fine sweep
----------------------------
+The search now lives in benches/trip.inc. A 2 mV sweep of the whole macro from
+the end of the range where only one state exists brackets each trip. A second
+sweep takes the same approach with RST held by the bench in the state before the
+trip, and crosses the bracket in 0.05 mV steps. With the leg held, the sweep
+meets no fold. The held trip must lie inside the whole macro's bracket, every
+point of the path must run one way between its end knots, and every measure must
+find its point, or the bench fails. The include is tested on a behavioural
+stand-in with known trips (tests/test_trip.py).
 
-With the 0.05 mV pass the sweep follows a state right to its fold. At the fold
-the solver fell back to gmin and source stepping for minutes, so the trip bench
-ran out of time at tt, and in other runs the fine pass ran past its 4 mV bracket
-without a transition. In one full run before these changes 14 of 100 trip
-samples gave no trip. The fine pass now runs 8 mV past its bracket and each
-sweep starts from a reset circuit. Only trim_range, whose step is judged to
-0.05 mV, keeps the fine pass. The trip, trim, function and hold benches use the
-4 mV bracket alone, so their trips carry up to ±2 mV. At tt the trip bench then
-gave a falling trip of 1004.1 mV, a rising trip of 1031.6 mV and 27.5 mV of
-hysteresis, and trim_range gave a span of 120.69 mV and a largest step of
-3.93 mV (`signoff sim` at tt).
+4.4 Held sweep
+--------------
+
+Three faults were met while the held sweep was written, each in a `signoff sim`
+trip run at tt.
+
+- Holding RST also holds NRST, which is driven from RST, so NRST never moved.
+  The flip is read instead as the current that the buffer drives against the
+  hold.
+- A held sweep that started from a fresh operating point 5 mV below the rising
+  trip landed with N at 0.68 V and the buffer released, and jumped to reset at
+  the next point. The held sweep now starts at the same end as the coarse one.
+- The behavioural supply repeated the knot point once, because its min and max
+  terms have no slope at the knot, and ngspice accepted the first Newton step.
+  The path check allows a repeated point but no step backwards or beyond 2 mV.
+
+With this search the trip bench gave a falling trip of 1002.70 mV, a rising trip
+of 1033.32 mV and 30.62 mV of hysteresis at tt, with a gain of 5.3 V/V from VDD
+to N at the falling trip and 5.6 V/V at the rising one (first-cut core).
+trim_range gave a span of 120.69 mV and steps from 3.848 to 3.95 mV at tt.
 
 5 Open items
 ============

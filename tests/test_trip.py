@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------------------
+# test_trip.py      trip measurement on a macro with known trips
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = ROOT / "tests" / "cases" / "trip_standin.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+NOMINAL = dict(fall=1.0, hyst=0.025, gain=100, skew=0, step=0.004, bend=0, polarity=1)
+
+
+def run_bench(folder, bench, **changes):
+    """Run a bench deck on the stand-in; return (exit code, figures, log)."""
+    params = dict(NOMINAL, **changes)
+    shutil.copy(ROOT / "benches" / "trip.inc", folder)
+    shutil.copy(STANDIN, folder)
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    lines = [f"{bench} on the stand-in", ".param vdd=1.2"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [f".include {STANDIN.name}", body]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(log)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
+    return result.returncode, figures, log
+
+
+# ------------------------------------------------------------------------------
+# Trip bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fall, hyst, gain", [(1.0, 0.025, 100), (1.015, 0.012, 40)])
+def test_trips_and_gain(tmp_path, fall, hyst, gain):
+    code, figures, log = run_bench(tmp_path, "trip.sp", fall=fall, hyst=hyst, gain=gain)
+    assert code == 0, log
+    assert figures["fall_mv"] == pytest.approx(1000 * fall, abs=0.05)
+    assert figures["rise_mv"] == pytest.approx(1000 * (fall + hyst), abs=0.05)
+    assert figures["hyst_mv"] == pytest.approx(1000 * hyst, abs=0.1)
+    assert figures["gain_vv"] == pytest.approx(gain, rel=0.05)
+
+
+@pytest.mark.parametrize("skew", [0.5, -0.5])
+def test_smaller_gain_is_reported_in_either_state(tmp_path, skew):
+    code, figures, log = run_bench(tmp_path, "trip.sp", skew=skew)
+    assert code == 0, log
+    assert figures["gain_fall_vv"] == pytest.approx(100, rel=0.05)
+    assert figures["gain_rise_vv"] == pytest.approx(100 * (1 + skew), rel=0.05)
+    assert figures["gain_vv"] == pytest.approx(100 * min(1, 1 + skew), rel=0.05)
+
+
+def test_no_trip_in_range_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", fall=0.8)
+    assert code != 0
+    assert "no coarse bracket" in log
+    assert "fall_mv" not in figures
+
+
+def test_inverted_output_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", polarity=-1)
+    assert code != 0
+    assert "fall_mv" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Trim range bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [0.004, 0.002])
+def test_uniform_steps(tmp_path, step):
+    code, figures, log = run_bench(tmp_path, "trim_range.sp", step=step)
+    assert code == 0, log
+    assert figures["span_mv"] == pytest.approx(31000 * step, abs=0.1)
+    assert figures["step_mv"] == pytest.approx(1000 * step, abs=0.02)
+
+
+@pytest.mark.parametrize("bend, largest", [(2e-6, 31), (-2e-6, 0)])
+def test_largest_step_at_either_end(tmp_path, bend, largest):
+    code, figures, log = run_bench(tmp_path, "trim_range.sp", bend=bend)
+    assert code == 0, log
+    offsets = [code - 16 for code in range(32)]
+    trips = [4e-3 * x + bend * x * x for x in offsets]
+    steps = [1000 * (b - a) for a, b in zip(trips, trips[1:])]
+    assert max(steps) == pytest.approx(steps[largest - 1 if largest else 0], abs=1e-9)
+    assert figures["step_mv"] == pytest.approx(max(steps), abs=0.02)
+    assert figures["step_min_mv"] == pytest.approx(min(steps), abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Trim command bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fall, expected", [(1.0, 21), (1.031, 13)])
+def test_trim_finds_the_nearest_code(tmp_path, fall, expected):
+    params = dict(NOMINAL, fall=fall)
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([".temp 85", ".param vdd=1.2"]
+                                + [f".param {name}={value}" for name, value in params.items()]))
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(STANDIN), "SIGNOFF_TEMP": "85",
+                   "PATH": "/usr/local/bin:/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT,
+                            capture_output=True, text=True, env=environment, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    trimmed = 1000 * fall + 4.0 * (expected - 16)
+    assert figures["code"] == expected
+    assert figures["fall_mv"] == pytest.approx(trimmed, abs=0.05)
+    assert figures["rise_mv"] == pytest.approx(trimmed + 25.0, abs=0.05)
