@@ -6,7 +6,7 @@ CONFIG  := signoff/artbrownout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all typical test pytest signoff cells clean
+.PHONY: all typical test pytest signoff cells crossings clean
 
 all: typical
 
@@ -25,6 +25,11 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit $$?; \
 	done
+
+# shortest benches at crossings of the ranges, outside CI
+JOBS ?= 6
+crossings:
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # netlists of the drawn arrays
 cells:
