@@ -231,3 +231,86 @@ On the slow ramp at ff_hot, N sat at 0.16 to 0.2 V below the trip rather than at
 VSS, and rose gradually from 0.2 to 0.43 V through the trip with no sharp edge.
 N high near the trip is 0.3 to 0.45 V at that corner, so the switching level of
 the restorer cannot sit safely between the two. This item is open.
+
+6 Layout
+========
+
+The npn pair and the resistor array are drawn by the KLayout scripts in
+layout/, and `make layout` writes their GDS to build/gds/. Each leaf has its own
+sign-off configuration (signoff/bor_npn.toml and signoff/bor_res.toml), which
+runs the kit's DRC deck, the LVS match, the extraction and one row on the
+extracted netlist at tt, ss_cold and ff_hot. The runs in this section are on
+the layout. The leaves measure as follows in `signoff run` of each
+configuration.
+
+.. table::
+
+   ======== ================= ============ ======= ====================== ======================
+   Leaf     Size (µm)         Area (µm²)   DRC     LVS                    Own row, all corners
+   ======== ================= ============ ======= ====================== ======================
+   bor_npn  116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
+   bor_res  518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
+   ======== ================= ============ ======= ====================== ======================
+
+The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
+outline (6.70 µm × 7.11 µm) so that neighbours abut. The inner 15 × 15 form
+3 × 3 units of 5 × 5, with Q1 in the centre unit and the outer ring of 64
+dummies with every terminal on VSS. Emitters and the substrate rings go to VSS
+on Metal2 row strips, and each device reaches its collector track (A or QB) on
+Metal3 through stacked vias. The extraction holds all 289 devices, and the LVS
+match drops the 64 shorted dummies. Extracted wiring adds 91 fF to A and
+468 fF to QB.
+
+The resistor array is one row of 265 rhigh segments (w=1u l=38u) between two
+dummies at each end, at a pitch of 1.9 µm. The centre segment is RL, the right
+half spreads each resistor evenly and the left half is its mirror, so every
+resistor has its centroid at the row centre. The segments of each resistor are
+joined in series on a Metal2 track of its own above and below the row, and
+substrate ties run along both VSS tracks. Extracted wiring adds 4 to 11 fF to
+each port.
+
+6.1 Metal2 pads under the npn vias
+----------------------------------
+
+The first DRC run of bor_npn reported M2.d (Metal2 area of 0.144 µm² or more)
+on 225 pads, which were 0.30 µm × 0.24 µm. The pad height is fixed by the
+0.21 µm space to the emitter plate, so the pads are now 0.70 µm wide.
+
+6.2 Via1 space on the substrate ring
+------------------------------------
+
+The same run reported V1.b (Via1 space of 0.22 µm) 1156 times, on the three
+Via1 per ring side that tie the ring to the emitter strip. At a pitch of
+0.40 µm they were 0.21 µm apart. The pitch is now 0.45 µm.
+
+6.3 Tie vias on the resistor risers
+-----------------------------------
+
+The first DRC run of bor_res reported V1.a and V1.b at both ends of the VSS
+tracks, where Via1 of the substrate ties, placed every 1 µm, fell on the Via1
+of the dummy risers. The tie vias now sit midway between two risers.
+
+6.4 Self-heating in the extracted npn netlist
+---------------------------------------------
+
+With the extracted bor_npn and bor_res in the trip bench at tt, ngspice ran
+past its 5 minute limit after gmin and source stepping failed. The extraction
+writes each npn13G2 with nx=1 alone and drops selft=0, so every device, the 64
+dummies at zero current too, had its thermal node back (note 4.1). The layout
+target now writes build/extracted/bor_npn_selft.spice, Magic's netlist with
+selft=0 put back on every npn13G2, and both configurations name it as the
+extracted netlist of bor_npn. The trip bench then gave a falling trip of
+1004.1 mV, a rising trip of 1031.6 mV and 27.5 mV of hysteresis at tt in 10.4 s,
+the values of the schematic at the 4 mV bracket. At ff_hot it gave 996.24 mV
+and 1067 mV, and at ss_cold no trip, as on the schematic.
+
+6.5 Macro benches on the schematic
+----------------------------------
+
+The layout keys of bor_npn and bor_res in signoff/artbrownout.toml do not yet
+reach the macro's rows, because every bench instantiates artbrownout, which is
+a listed cell, and signoff then simulates its whole schematic tree. The runs of
+note 6.4 were made on a copy of the project in which bor_core and artbrownout
+were taken out of library.cells and the trip deck included their schematics.
+The benches must be changed in that way before any row is judged on the
+extracted core. This item is open.

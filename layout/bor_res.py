@@ -72,18 +72,13 @@ def track_y(side, name):
 # ------------------------------------------------------------------------------
 # Order along the row
 # ------------------------------------------------------------------------------
-# RL has an odd count, so one RL segment takes the centre. The right half is
-# filled by largest deficit and the left half is its mirror, so every
-# resistor has its centroid exactly at the row's centre.
+# RL has an odd count, so one RL segment takes the centre. Each resistor's
+# segments in the right half are spread evenly by sorting on their ideal
+# places, and the left half is the mirror, so every resistor has its
+# centroid exactly at the row's centre.
 
-half = {name: count // 2 for name, _, _, count in RESISTORS}
-slots = sum(half.values())
-placed = dict.fromkeys(half, 0)
-right = []
-for slot in range(slots):
-    name = max(half, key=lambda one: (half[one] * (slot + 1) / slots - placed[one], half[one]))
-    placed[name] += 1
-    right.append(name)
+ideal = [((number + 0.5) / (count // 2), name) for name, _, _, count in RESISTORS for number in range(count // 2)]
+right = [name for _, name in sorted(ideal)]
 middle = [name for name, _, _, count in RESISTORS if count % 2]
 order = ["dummy"] * DUMMIES + right[::-1] + middle + right + ["dummy"] * DUMMIES
 
