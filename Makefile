@@ -6,7 +6,8 @@ CONFIG  := signoff/artbrownout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-LEAVES  := bor_npn bor_res
+LEAVES  := bor_npn bor_res bor_trim
+OWN     := bor_npn bor_trim
 
 .PHONY: all typical test pytest signoff cells layout clean
 
@@ -32,15 +33,16 @@ signoff:
 cells:
 	$(PYTHON) tools/arrays.py
 
-# drawn leaves, and the npn netlist with self-heating off
-layout: $(LEAVES:%=build/gds/%.gds) build/extracted/bor_npn_selft.spice
+# drawn leaves, and the netlists simulated for those that need their own
+layout: $(LEAVES:%=build/gds/%.gds) $(OWN:%=build/extracted/own/%.spice)
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
-build/extracted/bor_npn_selft.spice: build/gds/bor_npn.gds
-	signoff extract signoff/bor_npn.toml bor_npn -D npn_netlist= --out build/signoff/bor_npn_extract
-	sed 's/ npn13g2 nx=1$$/& selft=0/' build/extracted/bor_npn.spice > $@
+build/extracted/own/%.spice: build/gds/%.gds tools/extracted.py
+	signoff extract signoff/$*.toml $* -D own_netlist= --out build/signoff/$*_extract
+	mkdir -p $(@D)
+	$(PYTHON) tools/extracted.py build/extracted/$*.spice $@
 
 clean:
 	rm -rf build

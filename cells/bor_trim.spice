@@ -78,12 +78,4 @@ XHSEG4   H3    H4    VSS rhigh w=2u l=5.46u b=0
 XHSEG5   H4    H5    VSS rhigh w=2u l=5.46u b=0
 XHSEG6   H5    HB    VSS rhigh w=2u l=5.46u b=0
 
-* wire loads
-CT1    T1   VSS 5f
-CT2    T2   VSS 5f
-CT3    T3   VSS 5f
-CT4    T4   VSS 5f
-CHA    HA   VSS 5f
-CHB    HB   VSS 5f
-
 .ends bor_trim

@@ -12,6 +12,7 @@ PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg1
 VIEWS = [                   # leaf, width and height in pixels
     ("bor_npn", 640, 640),
     ("bor_res", 1600, 200),
+    ("bor_trim", 900, 300),
 ]
 
 for name, width, height in VIEWS:

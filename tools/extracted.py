@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# extracted.py    extracted netlist in the form that the benches simulate
+# ------------------------------------------------------------------------------
+"""Run: python3 tools/extracted.py MAGIC_NETLIST OWN_NETLIST"""
+
+import re
+import sys
+from collections import OrderedDict
+
+AREAS = ("as", "ad", "ps", "pd")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"cannot read the value {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def merged(lines):
+    """The lines with selft=0 on every npn13G2 and the parallel fingers of each MOS in one instance."""
+    fingers, kept = OrderedDict(), []
+    for line in lines:
+        words = line.split()
+        model = words[5].lower() if len(words) > 5 else ""
+
+        # Self-heating stalls ngspice at zero current, as in every schematic.
+        if len(words) > 5 and words[5].lower().startswith("npn13g2"):
+            kept.append(line if "selft=" in line else line + " selft=0")
+            continue
+
+        # Magic writes one device per finger. Those fingers slowed the trip
+        # search's operating point from 4 s to several minutes, so they are
+        # joined again, which leaves the DC solution as it was.
+        if re.fullmatch(r"sg13_(lv|hv)_[np]mos", model):
+            drain, gate, source, body = words[1:5]
+            values = dict(word.split("=", 1) for word in words[6:])
+            if source < drain:
+                drain, source = source, drain
+                values["as"], values["ad"], values["ps"], values["pd"] = values["ad"], values["as"], values["pd"], values["ps"]
+            key = (drain, gate, source, body, model, values["l"], values["w"], values.get("pre_layout", ""))
+            fingers.setdefault(key, []).append(values)
+            continue
+
+        if line.lower().startswith(".ends"):
+            for index, ((drain, gate, source, body, model, length, width, layout), parts) in enumerate(fingers.items()):
+                count = len(parts)
+                sums = " ".join(f"{key}={sum(number(part[key]) for part in parts):.6g}" for key in AREAS)
+                tail = f" pre_layout={layout}" if layout else ""
+                kept.append(f"XF{index} {drain} {gate} {source} {body} {model} "
+                            f"w={number(width) * count * 1e6:.6g}u l={length} ng={count} {sums}{tail}")
+        kept.append(line)
+    return kept
+
+
+if __name__ == "__main__":
+    source, target = sys.argv[1:3]
+    with open(source) as file:
+        lines = file.read().splitlines()
+    with open(target, "w") as file:
+        file.write("\n".join(merged(lines)) + "\n")

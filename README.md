@@ -86,12 +86,13 @@ reset up to 1.14 V there, above the falling trip.
 ## Use
 
     make          # the macro at typical: function, trip, delay, iq, loop and noise at tt
-    make test     # pytest, then signoff run on every configuration in signoff/
+    make layout   # GDS of the drawn leaves and the netlists simulated for them
+    make test     # the layout, pytest, then signoff run on every configuration in signoff/
 
 `make test` is what CI runs (.ci/run installs what it needs and calls it).
-ngspice and signoff come with the machine image; .ci/run installs make and the
-Python packages (numpy, scipy, matplotlib, pytest) and stops if either tool is
-missing.
+ngspice, KLayout and signoff come with the machine image; .ci/run installs make
+and the Python packages (numpy, scipy, matplotlib, pytest) and stops if any of
+the three tools is missing.
 
 ## Sign-off
 
@@ -113,5 +114,7 @@ took 1083 s for `make test`, nearly all of it in `signoff run`.
 | cells/ | one subcircuit a file (bor_npn and bor_res are written by tools/arrays.py) |
 | benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code |
 | signoff/ | configuration, locked limits, pending list |
+| layout/ | KLayout scripts of the drawn leaves bor_npn, bor_res and bor_trim, and of their views in doc/ |
+| tools/ | netlist writer of the arrays, and the filter that gives the extracted netlists the form simulated |
 | tests/ | pytest for the measurement code |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and layout views |
