@@ -235,30 +235,32 @@ the restorer cannot sit safely between the two. This item is open.
 6 Layout
 ========
 
-The npn pair and the resistor array are drawn by the KLayout scripts in
-layout/, and `make layout` writes their GDS to build/gds/. Each leaf has its own
-sign-off configuration (signoff/bor_npn.toml and signoff/bor_res.toml), which
-runs the kit's DRC deck, the LVS match, the extraction and one row on the
-extracted netlist at tt, ss_cold and ff_hot. The runs in this section are on
-the layout. The leaves measure as follows in `signoff run` of each
-configuration.
+The npn pair, the resistor array and the trim leaf are drawn by the KLayout
+scripts in layout/, and `make layout` writes their GDS to build/gds/. Each leaf
+has its own sign-off configuration (signoff/bor_npn.toml, signoff/bor_res.toml
+and signoff/bor_trim.toml), which runs the kit's DRC deck, the LVS match, the
+extraction and one row on the extracted netlist at tt, ss_cold and ff_hot. The
+runs in this section are on the layout unless the schematic is named. The
+leaves measure as follows in `signoff run` of each configuration.
 
 .. table::
 
-   ======== ================= ============ ======= ====================== ======================
-   Leaf     Size (µm)         Area (µm²)   DRC     LVS                    Own row, all corners
-   ======== ================= ============ ======= ====================== ======================
+   ======== ================= ============ ======= ====================== ===========================
+   Leaf     Size (µm)         Area (µm²)   DRC     LVS                    Own row, worst corner
+   ======== ================= ============ ======= ====================== ===========================
    bor_npn  116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
    bor_res  518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
-   ======== ================= ============ ======= ====================== ======================
+   bor_trim 116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
+   ======== ================= ============ ======= ====================== ===========================
 
 The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
 outline (6.70 µm × 7.11 µm) so that neighbours abut. The inner 15 × 15 form
 3 × 3 units of 5 × 5, with Q1 in the centre unit and the outer ring of 64
-dummies with every terminal on VSS. Emitters and the substrate rings go to VSS
-on Metal2 row strips, and each device reaches its collector track (A or QB) on
-Metal3 through stacked vias. The extraction holds all 289 devices, and the LVS
-match drops the 64 shorted dummies. Extracted wiring adds 91 fF to A and
+dummies with every terminal on VSS. The kit cell's substrate ring has no
+contacts, so each ring is contacted and tied to VSS. Emitters and rings go to
+VSS on Metal2 row strips, and each device reaches its collector track (A or QB)
+on Metal3 through stacked vias. The extraction holds all 289 devices, and the
+LVS match drops the 64 shorted dummies. Extracted wiring adds 91 fF to A and
 468 fF to QB.
 
 The resistor array is one row of 265 rhigh segments (w=1u l=38u) between two
@@ -267,7 +269,16 @@ half spreads each resistor evenly and the left half is its mirror, so every
 resistor has its centroid at the row centre. The segments of each resistor are
 joined in series on a Metal2 track of its own above and below the row, and
 substrate ties run along both VSS tracks. Extracted wiring adds 4 to 11 fF to
-each port.
+each port. Magic gives each rhigh body a floating node of its own, which holds
+1.6 pF of the 2.2 pF that the extraction reports.
+
+The trim leaf places its 37 segments (31 trim units and 6 hysteresis
+segments) in series order in one row at a pitch of 2.9 µm, with a dummy at each
+end, and joins neighbours alternately at the bottom and the top. Every bit
+boundary then falls on a bottom link, where a Metal2 track per tap (VDD, T1 to
+T4 and HA) runs to the bypass switches below. The switches are the kit's PMOS
+PCell with 16, 8, 4, 2 and 1 fingers of 10 µm in one n-well with its own tie.
+The segment lengths and finger counts are constants at the top of the script.
 
 6.1 Metal2 pads under the npn vias
 ----------------------------------
@@ -290,27 +301,75 @@ The first DRC run of bor_res reported V1.a and V1.b at both ends of the VSS
 tracks, where Via1 of the substrate ties, placed every 1 µm, fell on the Via1
 of the dummy risers. The tie vias now sit midway between two risers.
 
-6.4 Self-heating in the extracted npn netlist
+6.4 Gate bar of the single-finger switch
+----------------------------------------
+
+The first DRC run of bor_trim reported M1.d (Metal1 area of 0.09 µm² or more)
+on the gate bar of the bit 4 switch, which has one finger, and the bar was
+0.33 µm × 0.26 µm. Every gate bar is now at least 0.60 µm long.
+
+6.5 Wire loads in the trim schematic
+------------------------------------
+
+The first LVS run of bor_trim refused the schematic, because its six estimated
+wire loads (CT1 to CT4, CHA and CHB) are ideal elements that no layout holds.
+They are taken out of cells/bor_trim.spice now that the leaf is drawn. The
+schematics of bor_npn and bor_res held none.
+
+6.6 Self-heating in the extracted npn netlist
 ---------------------------------------------
 
 With the extracted bor_npn and bor_res in the trip bench at tt, ngspice ran
 past its 5 minute limit after gmin and source stepping failed. The extraction
 writes each npn13G2 with nx=1 alone and drops selft=0, so every device, the 64
 dummies at zero current too, had its thermal node back (note 4.1). The layout
-target now writes build/extracted/bor_npn_selft.spice, Magic's netlist with
-selft=0 put back on every npn13G2, and both configurations name it as the
-extracted netlist of bor_npn. The trip bench then gave a falling trip of
-1004.1 mV, a rising trip of 1031.6 mV and 27.5 mV of hysteresis at tt in 10.4 s,
-the values of the schematic at the 4 mV bracket. At ff_hot it gave 996.24 mV
-and 1067 mV, and at ss_cold no trip, as on the schematic.
+target now runs tools/extracted.py on Magic's netlist, which puts selft=0 back
+on every npn13G2, and both configurations name its output
+(build/extracted/own/bor_npn.spice) as the extracted netlist of bor_npn. The
+trip bench then gave a falling trip of 1004.1 mV, a rising trip of 1031.6 mV
+and 27.5 mV of hysteresis at tt in 10.4 s, the values of the schematic at the
+4 mV bracket. At ff_hot it gave 996.24 mV and 1067 mV, and at ss_cold no trip,
+as on the schematic.
 
-6.5 Macro benches on the schematic
+6.7 Switch fingers in the extracted trim netlist
+------------------------------------------------
+
+Magic writes one PMOS per finger, 31 in all. With that netlist of bor_trim in
+the trip bench at tt the operating point at the start of the sweep failed gmin
+stepping and took source stepping, and the run lasted 32.7 s against 3.7 s on
+the schematic. The same netlist with the fingers of each switch joined into one
+instance (ng, w and the junction areas summed) ran in 4.7 s with the same
+trips. tools/extracted.py joins them, and both configurations name its output
+as the extracted netlist of bor_trim. The DC solution is unchanged, because
+the model divides w by ng.
+
+6.8 Trim step uniformity
+------------------------
+
+The trim_steps bench forces 0.7 µA through the leg and reads the leg
+resistance at all 32 codes. The steps alternate with bit 0, and the largest
+step lies 0.55 % above the mean at tt, 0.67 % at ss_cold and 1.35 % at ff_hot
+(at 27 C, on the layout). At ff_hot and 85 C it reaches 1.89 %, and the
+schematic gives 2.17 % there. The off-state leakage of a switch grows with its
+width but saturates once its drain-source voltage exceeds a few VT. The wide
+LSB switch sees 4 mV and the MSB switch 65 mV, so the LSB segment is shunted
+the most. The leaf's row holds the step to the 1.6 % window of the artbrownout
+architecture, section 5.4, at 27 C, where the trim code is searched and
+applied. The figure at 85 C is a matter for the switch sizes and is not judged.
+
+6.9 Macro benches on the schematic
 ----------------------------------
 
-The layout keys of bor_npn and bor_res in signoff/artbrownout.toml do not yet
+The layout keys of the three leaves in signoff/artbrownout.toml do not yet
 reach the macro's rows, because every bench instantiates artbrownout, which is
 a listed cell, and signoff then simulates its whole schematic tree. The runs of
-note 6.4 were made on a copy of the project in which bor_core and artbrownout
-were taken out of library.cells and the trip deck included their schematics.
-The benches must be changed in that way before any row is judged on the
-extracted core. This item is open.
+notes 6.6 and 6.7 were made on a copy of the project in which bor_core and
+artbrownout were taken out of library.cells and the trip deck included their
+schematics. With any two of the three leaves extracted, the trip bench at tt
+gave the schematic's trips in 8 to 10 s. With all three it gave a rising trip
+of 1118.7 mV in 25.9 s, because the operating point at the start of the sweep
+failed gmin and source stepping and fell back to a transient operating point,
+as in finding F2 of the artbrownout design review, section "Review of the
+first cut". The benches must include the parent
+schematics, and the trip search must start its sweep from a converged state,
+before any row is judged on the extracted core. This item is open.
