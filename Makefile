@@ -7,7 +7,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LEAVES  := bor_npn bor_res bor_trim
-OWN     := bor_npn bor_trim
 
 .PHONY: all typical test pytest signoff cells layout clean
 
@@ -33,8 +32,8 @@ signoff:
 cells:
 	$(PYTHON) tools/arrays.py
 
-# drawn leaves, and the netlists simulated for those that need their own
-layout: $(LEAVES:%=build/gds/%.gds) $(OWN:%=build/extracted/own/%.spice)
+# drawn leaves, and the netlists that are simulated for them
+layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/extracted/own/%.spice)
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<

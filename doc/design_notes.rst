@@ -343,7 +343,24 @@ trips. tools/extracted.py joins them, and both configurations name its output
 as the extracted netlist of bor_trim. The DC solution is unchanged, because
 the model divides w by ng.
 
-6.8 Trim step uniformity
+6.8 Floating resistor bodies
+----------------------------
+
+The loop bench instantiates the leaves themselves, so it is the one macro
+bench that simulates the extracted leaves as configured. With them it took
+3 min 31 s at tt against 7.9 s on the schematic, and a run of its deck with
+bor_res alone extracted took 140 s. Magic gives the body of every rhigh segment
+a floating node, which only capacitors reach, and the extraction ties each to
+ground through 1e15 ohm. The same deck with those ties at 1 Gohm ran in 9.0 s.
+tools/extracted.py now ties every floating node through 1 Gohm, and all three
+configurations name its output. Each body couples to VSS with about 6 fF and to
+its neighbours with under 0.6 fF, so it sits near VSS with either tie. The loop
+bench then gave the same phase margins as with the 1e15 ohm ties (47.18° at tt
+and 1.32 V) in 13.7 s, and 45.6° at ss_cold and 1.32 V, where the schematic
+gives 45.7°. Note that the body capacitance stays on these floating nodes
+rather than on the resistors, as Magic extracts it.
+
+6.9 Trim step uniformity
 ------------------------
 
 The trim_steps bench forces 0.7 µA through the leg and reads the leg
@@ -357,19 +374,21 @@ the most. The leaf's row holds the step to the 1.6 % window of the artbrownout
 architecture, section 5.4, at 27 C, where the trim code is searched and
 applied. The figure at 85 C is a matter for the switch sizes and is not judged.
 
-6.9 Macro benches on the schematic
-----------------------------------
+6.10 Macro benches on the schematic
+-----------------------------------
 
 The layout keys of the three leaves in signoff/artbrownout.toml do not yet
-reach the macro's rows, because every bench instantiates artbrownout, which is
-a listed cell, and signoff then simulates its whole schematic tree. The runs of
-notes 6.6 and 6.7 were made on a copy of the project in which bor_core and
-artbrownout were taken out of library.cells and the trip deck included their
-schematics. With any two of the three leaves extracted, the trip bench at tt
-gave the schematic's trips in 8 to 10 s. With all three it gave a rising trip
-of 1118.7 mV in 25.9 s, because the operating point at the start of the sweep
-failed gmin and source stepping and fell back to a transient operating point,
-as in finding F2 of the artbrownout design review, section "Review of the
-first cut". The benches must include the parent
-schematics, and the trip search must start its sweep from a converged state,
-before any row is judged on the extracted core. This item is open.
+reach the macro's other rows, because every bench but loop instantiates
+artbrownout, which is a listed cell, and signoff then simulates its whole
+schematic tree. The trip runs of notes 6.6 and 6.7 were made on a copy of the
+project in which bor_core and artbrownout were taken out of library.cells and
+the trip deck included their schematics. With any two of the three leaves
+extracted, the trip bench at tt gave the schematic's trips in 8 to 10 s. With
+all three it gave a rising trip of 1118.7 mV in 22 s, because the operating
+point at the start of the sweep failed gmin and source stepping and fell back
+to a transient operating point, as in finding F2 of the artbrownout design
+review, section "Review of the first cut". At ff_hot all three gave the
+schematic's 996.24 mV and 1067 mV, and at ss_cold no trip, as on the schematic.
+The benches must include the parent schematics, and the trip search must
+start its sweep from a converged state, before any row is judged on the
+extracted core. This item is open.

@@ -49,3 +49,10 @@ def test_garbled_value_fails():
     lines = HEADER + ["X0 A G B VDD sg13_lv_pmos ad=1.9q pd=1u as=1p ps=1u w=10u l=0.13u", ".ends cell"]
     with pytest.raises(ValueError):
         extracted.merged(lines)
+
+
+def test_floating_nodes_tied_through_a_gigaohm():
+    lines = HEADER + ["Cw0 net_1_0 VSS 6e-15", "Rfloat0 net_1_0 0 1e15", "Rw0 A B 1e15", ".ends cell"]
+    kept = extracted.tied(lines)
+    assert "Rfloat0 net_1_0 0 1e9" in kept
+    assert "Rw0 A B 1e15" in kept

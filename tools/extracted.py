@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# extracted.py    extracted netlist in the form that the benches simulate
+# extracted.py    extracted netlists in the form that the benches simulate
 # ------------------------------------------------------------------------------
 """Run: python3 tools/extracted.py MAGIC_NETLIST OWN_NETLIST"""
 
@@ -55,9 +55,21 @@ def merged(lines):
     return kept
 
 
+def tied(lines):
+    """The lines with every floating node tied to ground through 1 Gohm instead of 1e15 ohm.
+
+    Magic gives the body of every poly resistor a node of its own, which only
+    capacitors reach, and the tie of 1e15 ohm made each AC point of the loop
+    bench take 16 times as long in ngspice's sparse solver. Each body couples
+    to VSS with a few fF and to its neighbours with far less, so it sits near
+    VSS at every frequency with either tie.
+    """
+    return [re.sub(r"^(Rfloat\S* \S+ 0) 1e15$", r"\1 1e9", line) for line in lines]
+
+
 if __name__ == "__main__":
     source, target = sys.argv[1:3]
     with open(source) as file:
         lines = file.read().splitlines()
     with open(target, "w") as file:
-        file.write("\n".join(merged(lines)) + "\n")
+        file.write("\n".join(tied(merged(lines))) + "\n")
