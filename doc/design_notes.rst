@@ -280,6 +280,24 @@ T4 and HA) runs to the bypass switches below. The switches are the kit's PMOS
 PCell with 16, 8, 4, 2 and 1 fingers of 10 µm in one n-well with its own tie.
 The segment lengths and finger counts are constants at the top of the script.
 
+The views below are drawn from the GDS.
+
+.. Written by layout/snapshot.py after make layout.
+
+.. figure:: layout_bor_npn.png
+   :width: 50%
+
+   bor_npn
+
+.. figure:: layout_bor_res.png
+
+   bor_res
+
+.. figure:: layout_bor_trim.png
+   :width: 70%
+
+   bor_trim
+
 6.1 Metal2 pads under the npn vias
 ----------------------------------
 
