@@ -5,16 +5,18 @@
 CONFIG  := signoff/artbrownout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+LEAVES  := bor_npn bor_res bor_trim
 
-.PHONY: all typical test pytest signoff cells crossings clean
+.PHONY: all typical test pytest signoff cells crossings layout clean
 
 all: typical
 
 # macro at typical, every bench once, no mismatch samples
-typical:
+typical: layout
 	signoff sim $(CONFIG) function trip delay iq loop noise --corner tt --samples 0 --out build/signoff/typical
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +36,17 @@ crossings:
 # netlists of the drawn arrays
 cells:
 	$(PYTHON) tools/arrays.py
+
+# drawn leaves, and the netlists that are simulated for them
+layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/extracted/own/%.spice)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) $<
+
+build/extracted/own/%.spice: build/gds/%.gds tools/extracted.py
+	signoff extract signoff/$*.toml $* -D own_netlist= --out build/signoff/$*_extract
+	mkdir -p $(@D)
+	$(PYTHON) tools/extracted.py build/extracted/$*.spice $@
 
 clean:
 	rm -rf build
