@@ -5,6 +5,7 @@ delay: supply step from 1.2 V to 0.95 V, time to NRST falling
 * The macro starts from its released operating point at 1.2 V; NRST is read
 * before the step, so a point that landed in reset gives no figure.
 
+.include macro.inc
 XDUT  VDD  0    T4 T3 T2 T1 T0 NRST artbrownout
 CL    NRST 0    1p
 

@@ -3,6 +3,7 @@ function: hold below the rising trip, power-up, brown-out and recovery
 * function.sp       whole sequence of the macro, NRST checked in each phase
 * ------------------------------------------------------------------------------
 
+.include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 

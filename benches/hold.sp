@@ -3,6 +3,7 @@ hold: NRST held in reset on a supply ramp up to the rising trip
 * hold.sp           NRST held low on a ramp up to the rising trip
 * ------------------------------------------------------------------------------
 
+.include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 

@@ -5,6 +5,7 @@ iq: supply current after release
 * Taken from a transient after release, because an operating point can land
 * in a half-started core.
 
+.include macro.inc
 XDUT  VDD  0    T4 T3 T2 T1 T0 NRST artbrownout
 CL    NRST 0    1p
 

@@ -7,6 +7,7 @@ noise: trip noise referred to VDD, estimate from .noise
 * referred to the supply source. ngspice's devices are silent in transient,
 * so this is the small-signal estimate.
 
+.include macro.inc
 XDUT  VDD  0    T4 T3 T2 T1 T0 NRST artbrownout
 CL    NRST 0    1p
 

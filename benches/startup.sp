@@ -3,6 +3,7 @@ startup: core start-up on a supply ramp to 1.2 V
 * startup.sp        core start-up on a supply ramp to 1.2 V
 * ------------------------------------------------------------------------------
 
+.include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 

@@ -17,12 +17,14 @@ def main():
     include = root / "benches" / "trip.inc"
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    # the levels above the leaves; a test replaces them with a stand-in macro
+    parents = os.environ.get("TRIM_PARENTS", str(root / "benches" / "macro.inc"))
+    netlists = [os.environ["SIGNOFF_NETLIST"], parents]
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
     # code search, always at 27 C
     def falling_trip(code):
-        deck = tripsearch.build_deck(header, netlist, include, code, False, SEARCH_TEMP)
+        deck = tripsearch.build_deck(header, netlists, include, code, False, SEARCH_TEMP)
         log = tripsearch.run_deck(deck, folder, f"search_code{code}")
         tripsearch.check_temperature(log, SEARCH_TEMP)
         return tripsearch.parse_figures(log, ["trip_fall_mv"])["trip_fall_mv"]
@@ -32,7 +34,7 @@ def main():
         print(f"search: code {probe} falls at {trips[probe]:.2f} mV")
 
     # trips with that code at the row's temperature
-    deck = tripsearch.build_deck(header, netlist, include, code, True)
+    deck = tripsearch.build_deck(header, netlists, include, code, True)
     log = tripsearch.run_deck(deck, folder, "trimmed")
     tripsearch.check_temperature(log, temperature)
     figures = tripsearch.parse_figures(log, ["trip_fall_mv", "trip_rise_mv"])

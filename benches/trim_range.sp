@@ -3,6 +3,7 @@ trim_range: falling trip at all 32 trim codes
 * trim_range.sp     falling trip at every trim code
 * ------------------------------------------------------------------------------
 
+.include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 

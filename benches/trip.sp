@@ -3,6 +3,7 @@ trip: falling and rising trip at code 16
 * trip.sp           falling and rising trip at code 16
 * ------------------------------------------------------------------------------
 
+.include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 

@@ -111,7 +111,7 @@ end
 """
 
 
-def build_deck(header, netlist, include, code, rising, temperature=None):
+def build_deck(header, netlists, include, code, rising, temperature=None):
     """One trip deck at one code; temperature replaces the header's .temp."""
     lines = header.splitlines()
     if temperature is not None:
@@ -125,7 +125,7 @@ def build_deck(header, netlist, include, code, rising, temperature=None):
                f"set trip_edges = ( {edges} )\n"
                ".endc\n")
     return ("trim search deck\n" + "\n".join(lines) + "\n"
-            f".include {netlist}\n" + BENCH + control
+            + "".join(f".include {netlist}\n" for netlist in netlists) + BENCH + control
             + f".include {include}\n" + REPORT + ".end\n")
 
 

@@ -406,18 +406,15 @@ applied. The figure at 85 C is a matter for the switch sizes and is not judged.
 6.10 Macro benches on the schematic
 -----------------------------------
 
-The layout keys of the three leaves in signoff/artbrownout.toml do not yet
-reach the macro's other rows, because every bench but loop instantiates
-artbrownout, which is a listed cell, and signoff then simulates its whole
-schematic tree. The trip runs of notes 6.6 and 6.7 were made on a copy of the
-project in which bor_core and artbrownout were taken out of library.cells and
-the trip deck included their schematics. With any two of the three leaves
-extracted, the trip bench at tt gave the schematic's trips in 8 to 10 s. With
-all three it gave a rising trip of 1118.7 mV in 22 s, because the operating
-point at the start of the sweep failed gmin and source stepping and fell back
-to a transient operating point, as in finding F2 of the artbrownout design
-review, section "Review of the first cut". At ff_hot all three gave the
-schematic's 996.24 mV and 1067 mV, and at ss_cold no trip, as on the schematic.
-The benches must include the parent schematics, and the trip search must
-start its sweep from a converged state, before any row is judged on the
-extracted core. This item is open.
+The layout keys of the drawn leaves did not reach the macro's rows at first,
+because every bench but loop instantiated artbrownout, a listed cell, and
+signoff then simulated its whole schematic tree. The configuration now lists
+the leaves only, and each macro deck includes benches/macro.inc, which brings
+in bor_core and artbrownout as schematics. On a copy with the first-cut trip
+search and all three leaves extracted, the trip bench gave a rising trip of
+1118.7 mV at tt, because the operating point at the start of its sweep fell
+back to a transient one. With the search of note 4.3 the trip bench gave
+1002.7 mV and 1033.3 mV at tt on the extracted bor_npn, bor_res and bor_trim,
+the same as on their schematics, in 35 s against 11 s (`signoff sim` at tt).
+The delay bench gave 2.46 µs at tt on the extracted leaves, against 2.23 µs on
+the schematic, with 468 fF of wiring on QB.

@@ -22,6 +22,7 @@ def run_bench(folder, bench, **changes):
     params = dict(NOMINAL, **changes)
     shutil.copy(ROOT / "benches" / "trip.inc", folder)
     shutil.copy(STANDIN, folder)
+    (folder / "macro.inc").write_text("* the stand-in needs no parent levels\n")
     body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
     lines = [f"{bench} on the stand-in", ".param vdd=1.2"]
     lines += [f".param {name}={value}" for name, value in params.items()]
@@ -105,7 +106,10 @@ def test_trim_finds_the_nearest_code(tmp_path, fall, expected):
     header = tmp_path / "header.spice"
     header.write_text("\n".join([".temp 85", ".param vdd=1.2"]
                                 + [f".param {name}={value}" for name, value in params.items()]))
+    parents = tmp_path / "parents.spice"
+    parents.write_text("* the stand-in needs no parent levels\n")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+                   "TRIM_PARENTS": str(parents),
                    "SIGNOFF_NETLIST": str(STANDIN), "SIGNOFF_TEMP": "85",
                    "PATH": "/usr/local/bin:/usr/bin:/bin"}
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py")], cwd=ROOT,

@@ -123,14 +123,14 @@ def test_wrong_temperature_fails():
 
 def test_deck_overrides_temperature_and_sets_code():
     header = ".lib models mos_ff\n.temp 85\n.param vdd=1.32\n"
-    deck = tripsearch.build_deck(header, "cells.spice", "trip.inc", 21, False, 27.0)
+    deck = tripsearch.build_deck(header, ["cells.spice"], "trip.inc", 21, False, 27.0)
     assert ".temp 27\n" in deck and ".temp 85" not in deck
     assert "set trip_codes = ( 21 )" in deck
     assert "set trip_edges = ( -1 )" in deck
-    kept = tripsearch.build_deck(header, "cells.spice", "trip.inc", 3, True)
+    kept = tripsearch.build_deck(header, ["cells.spice"], "trip.inc", 3, True)
     assert ".temp 85\n" in kept and "set trip_edges = ( -1 1 )" in kept
 
 
 def test_deck_without_temperature_line_fails():
     with pytest.raises(tripsearch.SearchError, match="temp"):
-        tripsearch.build_deck(".param vdd=1.2\n", "c", "i", 16, False, 27.0)
+        tripsearch.build_deck(".param vdd=1.2\n", ["c"], "i", 16, False, 27.0)
