@@ -105,50 +105,60 @@ foreach trip_code $trip_codes
     end
 
     * same approach with RST held, then 0.05 mV steps across the bracket
-    let trip_calc = $trip_bracket - $trip_dir * 0.005
-    set trip_approach = "$&trip_calc"
-    let trip_calc = $trip_bracket + $trip_dir * 0.0025
-    set trip_end = "$&trip_calc"
-    let trip_calc = floor(abs($trip_approach - $trip_from) / $trip_coarse + 0.5)
-    set trip_count = "$&trip_calc"
-    let trip_calc = floor(abs($trip_end - $trip_approach) / $trip_fine + 0.5)
-    set trip_fine_count = "$&trip_calc"
-    let trip_calc = $trip_count + $trip_fine_count
-    set trip_total = "$&trip_calc"
-    let trip_calc = $trip_dir gt 0
-    alter @EHOLD[gain] = $&trip_calc
-    alter VK1 dc = $trip_approach
-    alter VK2 dc = $trip_end
-    alter VN1 dc = $trip_count
-    alter VN2 dc = $trip_fine_count
-    alter @RHOLD[resistance] = 10
-    dc VPATH 0 $trip_total 1
-
-    * the path must run one way from its first knot to its last
-    let trip_path = v(trip_vs)
-    let trip_last = length(trip_path) - 1
-    let trip_steps = $trip_dir * (trip_path[1, trip_last] - trip_path[0, trip_last - 1])
-    let trip_offpath = abs(trip_path[0] - $trip_from) + abs(trip_path[trip_last] - $trip_end)
-    let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_coarse)
-
-    let trip_drive = abs(i(VHOLD))
-    let trip_flip = trip_drive / trip_drive[length(trip_drive) - 1]
-    let trip_at = -1
-    meas dc trip_at find v(VDD) when trip_flip=0.5 rise=1
-    let trip_near = trip_at - $trip_dir * 0.0005
-    let trip_far = trip_at - $trip_dir * 0.0015
-    let trip_n_near = -1
-    let trip_n_far = -1
-    meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near
-    meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far
-    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
-
-    * pass only if every figure exists and the held trip lies in the bracket
+    * The solver can fail at a point right at the buffer's own fold and record
+    * a point off the path, so the fine grid is moved and the sweep repeated,
+    * at most three times.
     set trip_pass = 0
-    if trip_at gt 0 and trip_flip[$trip_count] lt 0.1 and trip_offpath lt 1e-6
-      if abs(trip_at - $trip_bracket) le $trip_coarse and trip_n_near gt 0 and trip_n_far gt 0
-        set trip_pass = 1
+    foreach trip_shift 0 0.0000173 0.0000311
+      let trip_calc = $trip_bracket - $trip_dir * (0.005 + $trip_shift)
+      set trip_approach = "$&trip_calc"
+      let trip_calc = $trip_bracket + $trip_dir * 0.0025
+      set trip_end = "$&trip_calc"
+      let trip_calc = floor(abs($trip_approach - $trip_from) / $trip_coarse + 0.5)
+      set trip_count = "$&trip_calc"
+      let trip_calc = floor(abs($trip_end - $trip_approach) / $trip_fine + 0.5)
+      set trip_fine_count = "$&trip_calc"
+      let trip_calc = $trip_count + $trip_fine_count
+      set trip_total = "$&trip_calc"
+      let trip_calc = $trip_dir gt 0
+      alter @EHOLD[gain] = $&trip_calc
+      alter VK1 dc = $trip_approach
+      alter VK2 dc = $trip_end
+      alter VN1 dc = $trip_count
+      alter VN2 dc = $trip_fine_count
+      alter @RHOLD[resistance] = 10
+      dc VPATH 0 $trip_total 1
+
+      * the path must run one way from its first knot to its last
+      let trip_path = v(trip_vs)
+      let trip_last = length(trip_path) - 1
+      let trip_steps = $trip_dir * (trip_path[1, trip_last] - trip_path[0, trip_last - 1])
+      let trip_offpath = abs(trip_path[0] - $trip_from) + abs(trip_path[trip_last] - $trip_end)
+      let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_coarse)
+
+      let trip_drive = abs(i(VHOLD))
+      let trip_flip = trip_drive / trip_drive[length(trip_drive) - 1]
+      let trip_at = -1
+      meas dc trip_at find v(VDD) when trip_flip=0.5 rise=1
+      let trip_near = trip_at - $trip_dir * 0.0005
+      let trip_far = trip_at - $trip_dir * 0.0015
+      let trip_n_near = -1
+      let trip_n_far = -1
+      meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near
+      meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far
+      let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
+
+      * pass only if every figure exists and the held trip lies in the bracket
+      if trip_at gt 0 and trip_flip[$trip_count] lt 0.1 and trip_offpath lt 1e-6
+        if abs(trip_at - $trip_bracket) le $trip_coarse and trip_n_near gt 0 and trip_n_far gt 0
+          set trip_pass = 1
+        end
       end
+      if $trip_pass = 1
+        break
+      end
+      echo "trip: code $trip_code, edge $trip_dir, held sweep with grid shift $trip_shift failed"
+      destroy all
     end
     if $trip_pass = 0
       echo "trip: code $trip_code, edge $trip_dir, held sweep did not cross inside the bracket"
