@@ -418,3 +418,62 @@ back to a transient one. With the search of note 4.3 the trip bench gave
 the same as on their schematics, in 35 s against 11 s (`signoff sim` at tt).
 The delay bench gave 2.46 µs at tt on the extracted leaves, against 2.23 µs on
 the schematic, with 468 fF of wiring on QB.
+
+7 Repairs not yet in the cells
+==============================
+
+Two repairs were designed against the first-cut cells and simulated on their
+own, but are not in the cells of this release, because each broke a bench that
+runs today when it was joined with the rest. Their figures are from
+`signoff sim` runs and scratch decks on the schematic.
+
+7.1 Cascoded decision node, first attempt
+-----------------------------------------
+
+The gain of N is capped by the sink, because the kit's NMOS has a gm/gds of only
+25 to 65 at any length, and the 28 sink units put 217 nS on N against the leg's
+1.47 µS. The conveyor amplifier's own gain of about 48 caps it too. The attempt
+cascoded the sink into N and the sink at Y from one bias, cascoded the inputs of
+the conveyor amplifier, removed the conveyor gate clamp, and referenced the
+restorer to the sink drain, so that it switches inside the window where N has
+gain.
+
+In held sweeps of scratch decks built from the leaves (HOLD tied low), the gain
+at the falling and rising trips was 140 and 123 V/V at tt and 83 and 64 V/V at
+ff_hot, against 5.3 V/V in the same deck on the first cut, with X within 3 mV
+of A. The restorer's own hysteresis fell to about 0.3 mV of supply. Cascoding
+the sink at Y removed about 7 % of channel-length modulation between the two
+sinks, which moved the code-16 trip from 1003 to 1045 mV at tt.
+
+Three faults stopped it from going in. No operating point was found at -40 C,
+the delay bench at tt failed its operating point with "timestep too small", and
+the extraction loop had 43.7° of phase margin at tt and 1.0 V. The trip still
+moved +19.5 mV from 27 to 85 C at tt, and the split of its terms against
+temperature was not made.
+
+7.2 Keeper on the core's PTAT share, first attempt
+--------------------------------------------------
+
+The fixed VBE + VGS detector was replaced by one mirror unit (I_P/8) against
+5/3 PTAT sink units, so that the hold ends when the extracted PTAT current has
+reached a set share of the core current. The start-up kick on PG was made an
+NMOS driven through an inverter and switched off by a mirror unit beating a
+reference drawn only while D is high, and an NMOS tied A to B while D was high.
+This removed the start-up ringing at ss and -40 C, where the kick had driven the
+mirror to four to five times its current and the core cycled every 9 µs.
+
+With it the startup bench gave ok = 1 at tt, ss_cold and ff_hot on both ramps
+(drift 0.02 % at ss_cold on the 1 µs ramp, against 39 % on the first cut), and
+the function bench gave ok = 1 at all three corners, with 1.40 % in the early
+case at ss_cold. The trip bench gave 993.46 mV and 1016.8 mV at ss_cold. DC
+sweeps from 1.2 V down put the hold's end at 0.69 V at tt, 0.85 V at ss_cold,
+0.53 V at ff_hot and 0.87 V at fs and -40 C, at least 100 mV below the falling
+trip wherever it was swept, but the decision node failed at the same 0.85 V at
+ss_cold.
+
+Joined with the cells of this release, the held rising sweep of the trip bench
+at tt crossed a fold of its own. Three points near the flip were recorded off
+the supply path after source stepping failed, the path check refused them, and
+the run passed its 5 minute limit on the repeated grids. The loop bench gave
+44.86° at ss_cold and 1.32 V, below 45°, against 45.6° without the change. The
+keeper therefore stays as in the first cut, and its rows stay listed.
