@@ -196,6 +196,25 @@ of 1033.32 mV and 30.62 mV of hysteresis at tt, with a gain of 5.3 V/V from VDD
 to N at the falling trip and 5.6 V/V at the rising one (first-cut core).
 trim_range gave a span of 120.69 mV and steps from 3.848 to 3.95 mV at tt.
 
+4.5 Rising trips in mismatch samples
+-----------------------------------
+
+The clean-clone CI run of commit 303e04f gave no value for 17 of the 100 trip
+samples at tt and for the trim bench at tt and 27 C. In every case the held
+rising sweep failed. In some runs the solver fell back to source stepping at
+the fold of the held sweep and recorded a few points with the path at its
+start, which the path check refused. Such points now take the values of the
+point before them, and up to three are accepted, so a trip is still resolved to
+0.2 mV. With this the trim bench gave 1018.3 mV and 1050.1 mV at tt and 27 C with
+code 20, and 17 of the first 20 trip samples at tt gave trips.
+
+The other runs show a fault of the circuit. In sample 1 the coarse sweep saw
+NRST rise at 0.962 V on the way up, below that sample's falling trip of
+991.45 mV, as the first-cut keeper let go, and the held sweep found no rising
+trip inside that bracket. The first-cut search reported a trip for such a
+sample. trip_sigma is listed until the keeper of section 7.2 or another repair
+removes the early release.
+
 5 Open items
 ============
 
