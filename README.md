@@ -40,6 +40,24 @@ with c = 7 and j = 3/8 in this cut. The block diagram is below.
 | bor_buffer | buffer | level restorer on N, Schmitt inverter held by HOLD, NRST drivers |
 | artbrownout | top | the macro |
 
+bor_npn, bor_res and bor_trim are drawn in KLayout from the kit's device cells
+(layout/), and every macro bench simulates their extracted netlists. The
+configuration lists only leaf cells, and the benches include bor_core and
+artbrownout as schematics through benches/macro.inc. The drawn leaves are given
+below, with their areas from `signoff run` on each leaf's own configuration.
+
+| Leaf | Size | Area | Own row on the extracted netlist |
+|---|---|---|---|
+| bor_npn | 116.40 µm × 126.26 µm | 14697 µm² | Q2 to Q1 area ratio 8.000 (7.97 to 8.03) |
+| bor_res | 518.56 µm × 46.98 µm | 24362 µm² | R_L/R1 1.3750 (1.3714 to 1.3786) |
+| bor_trim | 116.68 µm × 28.00 µm | 3267 µm² | largest step error at 27 C, 1.350 % at ff_hot (limit 1.6 %) |
+
+Trips are measured by benches/trip.inc. A DC sweep of the whole macro in 2 mV
+steps brackets each trip, and a second sweep crosses the bracket in 0.05 mV
+steps with RST held by the bench, so that the leg cannot regenerate. The held
+trip must fall inside the whole macro's bracket, or the bench fails. The trip
+bench also prints the gain from VDD to N at both trips (gain_vv).
+
 The macro has the following ports.
 
 | Port | Direction | Description |
@@ -52,36 +70,41 @@ The macro has the following ports.
 ## Results
 
 The table below gives each row of the specification as the clean-clone CI run
-of commit f6e655f measured it (`.ci/run`, which calls `signoff run
-signoff/artbrownout.toml`), on the schematic of every cell, since no layout is
-drawn yet. Where a row gave no figure because one corner failed, the values of
-the other corners are read from the run logs of that run. A row marked pending
-stands in signoff/pending with its reason.
+of commit fb96169 measured it (`.ci/run`, which calls `signoff run` on every
+configuration), with bor_npn, bor_res and bor_trim extracted and the other
+cells on their schematics. Where a row gave no figure because some runs failed,
+the values of the other runs are read from the run logs of that run. A row
+marked pending stands in signoff/pending with its reason.
 
-| Row | Limit | Worst value | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_typical | ok ≥ 1 | 1 | tt | schematic | met |
-| function | ok ≥ 1 | 1 at tt and ff_hot, none at ss_cold | all | schematic | pending |
-| early_hold (own row) | ≤ 10 % | 0.67 % at tt, 0.04 % at ff_hot, none at ss_cold | all | schematic | pending |
-| trip_trimmed | 1000 to 1040 mV | 1059 mV | tt, -40 C | schematic | pending |
-| release_trimmed | ≤ 1080 mV | 1098 mV | ff_hot, 85 C | schematic | pending |
-| hysteresis | 15 to 35 mV | 27.5 mV at tt, 70.7 mV at ff_hot | all | schematic | pending |
-| trip_sigma | ≤ 15 mV | 14.39 mV | tt, 100 samples | schematic | met |
-| trip_mean (stretch) | none | 1002.0 mV | tt, 100 samples | schematic | measured |
-| trim_span | ≥ 120 mV | 119.998 mV | ff_hot, 27 C | schematic | pending |
-| trim_step | ≤ 4 mV | 3.98 mV | ss_cold, 27 C | schematic | met |
-| hold | ≤ 10 % | 0.045 % at ff_hot, none at ss_cold | ss_cold, ff_hot, 20 samples | schematic | pending |
-| startup | ok ≥ 1 | 0 | ss_cold, 1 µs ramp | schematic | pending |
-| delay | ≤ 2 µs | 2.44 µs | ff_hot | schematic | pending |
-| stability | ≥ 45° | 45.7° | ss_cold, 1.32 V | schematic | met |
-| stability_extraction (own row) | ≥ 45° | 45.7° | ss_cold, 1.32 V | schematic | met |
-| iq | ≤ 6 µA | 2.59 µA | tt | schematic | met |
-| iq_stretch (stretch) | ≤ 3 µA | 2.59 µA | tt | schematic | met |
-| noise (stretch) | ≤ 1000 µV | 1936 µV | ss_cold | schematic, .noise estimate | missed |
-| model_mean, model_sigma (stretch) | within 3 and 2 mV of the transistors | none | tt | model | not built |
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| function_typical | ok ≥ 1 | 1 | tt | met |
+| function | ok ≥ 1 | 1 at tt and ff_hot, none at ss_cold | all | pending |
+| early_hold (own row) | ≤ 10 % | 0.70 % at tt, 0.04 % at ff_hot, none at ss_cold | all | pending |
+| trip_trimmed | 1000 to 1040 mV | 1057.64 mV | tt, -40 C | pending |
+| release_trimmed | ≤ 1080 mV | 1099.76 mV | ff_hot, 85 C | pending |
+| hysteresis | 15 to 35 mV | 30.62 mV at tt, 71.67 mV at ff_hot, none at ss_cold | all | pending |
+| trip_sigma | ≤ 15 mV | 15.30 mV over 96 samples, 4 without a trip | tt, 100 samples | pending |
+| trip_mean (stretch) | none | 1005.58 mV over 96 samples | tt | not measured |
+| trim_span | ≥ 120 mV | 119.98 mV | ff_hot, 27 C | pending |
+| trim_step | ≤ 4 mV | 3.96 mV | ss_cold, 27 C | met |
+| hold | ≤ 10 % | 0.045 % at ff_hot, none at ss_cold | ss_cold, ff_hot, 20 samples | pending |
+| startup | ok ≥ 1 | 1 except ss_cold on the 1 µs ramp (no value) | all | pending |
+| delay | ≤ 2 µs | 2.64 µs at ff_hot, none at ss_cold | all | pending |
+| stability | ≥ 45° | 45.6° | ss_cold, 1.32 V | met |
+| stability_extraction (own row) | ≥ 45° | 45.6° | ss_cold, 1.32 V | met |
+| iq | ≤ 6 µA | 2.58 µA | tt | met |
+| iq_stretch (stretch) | ≤ 3 µA | 2.58 µA | tt | met |
+| noise (stretch) | ≤ 1000 µV | 2082 µV | ss_cold | missed, .noise estimate |
+| model_mean, model_sigma (stretch) | within 3 and 2 mV of the transistors | none | tt | not built |
 
-Most misses at ss_cold share one cause. The keeper's supply detector holds
-reset up to 1.14 V there, above the falling trip.
+The trip bench gave a gain from VDD to N of 5.3 V/V at tt and 0.73 V/V at
+ff_hot at the falling trip, far below the 50 V/V that the decision node needs,
+and a hysteresis of 27.6 to 33.6 mV over the samples at tt that gave a trip.
+Most misses at ss_cold share one cause: the keeper's supply detector holds reset
+up to 1.14 V there. A cascoded decision node and a keeper that follows the
+core's PTAT share were simulated but are not in the cells yet (design notes,
+section 7). The drawn leaves passed DRC, LVS and their own rows in the same run.
 
 ## Use
 
@@ -104,8 +127,10 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
 met and every part of the specification not built yet.
 
-On this machine (8 cores) the clean-clone run of `.ci/run` for commit f6e655f
-took 1083 s for `make test`, nearly all of it in `signoff run`.
+On this machine (8 cores) the clean-clone run of `.ci/run` for commit fb96169
+took 2469 s for `make test`, nearly all of it in `signoff run` of the macro,
+which is longer than the 30 minutes that CI aims at. The trip benches with the
+extracted leaves take about three times as long as on the schematic.
 
 ## Files
 
@@ -115,6 +140,6 @@ took 1083 s for `make test`, nearly all of it in `signoff run`.
 | benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code |
 | signoff/ | configuration, locked limits, pending list |
 | layout/ | KLayout scripts of the drawn leaves bor_npn, bor_res and bor_trim, and of their views in doc/ |
-| tools/ | netlist writer of the arrays, and the filter that gives the extracted netlists the form simulated |
+| tools/ | netlist writer of the arrays, the filter that gives the extracted netlists the form simulated, and the crossing runs (`make crossings`, outside CI) |
 | tests/ | pytest for the measurement code |
 | doc/ | design review, design notes and layout views |
