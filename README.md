@@ -111,6 +111,7 @@ section 7). The drawn leaves passed DRC, LVS and their own rows in the same run.
     make          # the macro at typical: function, trip, delay, iq, loop and noise at tt
     make layout   # GDS of the drawn leaves and the netlists simulated for them
     make test     # the layout, pytest, then signoff run on every configuration in signoff/
+    make crossings  # function, trip, delay and startup at 24 crossings of the ranges, into doc/crossings.rst
 
 `make test` is what CI runs (.ci/run installs what it needs and calls it).
 ngspice, KLayout and signoff come with the machine image; .ci/run installs make
