@@ -10,9 +10,9 @@
 * Each trip is bracketed on the whole macro by a DC sweep in 2 mV steps, each
 * point starting from the last, from the side where only one state exists.
 * The bracket is then crossed in 0.05 mV steps with RST held by the bench in
-* the state before the trip, so the leg cannot regenerate and the sweep meets
-* no fold. The buffer's flip shows as the current that it drives against the
-* hold, and the fine trip must fall inside the coarse bracket.
+* the state before the trip, so the leg cannot regenerate. The buffer's flip
+* shows as the current that it drives against the hold, and the fine trip
+* must fall inside the coarse bracket.
 
 * ------------------------------------------------------------------------------
 * Supply, trim pins and hold
@@ -105,7 +105,7 @@ foreach trip_code $trip_codes
     end
 
     * same approach with RST held, then 0.05 mV steps across the bracket
-    * The solver can fail at a point right at the buffer's own fold and record
+    * The solver can fail at a point on a fold of the held circuit and record
     * a point off the path, so the fine grid is moved and the sweep repeated,
     * at most three times.
     set trip_pass = 0

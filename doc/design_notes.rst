@@ -170,7 +170,8 @@ The search now lives in benches/trip.inc. A 2 mV sweep of the whole macro from
 the end of the range where only one state exists brackets each trip. A second
 sweep takes the same approach with RST held by the bench in the state before the
 trip, and crosses the bracket in 0.05 mV steps. With the leg held, the sweep
-meets no fold. The held trip must lie inside the whole macro's bracket, every
+meets no fold through the leg, though the held circuit can still fold (note
+4.5). The held trip must lie inside the whole macro's bracket, every
 point of the path must run one way between its end knots, and every measure must
 find its point, or the bench fails. The include is tested on a behavioural
 stand-in with known trips (tests/test_trip.py).
@@ -197,7 +198,7 @@ to N at the falling trip and 5.6 V/V at the rising one (first-cut core).
 trim_range gave a span of 120.69 mV and steps from 3.848 to 3.95 mV at tt.
 
 4.5 Rising trips in mismatch samples
------------------------------------
+------------------------------------
 
 The clean-clone CI run of commit 303e04f gave no value for 17 of the 100 trip
 samples at tt and for the trim bench at tt and 27 C. In every case the held

@@ -161,40 +161,45 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    +==================================================+==========+====================================================+========================+
    | F1. The decision node has almost no gain, so the | serious  | Open. The trip bench prints the gain at both trips | trip bench (gain_vv),  |
    | output stage sets the trip and the hysteresis    |          | (gain_vv), 5.3 V/V at tt and 0.73 V/V at ff_hot in | hysteresis row;        |
-   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | `signoff sim` runs. A cascoded sink and conveyor   | pending node_gain      |
-   | 3 V/V at ff_hot).                                |          | amplifier gave 140 and 123 V/V at tt in held       |                        |
-   |                                                  |          | scratch sweeps but lost the operating point at -40 |                        |
-   |                                                  |          | C, and is not in the cells (artbrownout design     |                        |
-   |                                                  |          | notes, section 7.1).                               |                        |
+   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | the clean-clone CI run of commit fb96169. A        | pending node_gain      |
+   | 3 V/V at ff_hot).                                |          | cascoded sink and conveyor amplifier gave 140 and  |                        |
+   |                                                  |          | 123 V/V at tt in held scratch sweeps but lost the  |                        |
+   |                                                  |          | operating point at -40 C, and is not in the cells  |                        |
+   |                                                  |          | (artbrownout design notes, section 7.1).           |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F2. The trip search's supply path glitched (one  | serious  | Fixed. Each trip is bracketed on the whole macro   | tests/test_trip.py;    |
    | point at 1.2 V, hysteresis of 103 to 124 mV in   |          | in 2 mV steps and crossed in 0.05 mV steps with    | trip, trim_range,      |
-   | three samples), and every trip sat on a 3.93 mV  |          | RST held. The bench fails if a point leaves the    | trim, function and     |
-   | grid.                                            |          | monotone path, if the held trip lies outside the   | hold benches           |
-   |                                                  |          | bracket, or if a measure finds no point.           |                        |
+   | three samples), and every trip sat on a 3.93 mV  |          | RST held, or to 0.2 mV where up to three points at | trim, function and     |
+   | grid.                                            |          | a fold of the held circuit are refused. The bench  | hold benches           |
+   |                                                  |          | fails if a point leaves the monotone path, if the  |                        |
+   |                                                  |          | held trip lies outside the bracket, or if a        |                        |
+   |                                                  |          | measure finds no point.                            |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F3. The keeper's fixed supply detector fails at  | serious  | Open. A keeper on the core's PTAT share ended the  | function, early_hold,  |
-   | both ends of the ranges (hold to 1.139 V at      |          | hold at least 100 mV below the falling trip in DC  | hold and trip rows at  |
-   | ss_cold, release in the early case at a slow hot |          | sweeps at the corners and crossings it was swept   | ss_cold; pending       |
-   | crossing).                                       |          | at, but made the held trip sweep stall at tt and   | keeper_headroom        |
-   |                                                  |          | is not in the cells (design notes, section 7.2).   |                        |
+   | both ends of the ranges (hold to 1.139 V at      |          | hold at least 100 mV below the falling trip in     | hold and trip rows at  |
+   | ss_cold, release in the early case at a slow hot |          | scratch DC sweeps at the corners and crossings it  | ss_cold; pending       |
+   | crossing).                                       |          | was swept at, but made the held trip sweep stall   | keeper_headroom        |
+   |                                                  |          | at tt (`signoff sim` trip run) and is not in the   |                        |
+   |                                                  |          | cells (design notes, section 7.2).                 |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F4. The trimmed trip moves up to 27 mV over      | serious  | Open. The trim bench gave 1042.95 mV at tt and 85  | trip_trimmed,          |
-   | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | C with code 20 on the extracted npn, resistor and  | release_trimmed        |
-   |                                                  |          | trim leaves. The split of the trip into its terms  |                        |
-   |                                                  |          | against temperature has not been made.             |                        |
+   | F4. The trimmed trip moves up to 27 mV over      | serious  | Open. The trim bench gave 1057.64 mV at tt and -40 | trip_trimmed,          |
+   | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | C and 1042.95 mV at tt and 85 C with code 20 in    | release_trimmed        |
+   |                                                  |          | the clean-clone CI run of commit fb96169. The      |                        |
+   |                                                  |          | split of the trip into its terms against           |                        |
+   |                                                  |          | temperature has not been made.                     |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 2.46 µs at tt with the npn, resistor and     | delay row              |
-   | ff_hot) and gave no value at ss_cold.            |          | trim leaves extracted.                             |                        |
+   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 2.46 µs at tt and 2.64 µs at ff_hot, and no  | delay row              |
+   | ff_hot) and gave no value at ss_cold.            |          | value at ss_cold, in the clean-clone CI run of     |                        |
+   |                                                  |          | commit fb96169.                                    |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Open in the cells. The start-up of design notes    | startup row            |
    | settled 60 µs after the ramp (39 % drift over    |          | section 7.2 settled at every corner on both ramps  |                        |
-   | the last 10 µs).                                 |          | (0.02 % drift at ss_cold), and goes in with its    |                        |
-   |                                                  |          | keeper.                                            |                        |
+   | the last 10 µs).                                 |          | (0.02 % drift at ss_cold, `signoff sim` startup    |                        |
+   |                                                  |          | runs), and goes in with its keeper.                |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. trim_range gave a span of 120.69 mV and      | trim_span, trim_step   |
-   | off centre (span 119.998 mV at ff_hot).          |          | steps of 3.848 to 3.95 mV at tt with the 0.05 mV   |                        |
-   |                                                  |          | search.                                            |                        |
+   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. trim_range gave a span of 119.98 mV at       | trim_span, trim_step   |
+   | off centre (span 119.998 mV at ff_hot).          |          | ff_hot and a largest step of 3.96 mV at ss_cold in |                        |
+   |                                                  |          | the clean-clone CI run of commit fb96169.          |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F8. Trip noise is 1.2 to 1.9 mV rms (stretch     | minor    | No repair before the binding rows are met, as the  | noise (stretch)        |
    | row).                                            |          | finding states.                                    |                        |
