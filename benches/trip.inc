@@ -55,6 +55,7 @@ let trip_calc = max(trip_calc, 1.12)
 set trip_top = "$&trip_calc"
 set trip_bottom = 0.9
 set trip_coarse = 0.002
+set trip_stride = 0.005
 set trip_fine = 0.00005
 set trip_ok = 1
 set trip_fall = ( )
@@ -104,18 +105,20 @@ foreach trip_code $trip_codes
       break
     end
 
-    * same approach with RST held, then 0.05 mV steps across the bracket
+    * RST held, 5 mV steps to 4 mV short of the bracket, then 0.05 mV steps
     * The solver can fail at a point on a fold of the held circuit and record
     * a point off the path, so the fine grid is moved and the sweep repeated,
     * at most three times.
     set trip_pass = 0
     foreach trip_shift 0 0.0000173 0.0000311
-      let trip_calc = $trip_bracket - $trip_dir * (0.005 + $trip_shift)
+      let trip_calc = $trip_bracket - $trip_dir * (0.004 + $trip_shift)
       set trip_approach = "$&trip_calc"
       let trip_calc = $trip_bracket + $trip_dir * 0.0025
       set trip_end = "$&trip_calc"
-      let trip_calc = floor(abs($trip_approach - $trip_from) / $trip_coarse + 0.5)
+      let trip_calc = floor(abs($trip_approach - $trip_from) / $trip_stride + 0.5)
       set trip_count = "$&trip_calc"
+      let trip_calc = abs($trip_approach - $trip_from) / $trip_count
+      set trip_step = "$&trip_calc"
       let trip_calc = floor(abs($trip_end - $trip_approach) / $trip_fine + 0.5)
       set trip_fine_count = "$&trip_calc"
       let trip_calc = $trip_count + $trip_fine_count
@@ -157,7 +160,7 @@ foreach trip_code $trip_codes
       let trip_last = length(trip_path) - 1
       let trip_steps = $trip_dir * (trip_path[1, trip_last] - trip_path[0, trip_last - 1])
       let trip_offpath = abs(trip_path[0] - $trip_from) + abs(trip_path[trip_last] - $trip_end)
-      let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_coarse)
+      let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_step - 1e-9)
 
       let trip_flip = trip_drive / trip_drive[trip_last]
       let trip_at = -1

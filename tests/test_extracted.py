@@ -56,3 +56,12 @@ def test_floating_nodes_tied_through_a_gigaohm():
     kept = extracted.tied(lines)
     assert "Rfloat0 net_1_0 0 1e9" in kept
     assert "Rw0 A B 1e15" in kept
+
+
+def test_shorted_dummies_dropped():
+    lines = HEADER + ["X0 VSS VSS VSS VSS npn13g2 nx=1 selft=0", "X1 A A VSS VSS npn13g2 nx=1 selft=0",
+                      "X2 VSS VSS VSS rhigh l=38u w=1u b=0", "X3 A B VSS rhigh l=38u w=1u b=0",
+                      "Cw0 A VSS 1e-15", ".ends cell"]
+    kept = extracted.shorted(lines)
+    assert kept == HEADER + ["X1 A A VSS VSS npn13g2 nx=1 selft=0", "X3 A B VSS rhigh l=38u w=1u b=0",
+                             "Cw0 A VSS 1e-15", ".ends cell"]

@@ -67,9 +67,29 @@ def tied(lines):
     return [re.sub(r"^(Rfloat\S* \S+ 0) 1e15$", r"\1 1e9", line) for line in lines]
 
 
+def shorted(lines):
+    """The lines without devices whose every terminal is on one net.
+
+    Such devices are the dummies, which carry no current and which the LVS
+    match drops too. The 64 npn dummies alone took a third of the time of a
+    trip search on the extracted leaves, because each HICUM instance is
+    evaluated at every iteration.
+    """
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1] in "Xx":
+            named = [index for index, word in enumerate(words) if "=" in word]
+            model = (named[0] if named else len(words)) - 1
+            if model > 2 and len(set(words[1:model])) == 1:
+                continue
+        kept.append(line)
+    return kept
+
+
 if __name__ == "__main__":
     source, target = sys.argv[1:3]
     with open(source) as file:
         lines = file.read().splitlines()
     with open(target, "w") as file:
-        file.write("\n".join(tied(merged(lines))) + "\n")
+        file.write("\n".join(shorted(tied(merged(lines)))) + "\n")
