@@ -439,6 +439,20 @@ the same as on their schematics, in 35 s against 11 s (`signoff sim` at tt).
 The delay bench gave 2.46 µs at tt on the extracted leaves, against 2.23 µs on
 the schematic, with 468 fF of wiring on QB.
 
+6.11 Dummies in the simulated netlists
+-------------------------------------
+
+The extracted bor_npn holds its 64 dummies, each an npn13G2 with every
+terminal on VSS, and ngspice evaluates each HICUM instance at every iteration.
+The trip bench at tt took 72 s with them and 47 s without them (`signoff sim`
+at tt on commit 04b10d5, with the trip search of note 4.4). tools/extracted.py
+now leaves out every device whose terminals are all on one net, the four
+resistor dummies of bor_res and the two of bor_trim too. Such a device carries
+no current, and the LVS match drops it as well. Note that the held rising
+sweep at tt then met a point where source stepping failed, and gave
+1034.47 mV with a gain of N of -0.81 V/V against 1033.3 mV before, so the
+first-cut node leaves that sweep sensitive to the solver's path (note 4.4).
+
 7 Repairs not yet in the cells
 ==============================
 
