@@ -187,15 +187,4 @@ XSI PGA D VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.9
 * holds the conveyor off until the core runs, so a dead core cannot lift N
 XSC G3 D VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-CWA A VSS 10f
-CWB B VSS 10f
-CWY Y VSS 10f
-CWX X VSS 5f
-CWN N VSS 5f
-CWPG PG VSS 20f
-CWNG NG VSS 20f
-
 .ends bor_coremos

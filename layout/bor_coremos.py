@@ -1,0 +1,310 @@
+# ------------------------------------------------------------------------------
+# bor_coremos.py    core amplifiers, mirrors, sinks and start-up
+# ------------------------------------------------------------------------------
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bor_coremos.py
+
+import math
+import os
+import re
+
+import pya
+
+SCHEMATIC = "cells/bor_coremos.spice"
+OUTPUT    = "build/gds/bor_coremos.gds"
+
+# ------------------------------------------------------------------------------
+# Placement, left to right
+# ------------------------------------------------------------------------------
+# Sizes and nets come from the schematic, and every device in it must be
+# placed exactly once. A matched array names the unit prefixes and its column
+# count; its units are counted in the schematic, laid out point-symmetric on
+# the grid and given a dummy at both ends of every column.
+
+PLAN = [
+    ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
+    ("column", ["XPT_1", "XPT_2", "XL3D", "XL3O"]),
+    ("column", ["XL2B", "XL2Y", "XL2S", "XL2T"]),
+    ("column", ["XL1D", "XC2Y", "XC2B"]),
+    ("column", ["XL1O", "XCPG", "XCD"]),
+    ("column", ["XCC2"]),                                       # own well on NZ
+    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8"]),
+    ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
+    ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
+    ("column", ["XA1B", "XA1A", "XA2B", "XA2Y"]),
+    ("column", ["XA3X", "XA3A", "XN2D", "XN2O", "XSI"]),
+    ("column", ["XYC", "XMC", "XGC", "XSC", "XSD_1", "XSD_2"]),
+]
+
+PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
+TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
+
+# ------------------------------------------------------------------------------
+# Layers and sizes (nm)
+# ------------------------------------------------------------------------------
+
+ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+LABEL_METAL3 = (30, 25)
+
+STUB        = (20, 280)     # source and drain stubs, over the lowest contacts
+GATE_HEAD   = 620           # poly above the channel for the gate contacts
+ROW_SPACE   = 1100          # from one device's channel top to the next device
+TAP_HEIGHT  = 400
+TAP_SPACE   = 1000          # from the tap to the first device
+WELL_MARGIN = 600
+GAP_MARGIN  = 1000          # from a column's edge to the nearest track
+TRACK_PITCH = 600
+TRACK_WIDTH = 300
+BUS_SPACE   = 1500
+VIA         = 190
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("bor_coremos")
+layers = {}
+
+
+def layer(info):
+    if info not in layers:
+        layers[info] = ly.layer(*info)
+    return layers[info]
+
+
+def box(info, left, bottom, right, upper):
+    top.shapes(layer(info)).insert(pya.Box(min(left, right), min(bottom, upper), max(left, right), max(bottom, upper)))
+
+
+def cut(info, x, y):
+    box(info, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def nm(text):
+    scale = {"u": 1000, "n": 1}
+    return round(float(text[:-1]) * scale[text[-1]])
+
+
+# ------------------------------------------------------------------------------
+# Schematic devices
+# ------------------------------------------------------------------------------
+
+devices = {}
+with open(SCHEMATIC) as file:
+    for line in file:
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[4] == "rhigh":
+            devices[words[0]] = {"model": "rhigh", "nets": words[1:4], "w": values["w"], "l": values["l"]}
+        else:
+            devices[words[0]] = {"model": words[5], "nets": words[1:5], "w": values["w"], "l": values["l"]}
+
+pcells = {}
+
+
+def pcell(model, width, length):
+    """The kit's PCell and its geometry: channel top, gate edges and drain contact edge."""
+    key = (model, width, length)
+    if key not in pcells:
+        name = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[model]
+        cell = ly.create_cell(name, "SG13_dev", {"w": width, "l": length, "ng": "1"})
+        activ = cell.bbox_per_layer(layer(ACTIV))
+        gate = cell.bbox_per_layer(layer(GATPOLY))
+        drain = max(shape.bbox().left for shape in cell.shapes(layer(METAL1)).each())
+        pcells[key] = {"cell": cell, "top": activ.top, "width": activ.right,
+                       "gate": (gate.left, gate.right), "drain": drain}
+    return pcells[key]
+
+
+def units(prefix):
+    names = [name for name in devices if re.fullmatch(rf"{prefix}_\d+", name)]
+    return sorted(names, key=lambda name: int(name.rsplit("_", 1)[1]))
+
+
+def symmetric(counts, total):
+    """Group names in an order that is its own reverse, so every group's centroid is the middle."""
+    counts = dict(counts, dummy=counts.get("dummy", 0) + total - sum(counts.values()))
+    ideal = [((number + 0.5) / (count // 2), name) for name, count in counts.items() for number in range(count // 2)]
+    right = [name for _, name in sorted(ideal)]
+    middle = [name for name, count in counts.items() if count % 2]
+    return right[::-1] + middle + right
+
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+# A column is a list of slots from the bottom, each (instance, model, w, l,
+# drain, gate, source). Dummies have every terminal on the column's body net.
+
+columns = []
+placed = []
+for entry in PLAN:
+    if entry[0] == "column":
+        columns.append([(name,) + tuple(devices[name][key] for key in ("model", "w", "l")) + tuple(devices[name]["nets"][:3])
+                        for name in entry[1]])
+        placed += entry[1]
+        continue
+
+    _, prefixes, count = entry
+    pools = {prefix: units(prefix) for prefix in prefixes}
+    placed += [name for pool in pools.values() for name in pool]
+    first = devices[pools[prefixes[0]][0]]
+    body = first["nets"][3]
+    total = sum(len(pool) for pool in pools.values())
+    rows = math.ceil(total / count)
+    order = symmetric({prefix: len(pool) for prefix, pool in pools.items()}, rows * count)
+    dummy = ("dummy", first["model"], first["w"], first["l"], body, body, body)
+    grid = [[dummy] for _ in range(count)]
+    for index, prefix in enumerate(order):
+        if prefix == "dummy":
+            grid[index % count].append(dummy)
+        else:
+            name = pools[prefix].pop(0)
+            grid[index % count].append((name, first["model"], first["w"], first["l"]) + tuple(devices[name]["nets"][:3]))
+    columns += [column + [dummy] for column in grid]
+
+resistors = [name for name, device in devices.items() if device["model"] == "rhigh"]
+missing = set(devices) - set(placed) - set(resistors)
+doubled = {name for name in placed if placed.count(name) > 1}
+if missing or doubled or not set(placed) <= set(devices):
+    raise SystemExit(f"placement does not cover {SCHEMATIC}: missing {sorted(missing)}, doubled {sorted(doubled)}, "
+                     f"unknown {sorted(set(placed) - set(devices))}")
+
+
+def body_net(column):
+    nets = {devices[slot[0]]["nets"][3] if slot[0] != "dummy" else slot[4] for slot in column}
+    if len(nets) != 1:
+        raise SystemExit(f"one column holds bodies on {sorted(nets)}")
+    return nets.pop()
+
+
+# ------------------------------------------------------------------------------
+# Column places and tracks
+# ------------------------------------------------------------------------------
+# Drain and gate stubs run right and source and tie stubs left, each to a
+# Metal2 track of its net in the gap beside the column. A gap holds the left
+# column's tracks and then the right column's, so stubs from the two sides
+# never meet.
+
+right_nets = [list(dict.fromkeys(net for slot in column for net in (slot[5], slot[4]))) for column in columns]
+left_nets = [list(dict.fromkeys([slot[6] for slot in column] + [body_net(column)])) for column in columns]
+track_x = {}
+places = []
+x = 0
+for index, column in enumerate(columns):
+    nets = [("right", index - 1, net) for net in (right_nets[index - 1] if index else [])]
+    nets += [("left", index, net) for net in left_nets[index]]
+    for number, key in enumerate(nets):
+        track_x[key] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
+    x += 2 * GAP_MARGIN + len(nets) * TRACK_PITCH
+    places.append(x)
+    x += max(pcell(slot[1], slot[2], slot[3])["width"] for slot in column)
+for number, net in enumerate(right_nets[-1]):
+    track_x[("right", len(columns) - 1, net)] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
+east = x + 2 * GAP_MARGIN + len(right_nets[-1]) * TRACK_PITCH
+lowest = {}
+
+
+def stub(side, index, net, y, left, bottom, right, upper):
+    """Metal1 from a terminal to its track, and the Via1 there."""
+    place = track_x[(side, index, net)]
+    if side == "right":
+        box(METAL1, left, bottom, place + 150, upper)
+    else:
+        box(METAL1, place - 150, bottom, right, upper)
+    cut(VIA1, place, y)
+    lowest[(side, index, net)] = min(lowest.get((side, index, net), y), y)
+
+
+# ------------------------------------------------------------------------------
+# Devices and ties
+# ------------------------------------------------------------------------------
+
+tops = []
+for index, column in enumerate(columns):
+    x = places[index]
+    body = body_net(column)
+    width = max(pcell(slot[1], slot[2], slot[3])["width"] for slot in column)
+    y = TAP_HEIGHT + TAP_SPACE
+    for name, model, w, l, drain, gate, source in column:
+        device = pcell(model, w, l)
+        top.insert(pya.CellInstArray(device["cell"].cell_index(), pya.Trans(x, y)))
+        channel = y + device["top"]
+        left, right = x + device["gate"][0], x + device["gate"][1]
+
+        # gate head, contacted near its right end
+        box(GATPOLY, left, channel, right, channel + GATE_HEAD)
+        for offset in (300, 660):
+            box(CONT, right - offset - 160, channel + 370, right - offset, channel + 530)
+        stub("right", index, gate, channel + 450, right - 870, channel + 320, None, channel + 580)
+        stub("right", index, drain, y + sum(STUB) // 2, x + device["drain"], y + STUB[0], None, y + STUB[1])
+        stub("left", index, source, y + sum(STUB) // 2, None, y + STUB[0], x + 230, y + STUB[1])
+        y = channel + ROW_SPACE
+    upper_tap = y - ROW_SPACE + GATE_HEAD + TAP_SPACE - 300
+    tops.append(upper_tap + TAP_HEIGHT)
+
+    # well or substrate ties at both ends, so no device is 20 um from one (LU.a)
+    for bottom in (0, upper_tap):
+        box(ACTIV, x, bottom, x + width, bottom + TAP_HEIGHT)
+        for place in range(x + 170, x + width - 330, 500):
+            box(CONT, place, bottom + 120, place + 160, bottom + 280)
+        stub("left", index, body, bottom + TAP_HEIGHT // 2, None, bottom, x + width, bottom + TAP_HEIGHT)
+        if column[0][1] != "sg13_lv_pmos":
+            box(PSD, x - 180, bottom - 180, x + width + 180, bottom + TAP_HEIGHT + 180)
+    if column[0][1] == "sg13_lv_pmos":
+        box(NWELL, x - WELL_MARGIN, -WELL_MARGIN, x + width + WELL_MARGIN, tops[-1] + WELL_MARGIN)
+
+# ------------------------------------------------------------------------------
+# Tracks and buses
+# ------------------------------------------------------------------------------
+# Metal2 tracks rise into the bus field above the columns, where each net has
+# one Metal3 bus.
+
+nets = list(dict.fromkeys(net for _, _, net in track_x))
+nets = [net for net in nets if net not in TOP_BUSES] + [net for net in TOP_BUSES if net in nets]
+bus_y = {net: max(tops) + BUS_SPACE + number * TRACK_PITCH for number, net in enumerate(nets)}
+spans = {}
+for key, place in track_x.items():
+    spans.setdefault(key[2], []).append(place)
+for key, place in track_x.items():
+    net = key[2]
+    box(METAL2, place - TRACK_WIDTH // 2, lowest[key] - 150, place + TRACK_WIDTH // 2, bus_y[net] + 150)
+    if len(spans[net]) > 1 or net in PORTS:
+        cut(VIA2, place, bus_y[net])
+
+# ------------------------------------------------------------------------------
+# Zero resistor above the buses
+# ------------------------------------------------------------------------------
+# The segment lies along x, and each head drops on Metal2 to its bus. Its
+# place is moved until neither drop comes near a track.
+
+for name in resistors:
+    first, second, _ = devices[name]["nets"]
+    segment = ly.create_cell("rhigh", "SG13_dev", {"w": devices[name]["w"], "l": devices[name]["l"], "b": "0"})
+    heads = sorted((shape.bbox() for shape in segment.shapes(layer(METAL1)).each()), key=lambda head: head.bottom)
+    height = max(bus_y.values()) + BUS_SPACE
+    for start in range(nm(devices[name]["l"]) + 2000, east, 500):
+        trans = pya.Trans(pya.Trans.R90, start, height)
+        drops = [trans * head for head in heads]
+        if all(abs(drop.center().x - place) > 1000 for drop in drops for place in track_x.values()):
+            break
+    else:
+        raise SystemExit(f"no place for {name} clear of the tracks")
+    top.insert(pya.CellInstArray(segment.cell_index(), trans))
+    for drop, net in zip(drops, (first, second)):
+        centre = drop.center()
+        cut(VIA1, centre.x, centre.y)
+        box(METAL2, centre.x - 150, bus_y[net] - 150, centre.x + 150, centre.y + 150)
+        cut(VIA2, centre.x, bus_y[net])
+        spans[net].append(centre.x)
+
+for net, xs in spans.items():
+    if len(xs) == 1 and net not in PORTS:
+        continue
+    box(METAL3, min(xs) - 150, bus_y[net] - 150, max(max(xs) + 150, min(xs) + 850), bus_y[net] + 150)
+    if net in PORTS:
+        top.shapes(layer(LABEL_METAL3)).insert(pya.Text(net, pya.Trans(min(xs), bus_y[net])))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+ly.write(OUTPUT)
