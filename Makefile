@@ -6,7 +6,7 @@ CONFIG  := signoff/artbrownout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-LEAVES  := bor_npn bor_res bor_trim
+LEAVES  := bor_npn bor_res bor_trim bor_coremos
 
 .PHONY: all typical test pytest signoff cells crossings layout clean
 
@@ -37,7 +37,10 @@ crossings:
 cells:
 	$(PYTHON) tools/arrays.py
 
-# drawn leaves, and the netlists that are simulated for them
+# drawn leaves, and the netlists that are simulated for them; the core MOS
+# leaf keeps its matched units apart
+EXTRACTED_bor_coremos := --units
+
 layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/extracted/own/%.spice)
 
 build/gds/%.gds: layout/%.py
@@ -46,7 +49,7 @@ build/gds/%.gds: layout/%.py
 build/extracted/own/%.spice: build/gds/%.gds tools/extracted.py
 	signoff extract signoff/$*.toml $* -D own_netlist= --out build/signoff/$*_extract
 	mkdir -p $(@D)
-	$(PYTHON) tools/extracted.py build/extracted/$*.spice $@
+	$(PYTHON) tools/extracted.py $(EXTRACTED_$*) build/extracted/$*.spice $@
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ VIEWS = [                   # leaf, width and height in pixels
     ("bor_npn", 640, 640),
     ("bor_res", 1600, 200),
     ("bor_trim", 900, 300),
+    ("bor_coremos", 1200, 300),
 ]
 
 for name, width, height in VIEWS:

@@ -38,6 +38,16 @@ def test_other_sizes_and_gates_stay_apart():
     assert sum("ng=1 " in line for line in extracted.merged(lines)) == 3
 
 
+def test_units_kept_apart_on_request():
+    lines = HEADER + [
+        "X0 A G VDD VDD sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=20u",
+        "X1 A G VDD VDD sg13_lv_pmos ad=1p pd=1u as=1p ps=1u w=1u l=20u",
+        ".ends cell",
+    ]
+    assert extracted.merged(lines, join=False) == lines
+    assert sum("ng=2 " in line for line in extracted.merged(lines)) == 1
+
+
 def test_npn_gets_selft_once():
     lines = HEADER + ["X0 A A VSS VSS npn13g2 nx=1", "X1 B B VSS VSS npn13g2 nx=1 selft=0", ".ends cell"]
     kept = extracted.merged(lines)

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # extracted.py    extracted netlists in the form that the benches simulate
 # ------------------------------------------------------------------------------
-"""Run: python3 tools/extracted.py MAGIC_NETLIST OWN_NETLIST"""
+"""Run: python3 tools/extracted.py [--units] MAGIC_NETLIST OWN_NETLIST"""
 
 import re
 import sys
@@ -19,8 +19,8 @@ def number(text):
     return float(match[1]) * SCALE[match[2]]
 
 
-def merged(lines):
-    """The lines with selft=0 on every npn13G2 and the parallel fingers of each MOS in one instance."""
+def merged(lines, join=True):
+    """The lines with selft=0 on every npn13G2 and, with join, the parallel fingers of each MOS in one instance."""
     fingers, kept = OrderedDict(), []
     for line in lines:
         words = line.split()
@@ -34,7 +34,7 @@ def merged(lines):
         # Magic writes one device per finger. Those fingers slowed the trip
         # search's operating point from 4 s to several minutes, so they are
         # joined again, which leaves the DC solution as it was.
-        if re.fullmatch(r"sg13_(lv|hv)_[np]mos", model):
+        if join and re.fullmatch(r"sg13_(lv|hv)_[np]mos", model):
             drain, gate, source, body = words[1:5]
             values = dict(word.split("=", 1) for word in words[6:])
             if source < drain:
@@ -68,8 +68,12 @@ def tied(lines):
 
 
 if __name__ == "__main__":
-    source, target = sys.argv[1:3]
+    # --units keeps matched units apart, since units joined into one instance
+    # share one mismatch draw
+    arguments = sys.argv[1:]
+    join = "--units" not in arguments
+    source, target = [argument for argument in arguments if argument != "--units"]
     with open(source) as file:
         lines = file.read().splitlines()
     with open(target, "w") as file:
-        file.write("\n".join(tied(merged(lines))) + "\n")
+        file.write("\n".join(tied(merged(lines, join))) + "\n")
