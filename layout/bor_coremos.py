@@ -21,18 +21,18 @@ OUTPUT    = "build/gds/bor_coremos.gds"
 # the grid and given a dummy at both ends of every column.
 
 PLAN = [
-    ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
-    ("column", ["XPT_1", "XPT_2", "XL3D", "XL3O"]),
+    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8"]),
+    ("column", ["XCC2"]),                                       # own well on NZ
     ("column", ["XL2B", "XL2Y", "XL2S", "XL2T"]),
     ("column", ["XL1D", "XC2Y", "XC2B"]),
     ("column", ["XL1O", "XCPG", "XCD"]),
-    ("column", ["XCC2"]),                                       # own well on NZ
-    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8"]),
+    ("column", ["XPT_1", "XPT_2", "XL3D", "XL3O"]),
+    ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
     ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
-    ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
-    ("column", ["XA1B", "XA1A", "XA2B", "XA2Y"]),
-    ("column", ["XA3X", "XA3A", "XN2D", "XN2O", "XSI"]),
     ("column", ["XYC", "XMC", "XGC", "XSC", "XSD_1", "XSD_2"]),
+    ("column", ["XA3X", "XA3A", "XN2D", "XN2O", "XSI"]),
+    ("column", ["XA1B", "XA1A", "XA2B", "XA2Y"]),
+    ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
 ]
 
 PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
@@ -48,14 +48,16 @@ LABEL_METAL3 = (30, 25)
 
 STUB        = (20, 280)     # source and drain stubs, over the lowest contacts
 GATE_HEAD   = 620           # poly above the channel for the gate contacts
+HEAD_WIDTH  = 1000
 ROW_SPACE   = 1100          # from one device's channel top to the next device
 TAP_HEIGHT  = 400
 TAP_SPACE   = 1000          # from the tap to the first device
 WELL_MARGIN = 600
 GAP_MARGIN  = 1000          # from a column's edge to the nearest track
-TRACK_PITCH = 600
+TRACK_PITCH = 900
 TRACK_WIDTH = 300
 BUS_SPACE   = 1500
+BUS_PITCH   = 1200          # wider than the tracks, to keep the coupling between long buses low
 VIA         = 190
 
 ly = pya.Layout()
@@ -233,8 +235,9 @@ for index, column in enumerate(columns):
         channel = y + device["top"]
         left, right = x + device["gate"][0], x + device["gate"][1]
 
-        # gate head, contacted near its right end
-        box(GATPOLY, left, channel, right, channel + GATE_HEAD)
+        # gate head, a pad at the gate's right end; a head across a 20 um gate
+        # put 4 fF of poly on NG for each sink unit
+        box(GATPOLY, max(left, right - HEAD_WIDTH), channel, right, channel + GATE_HEAD)
         for offset in (300, 660):
             box(CONT, right - offset - 160, channel + 370, right - offset, channel + 530)
         stub("right", index, gate, channel + 450, right - 870, channel + 320, None, channel + 580)
@@ -263,7 +266,7 @@ for index, column in enumerate(columns):
 
 nets = list(dict.fromkeys(net for _, _, net in track_x))
 nets = [net for net in nets if net not in TOP_BUSES] + [net for net in TOP_BUSES if net in nets]
-bus_y = {net: max(tops) + BUS_SPACE + number * TRACK_PITCH for number, net in enumerate(nets)}
+bus_y = {net: max(tops) + BUS_SPACE + number * BUS_PITCH for number, net in enumerate(nets)}
 spans = {}
 for key, place in track_x.items():
     spans.setdefault(key[2], []).append(place)
