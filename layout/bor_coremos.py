@@ -21,22 +21,25 @@ OUTPUT    = "build/gds/bor_coremos.gds"
 # the grid and given a dummy at both ends of every column.
 
 PLAN = [
-    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8"]),
+    ("column", ["XCPG", "XPT_1", "XPT_2"]),
+    ("column", ["XL1D"]),                                       # core amplifier
+    ("column", ["XL1O"]),
+    ("column", ["XA1B", "XA1A"]),
+    ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
+    ("column", ["XA2B", "XA2Y", "XN2D", "XN2O"]),               # extraction amplifier
+    ("column", ["XL2B", "XL2Y", "XL2S", "XL2T", "XC2Y", "XC2B"]),
     ("column", ["XCC2"]),                                       # own well on NZ
-    ("column", ["XL2B", "XL2Y", "XL2S", "XL2T"]),
-    ("column", ["XL1D", "XC2Y", "XC2B"]),
-    ("column", ["XL1O", "XCPG", "XCD"]),
-    ("column", ["XPT_1", "XPT_2", "XL3D", "XL3O"]),
     ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
     ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
-    ("column", ["XYC", "XMC", "XGC", "XSC", "XSD_1", "XSD_2"]),
-    ("column", ["XA3X", "XA3A", "XN2D", "XN2O", "XSI"]),
-    ("column", ["XA1B", "XA1A", "XA2B", "XA2Y"]),
-    ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
+    ("column", ["XYC", "XSC", "XSI", "XSD_1", "XSD_2"]),        # start-up
+    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8", "XCD"]),
+    ("column", ["XA3X", "XA3A", "XMC", "XGC"]),                 # conveyor
+    ("column", ["XL3D", "XL3O"]),
 ]
 
 PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
 TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
+LOW_BUSES = ["Y", "N", "X"] # lowest, so their tracks stay short; little else loads these nodes
 
 # ------------------------------------------------------------------------------
 # Layers and sizes (nm)
@@ -265,7 +268,8 @@ for index, column in enumerate(columns):
 # one Metal3 bus.
 
 nets = list(dict.fromkeys(net for _, _, net in track_x))
-nets = [net for net in nets if net not in TOP_BUSES] + [net for net in TOP_BUSES if net in nets]
+nets = ([net for net in LOW_BUSES if net in nets] + [net for net in nets if net not in TOP_BUSES + LOW_BUSES]
+        + [net for net in TOP_BUSES if net in nets])
 bus_y = {net: max(tops) + BUS_SPACE + number * BUS_PITCH for number, net in enumerate(nets)}
 spans = {}
 for key, place in track_x.items():
