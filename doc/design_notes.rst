@@ -266,23 +266,25 @@ the restorer cannot sit safely between the two. This item is open.
 6 Layout
 ========
 
-The npn pair, the resistor array and the trim leaf are drawn by the KLayout
-scripts in layout/, and `make layout` writes their GDS to build/gds/. Each leaf
-has its own sign-off configuration (signoff/bor_npn.toml, signoff/bor_res.toml
-and signoff/bor_trim.toml), which runs the kit's DRC deck, the LVS match, the
-extraction and one row on the extracted netlist at tt, ss_cold and ff_hot. The
-runs in this section are on the layout unless the schematic is named. The
-leaves measure as follows in `signoff run` of each configuration.
+The npn pair, the resistor array, the core MOS leaf and the trim leaf are
+drawn by the KLayout scripts in layout/, and `make layout` writes their GDS to
+build/gds/. Each leaf has its own sign-off configuration (signoff/bor_npn.toml,
+signoff/bor_res.toml, signoff/bor_coremos.toml and signoff/bor_trim.toml),
+which runs the kit's DRC deck, the LVS match, the extraction and one row on the
+extracted netlist at tt, ss_cold and ff_hot. The runs in this section are on
+the layout unless the schematic is named. The leaves measure as follows in
+`signoff run` of each configuration.
 
 .. table::
 
-   ======== ================= ============ ======= ====================== ===========================
-   Leaf     Size (µm)         Area (µm²)   DRC     LVS                    Own row, worst corner
-   ======== ================= ============ ======= ====================== ===========================
-   bor_npn  116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
-   bor_res  518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
-   bor_trim 116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
-   ======== ================= ============ ======= ====================== ===========================
+   =========== ================= ============ ======= ====================== ===========================
+   Leaf        Size (µm)         Area (µm²)   DRC     LVS                    Own row, worst corner
+   =========== ================= ============ ======= ====================== ===========================
+   bor_npn     116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
+   bor_res     518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
+   bor_trim    116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
+   bor_coremos 547.84 × 76.42    41866        clean   113 devices, 11 ports  P2/PJ 2.6613 (ff_hot)
+   =========== ================= ============ ======= ====================== ===========================
 
 The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
 outline (6.70 µm × 7.11 µm) so that neighbours abut. The inner 15 × 15 form
@@ -292,7 +294,9 @@ contacts, so each ring is contacted and tied to VSS. Emitters and rings go to
 VSS on Metal2 row strips, and each device reaches its collector track (A or QB)
 on Metal3 through stacked vias. The extraction holds all 289 devices, and the
 LVS match drops the 64 shorted dummies. Extracted wiring adds 91 fF to A and
-468 fF to QB.
+468 fF to QB. The planted layout fault of signoff/bor_npn.toml
+(tests/faults/npn_unit_on_a.patch) puts the Q2 unit above Q1 on the A track,
+which the LVS match refuses.
 
 The resistor array is one row of 265 rhigh segments (w=1u l=38u) between two
 dummies at each end, at a pitch of 1.9 µm. The centre segment is RL, the right
@@ -311,6 +315,40 @@ T4 and HA) runs to the bypass switches below. The switches are the kit's PMOS
 PCell with 16, 8, 4, 2 and 1 fingers of 10 µm in one n-well with its own tie.
 The segment lengths and finger counts are constants at the top of the script.
 
+The core MOS leaf places the kit's sg13_lv_nmos, sg13_lv_pmos and rhigh PCells
+in one row of columns, each with a well or substrate tie at both ends. The
+script reads the nets and sizes from cells/bor_coremos.spice, and the table at
+its top names the devices of each column and the unit prefixes of each matched
+array, so a changed schematic needs an edit of that table only. The script stops
+if a device of the schematic is left out or placed twice. The matched arrays
+are listed in the table below.
+
+.. table::
+
+   ========== ========================== ============ ==========================
+   Array      Units                      Grid         Gate net
+   ========== ========================== ============ ==========================
+   Mirror     P1 8, P2 8, P3 8, PJ 3     3 × 9        PG
+   Sinks      XMS 4, XMN 28              4 × 8        NG
+   Tails      XTB 2, XT1 5, XT2 4, XT3 4 3 × 5        TB
+   ========== ========================== ============ ==========================
+
+Each array's order along the grid is its own reverse, so the grid's point
+reflection maps every group onto itself and every centroid lies at the grid
+centre. The odd group (PJ, XT1) takes the centre unit, and every column has a
+dummy at both ends with all its terminals on the body net. Drain and gate stubs
+run on Metal1 to Metal2 tracks in the gap to the right of a column, and source
+and tie stubs to the gap on its left. A gap keeps the tracks of its two columns
+apart, so stubs from the two sides never meet. The tracks rise to one Metal3
+bus per net above the columns, and the zero resistor (RZ) lies along the top
+with its heads dropped onto the NZ and NG buses. LVS matches 113 devices after
+the 20 dummies are dropped. The extracted netlist keeps every unit as its own
+instance (tools/extracted.py --units), since units joined into one instance
+share one mismatch draw, and it ties the body of RZ through 1 Gohm as in note
+6.8. The own row holds the P2 to PJ current ratio within 0.5 % of the drawn
+8/3, with the drains held at the diode's voltage. The same bench prints the XMN
+to XMS ratio, 6.978 to 7.000 over the corners.
+
 The views below are drawn from the GDS.
 
 .. Written by layout/snapshot.py after make layout.
@@ -328,6 +366,10 @@ The views below are drawn from the GDS.
    :width: 70%
 
    bor_trim
+
+.. figure:: layout_bor_coremos.png
+
+   bor_coremos
 
 6.1 Metal2 pads under the npn vias
 ----------------------------------
@@ -438,6 +480,62 @@ back to a transient one. With the search of note 4.3 the trip bench gave
 the same as on their schematics, in 35 s against 11 s (`signoff sim` at tt).
 The delay bench gave 2.46 µs at tt on the extracted leaves, against 2.23 µs on
 the schematic, with 468 fF of wiring on QB.
+
+6.11 Latch-up tie distance in the core MOS leaf
+-----------------------------------------------
+
+The first DRC run of bor_coremos reported LU.a (P+ Activ in an n-well within
+20 µm of an n-well tie) 13 times, at the upper devices of the PMOS columns,
+which then had a tie at the bottom only. Every column now has a tie at both
+ends. A column of both w=20u loads (XL1D and XL1O) still broke the rule in its
+middle, so each of them has a column of its own.
+
+6.12 Sink leakage in the mirror bench
+-------------------------------------
+
+The first run of the mirror_ratio bench gave a P2 to PJ ratio of 2.6942 on the
+schematic at tt, 1 % above 8/3. P2 delivered the diode's 240.0 nA, but 0.9 nA
+of the PJ current flowed into the 28 XMN units, which were off with NG at VSS
+and 0.5 V on their drains. The bench now holds NG at -0.3 V while it measures
+the mirror, which gave 2.6658 at tt, 2.6665 at ss_cold and 2.6624 at ff_hot on
+the schematic.
+
+6.13 Wire loads of the core MOS leaf
+------------------------------------
+
+The first cut of bor_coremos ran every net to one Metal3 bus at a pitch of
+0.6 µm across a 511 µm row, with a poly head across the full width of every
+gate. The extraction put 200 to 240 fF on A, B, Y, N, PG and NG, against the
+10 to 20 fF of the estimated loads it replaced, and 21 fF between NGA and D2T,
+the output and mirror node of the extraction amplifier. The loop bench then
+gave a phase margin of the extraction loop of 41.4° at ss_cold and 1.32 V,
+against 45.6° with the estimated loads (`signoff sim` at ss_cold on commit
+31a2637). The following changes were made:
+
+- the gate heads are 1 µm pads at the right end of each gate, which removed
+  4 fF of poly per sink unit from NG,
+- the amplifiers sit beside their loads and tails, and the mirror beside the
+  sinks, so the local nets have short buses,
+- tracks are 0.9 µm and buses 1.2 µm apart,
+- the buses of Y, N and X lie lowest in the bus field, so their tracks stay
+  short, and the zero resistor is centred over the NG and NZ tracks,
+- a VSS track lies beside every NGA track.
+
+The extraction now gives 105 fF on Y, 65 fF on N, 12 fF on X, 155 fF on NG and
+177 fF on PG. Of NG's load, 129 fF is to VSS, most of it the poly end caps of
+the 34 sink gates (w=0.5u l=20u), which no placement removes. Before the
+resistor was centred and NGA shielded, the phase margin was 44.7° at ss_cold
+and 1.32 V (commit b4d5a9e). Runs with the loads of single nets removed from
+that netlist gave 46.2° without those of NG and NGA and 44.2° without those of
+Y, and with the resistor centred, 45.3° without those of D2T. The margin is
+set mainly by the gate end caps on NG. The shield halved the coupling of NGA
+to D2T to 5.3 fF.
+
+The trip bench at tt gave 1002.8 mV and 1033.4 mV with the extracted
+bor_coremos, the values of the schematic (on the placement of commit
+b4d5a9e before its bus order was changed). On the first cut
+its held rising sweep did not cross inside the bracket, and that cut was not
+run again.
 
 7 Repairs not yet in the cells
 ==============================
