@@ -39,7 +39,6 @@ PLAN = [
 
 PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
 TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
-SHIELDED  = ["NGA"]         # a VSS track beside it, since 10 fF to its mirror node D2T cost 0.6 deg at ss_cold
 LOW_BUSES = ["Y", "N", "X"] # lowest, so their tracks stay short; little else loads these nodes
 
 # ------------------------------------------------------------------------------
@@ -193,31 +192,22 @@ def body_net(column):
 # column's tracks and then the right column's, so stubs from the two sides
 # never meet.
 
-def right_keys(index):
-    """Track keys of a column's drain and gate nets, a shielded amplifier output last."""
-    nets = list(dict.fromkeys(net for slot in columns[index] for net in (slot[5], slot[4])))
-    keys = [("right", index, net) for net in nets if net not in SHIELDED]
-    for net in SHIELDED:
-        if net in nets:
-            keys += [("shield", index, "VSS", net), ("right", index, net)]
-    return keys
-
-
+right_nets = [list(dict.fromkeys(net for slot in column for net in (slot[5], slot[4]))) for column in columns]
 left_nets = [list(dict.fromkeys([slot[6] for slot in column] + [body_net(column)])) for column in columns]
 track_x = {}
 places = []
 x = 0
 for index, column in enumerate(columns):
-    nets = right_keys(index - 1) if index else []
+    nets = [("right", index - 1, net) for net in (right_nets[index - 1] if index else [])]
     nets += [("left", index, net) for net in left_nets[index]]
     for number, key in enumerate(nets):
         track_x[key] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
     x += 2 * GAP_MARGIN + len(nets) * TRACK_PITCH
     places.append(x)
     x += max(pcell(slot[1], slot[2], slot[3])["width"] for slot in column)
-for number, key in enumerate(right_keys(len(columns) - 1)):
-    track_x[key] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
-east = x + 2 * GAP_MARGIN + len(right_keys(len(columns) - 1)) * TRACK_PITCH
+for number, net in enumerate(right_nets[-1]):
+    track_x[("right", len(columns) - 1, net)] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
+east = x + 2 * GAP_MARGIN + len(right_nets[-1]) * TRACK_PITCH
 lowest = {}
 
 
@@ -277,7 +267,7 @@ for index, column in enumerate(columns):
 # Metal2 tracks rise into the bus field above the columns, where each net has
 # one Metal3 bus.
 
-nets = list(dict.fromkeys(key[2] for key in track_x))
+nets = list(dict.fromkeys(net for _, _, net in track_x))
 nets = ([net for net in LOW_BUSES if net in nets] + [net for net in nets if net not in TOP_BUSES + LOW_BUSES]
         + [net for net in TOP_BUSES if net in nets])
 bus_y = {net: max(tops) + BUS_SPACE + number * BUS_PITCH for number, net in enumerate(nets)}
@@ -286,7 +276,7 @@ for key, place in track_x.items():
     spans.setdefault(key[2], []).append(place)
 for key, place in track_x.items():
     net = key[2]
-    box(METAL2, place - TRACK_WIDTH // 2, lowest.get(key, 0) - 150, place + TRACK_WIDTH // 2, bus_y[net] + 150)
+    box(METAL2, place - TRACK_WIDTH // 2, lowest[key] - 150, place + TRACK_WIDTH // 2, bus_y[net] + 150)
     if len(spans[net]) > 1 or net in PORTS:
         cut(VIA2, place, bus_y[net])
 
