@@ -283,7 +283,7 @@ the layout unless the schematic is named. The leaves measure as follows in
    bor_npn     116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
    bor_res     518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
    bor_trim    116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
-   bor_coremos 547.84 × 76.42    41866        clean   113 devices, 11 ports  P2/PJ 2.6613 (ff_hot)
+   bor_coremos 605.34 × 64.22    38875        clean   113 devices, 11 ports  P2/PJ 2.6613 (ff_hot)
    =========== ================= ============ ======= ====================== ===========================
 
 The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
@@ -518,24 +518,28 @@ against 45.6° with the estimated loads (`signoff sim` at ss_cold on commit
   sinks, so the local nets have short buses,
 - tracks are 0.9 µm and buses 1.2 µm apart,
 - the buses of Y, N and X lie lowest in the bus field, so their tracks stay
-  short, and the zero resistor is centred over the NG and NZ tracks,
-- a VSS track lies beside every NGA track.
+  short, and the zero resistor is centred over the NG and NZ tracks.
 
 The extraction now gives 105 fF on Y, 65 fF on N, 12 fF on X, 155 fF on NG and
 177 fF on PG. Of NG's load, 129 fF is to VSS, most of it the poly end caps of
-the 34 sink gates (w=0.5u l=20u), which no placement removes. Before the
-resistor was centred and NGA shielded, the phase margin was 44.7° at ss_cold
-and 1.32 V (commit b4d5a9e). Runs with the loads of single nets removed from
-that netlist gave 46.2° without those of NG and NGA and 44.2° without those of
-Y, and with the resistor centred, 45.3° without those of D2T. The margin is
-set mainly by the gate end caps on NG. The shield halved the coupling of NGA
-to D2T to 5.3 fF.
+the 34 sink gates (w=0.5u l=20u), which no placement removes. The phase
+margin is 44.7° at ss_cold and 1.32 V (`signoff sim` of the loop bench at
+ss_cold on commit e35dae5), below the 45° of the stability rows, which are
+listed as pending. At 1.32 V the same layout gives 46.6° at tt and 50.6° at
+ff_hot. Runs with the loads of single nets
+removed from the netlist of commit b4d5a9e gave 46.2° without those of NG and
+NGA and 44.2° without those of Y, and 45.3° without those of D2T once the
+resistor was centred. The margin is therefore set mainly by the gate end caps
+on NG, and in part by 10.6 fF between NGA and D2T, where the two tracks and
+buses run side by side. A VSS track beside every NGA track halved that
+coupling, but with it the loop bench at ss_cold and 1.32 V ran past its
+5 minute limit twice, so it was taken out again. The sink units and the
+compensation belong to the cell, not to the layout, and are left as they are.
 
 The trip bench at tt gave 1002.8 mV and 1033.4 mV with the extracted
-bor_coremos, the values of the schematic (on the placement of commit
-b4d5a9e before its bus order was changed). On the first cut
-its held rising sweep did not cross inside the bracket, and that cut was not
-run again.
+bor_coremos, the values of the schematic (`signoff sim` at tt on commit
+e35dae5). On the first cut its held rising sweep did not cross inside the
+bracket, and that cut was not run again.
 
 7 Repairs not yet in the cells
 ==============================
