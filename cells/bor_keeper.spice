@@ -7,13 +7,15 @@
 * ------------------------------------------------------------------------------
 * Headroom detector
 * ------------------------------------------------------------------------------
-* One mirror unit (I_P/8) against 5/3 of a PTAT sink unit. DL falls once the
-* extracted PTAT current reaches 0.6 of the mirror unit, against 0.77 at
-* ss_cold and 1.24 at ff_hot in a running core. Below the core's headroom,
-* or in a core on its resistors, the PTAT share collapses and DL stays high.
-XDM    DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-* one device of about 5/3 unit, to keep the load on NG small
-XDS    DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=12u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+* Two mirror units (I_P/4) against three PTAT sink units. DL falls once one
+* sink unit carries 2/3 of one mirror unit, against 0.77 at ss_cold, 1.02 at
+* tt and 1.24 at ff_hot in a running core. Below the core's headroom, or in
+* a core on its resistors, the PTAT share collapses and DL stays high.
+XDM_1  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XDM_2  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XDS_1  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XDS_2  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XDS_3  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 * gate capacitor to VDD lifts DL with a fast supply ramp
 XCDL   VDD   DL    VDD   VDD sg13_lv_pmos w=2u    l=2u   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XDP    DLB   DL    VDD   VDD sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
