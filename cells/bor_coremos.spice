@@ -182,19 +182,20 @@ XSD_1 D NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSD_2 D NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gate capacitor to VDD lifts D with a fast supply ramp
 XCD VDD D VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* kick control: three mirror units on PG against a reference drawn only
-* while D is high. The kick stops once I_P reaches about 1.2 times nominal at
-* tt (2.2 at ss_cold, 0.6 at ff_hot), so it cannot drive the mirror far past
-* its operating point.
-XKM K PG VDD VDD sg13_lv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XKR1 K D kr_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKR2 kr_1 D kr_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKR3 kr_2 D kr_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKR4 kr_3 D VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKP KB K VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XKN KB K VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* kick, pulls PG down while KB is high
-XSI PGA KB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* D buffered, so that the kick's long gates do not load D against its
+* gate capacitor on a fast ramp
+XDI_P DI D VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDI_N DI D VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDK_P DK DI VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XDK_N DK DI VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* Kick on PG while D is high, four long NMOS in series. About 110 nA at tt,
+* 130 nA at ss_cold and 80 nA at ff_hot with D at 1.2 V, below what the core
+* amplifier can source, so the kick cannot run the mirror far past its
+* operating point.
+XSI_1 PGA DK si_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSI_2 si_1 DK si_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSI_3 si_2 DK si_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSI_4 si_3 DK VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * holds the conveyor off until the core runs, so a dead core cannot lift N
 XSC G3 D VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
