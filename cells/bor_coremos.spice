@@ -186,9 +186,6 @@ XCD VDD D VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gate capacitor on a fast ramp
 XDI_P DI D VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDI_N DI D VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* Once D has fallen it is held low, so the kick cannot return while the core
-* rings after its first overshoot and restart the keeper's timer
-XDL D DI VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDK_P DK DI VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDK_N DK DI VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * Kick on PG while D is high, four long NMOS in series. About 110 nA at tt,

@@ -31,7 +31,7 @@ XTS1   T     NG    TS1   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=
 XTS2   TS1   NG    TS2   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XTS3   TS2   NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 * gate capacitor to VDD, inverted over the last half of the discharge
-XCT    VDD   T     VDD   VDD sg13_lv_pmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XCT    VDD   T     VDD   VDD sg13_lv_pmos w=7u    l=7u   as=2.38p  ad=2.38p  ps=14.7u pd=14.7u
 XTP    TD    T     VDD   VDD sg13_lv_pmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 XTN    TD    T     VSS   VSS sg13_lv_nmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
