@@ -83,6 +83,37 @@ and shifts the trip by that current times R_L. Start-up node D now holds the
 conveyor gate low until the core runs, and the override on N has since been
 removed (note 3.3).
 
+1.10 Start-up kick
+------------------
+
+The kick on PG is four long NMOS in series (w=0.15u l=50u each), whose gates
+are driven from D through two inverters. With its gates at 1.2 V the stack
+sinks about 110 nA at tt, 130 nA at ss_cold and 80 nA at ff_hot, which the core
+amplifier can overcome once the core runs. The kick ends when D falls, as
+before. The run of each design below is a `signoff sim` startup run on the
+1 µs ramp at ss_cold.
+
+- In the first cut the kick was one NMOS of w=0.15u l=10u with its gate on D.
+  With D at VDD it sank about 2 µA, far more than the 150 nA that the amplifier
+  can source, and the run
+  on commit 04b10d5 stopped at 43.3 µs with a time step too small in the npn
+  array.
+- A kick driven through an inverter from a node where three mirror units beat
+  a reference drawn only while D is high gave ok = 1 with 0.08 % drift (commit
+  be126b4). With it the macro had no operating point at 0.9 V at ss_cold, as
+  gmin and source stepping failed and the solver stopped on node A, and the
+  rising sweep of the trip bench ran past 10 minutes. The same point with the
+  first-cut start-up converged in 3.5 s. The comparator and inverter put a
+  second loop of high gain around the core, so that kick was dropped.
+- The stack with its gates on D itself gave 13.8 % drift. Its 30 µm² of gate
+  held D at 0.37 V at the end of the ramp against the 4 µm² capacitor to VDD,
+  so the kick started only as the weak pull-up lifted D and the core started
+  at about 30 µs. D is now buffered.
+
+With the buffered stack (commit 635ed17) the startup bench gave ok = 1 at
+ss_cold with -0.34 % drift on the 1 µs ramp and 0.0005 % on the 100 µs ramp,
+and the operating point at 0.9 V converged in 5 s.
+
 2 Leg
 =====
 
@@ -134,6 +165,59 @@ threshold. A longer timer (10 µm × 10 µm capacitor, release at 48 µs) still
 released. The keeper now drives HOLD into the buffer, where an NMOS holds the
 Schmitt output in reset, and N is left at its own level. The same transient
 then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
+
+3.4 Headroom detector
+---------------------
+
+The keeper releases on the core's own state, not on a supply level. Two mirror
+units on PG (I_P/4) pull the detector node DL up against three PTAT sink units
+on NG, so DL falls once one sink unit carries more than 2/3 of one mirror unit.
+In a running core that ratio is 0.77 at ss_cold, 1.02 at tt and 1.24 at
+ff_hot. It collapses when the core runs out of headroom, and it is near zero in
+a core that runs on its resistors, so DL then stays high and HOLD is asserted.
+After DL falls the settle timer of note 3.2 must also run out. The detector
+needs the gate line PG, which is a port of bor_keeper.
+
+The table below gives, for each corner, the ratio of one sink unit's current
+to one mirror unit's in a running core at 1.2 V, and the supply below which
+that ratio falls under 2/3, from a DC sweep of the unit currents from 1.2 V
+down (scratch deck on the schematic, commit 04b10d5, whose core the keeper
+leaves unchanged). The falling trips are from `signoff sim` trip runs on
+commit b929bf0.
+
+.. table::
+
+   ========= ================ ======================= ===================
+   Corner    Ratio at 1.2 V   Hold ends below (V)     Falling trip (mV)
+   ========= ================ ======================= ===================
+   tt        1.02             0.69                    1002.4
+   ss_cold   0.77             0.86                    993.5
+   ff_hot    1.24             under 0.60              FFTRIP
+   ========= ================ ======================= ===================
+
+A DC sweep of the macro at tt on commit be126b4, whose detector was a single
+sink of 5/3 unit, showed HOLD low from 1.2 V down to 0.72 V and asserted from
+0.70 V, so HOLD does not move inside the trip window there.
+
+The first fixed detector (a VBE + VGS stack) held reset up to 1.139 V at
+ss_cold, above the falling trip, and its threshold lay below 0.36 V at ff_hot,
+so no single stack served both corners.
+
+Two faults were met on the way.
+
+- A single sink of w=0.5u l=12u, meant as 5/3 of a unit, left DL at 0.63 V and
+  HOLD asserted at 1.12 V at ss_cold (operating point on commit be126b4), and
+  the trip bench ran past its 10 minute limit there. The shorter device
+  carries less than its W/L suggests. The detector now uses matched units
+  only.
+- With the 7 µm × 7 µm timer the core at ss_cold rings for about 35 µs after a
+  1 µs ramp, and each dip of the PTAT current lifts DL and restarts the timer.
+  NRST was then released about 65 µs after the ramp. A 5 µm × 5 µm timer
+  released it at about 58 µs but let the early case of the hold bench release
+  (100 %). Holding D low once it had fallen damped the ringing, but it made
+  the operating point of the held trip sweep at 0.9 V fail at ss_cold, and a
+  kick of half the current rang longer. The timer stays at 7 µm × 7 µm, and
+  the release within 50 µs at ss_cold is open (note 5.2).
 
 4 Simulation
 ============
@@ -213,8 +297,29 @@ The other runs show a fault of the circuit. In sample 1 the coarse sweep saw
 NRST rise at 0.962 V on the way up, below that sample's falling trip of
 991.45 mV, as the first-cut keeper let go, and the held sweep found no rising
 trip inside that bracket. The first-cut search reported a trip for such a
-sample. trip_sigma is listed until the keeper of section 7.2 or another repair
-removes the early release.
+sample. The headroom detector of note 3.4 replaces that keeper.
+
+4.6 Held rising sweep at ss_cold and ff_hot
+-------------------------------------------
+
+With the headroom detector the trip bench reached the rising trip at ss_cold
+for the first time. In the `signoff sim` trip run at ss_cold on commit b929bf0
+the falling trip was 993.5 mV and the rising bracket 1017.0 mV, but the held
+rising sweep stopped at 1.0169 V, where the buffer flips. Gmin stepping,
+source stepping and the transient operating point all failed, the solver
+stopping in npn Q1, and the sweeps on the shifted grids failed at their first
+point. The same run with the first-cut start-up failed at the same point, and
+so did a run in which the bench held HOLD at VSS through 10 Ω during the held
+sweep, so neither the start-up nor a flip of HOLD causes it. The hold bench at
+ss_cold, which sweeps the rising edge only, found the rising trip at
+1016.8 mV with the same cells (commit 635ed17).
+
+At ff_hot the function bench on commit b929bf0 bracketed the rising trip at
+1055.0 mV, the held sweep crossed at 1057.2 mV, outside the bracket, and the
+shifted grids failed in the solver. The trip bench had given 1066.1 mV on
+commit be126b4. At tt the held sweeps met no fold (1002.4 mV and 1033.0 mV on
+commit b929bf0, no point refused). The held circuit's fold where the buffer
+flips is a matter for the decision node and buffer, and this item is open.
 
 5 Open items
 ============
@@ -232,30 +337,17 @@ showed NG dipping by 14 mV after the step, which cuts the PTAT sink by a
 quarter while N must fall. The clean-clone CI run of commit f6e655f gave
 2.23 µs at tt and 2.44 µs at ff_hot. This item is open.
 
-5.2 Supply detector at ff_hot
+5.2 Keeper release at ss_cold
 -----------------------------
 
-On the 100 µs ramp the detector output DL crossed mid-rail between 0.72 and
-0.84 V of supply at tt. At ff_hot DL was already low (54 mV) at a supply of
-0.36 V, so the detector threshold lies below 0.36 V and the detector does
-nothing at that corner. The hold then comes from the settle timer alone. A DC
-sweep of candidate detector stacks showed a VBE + VGS stack spanning about 0.9
-to 1.1 V at ss_cold and 0.5 to 0.7 V at ff_hot, so one stack cannot reach the
-threshold of about 0.93 V at -40 C given in the artbrownout architecture,
-section 6 (Sequences), and still sit above the dead zone of the core at ff_hot
-(about 0.6 to 0.65 V of supply). The final sizes were not swept per corner.
-This item is open.
+The hold bench requires NRST to be released within 50 µs after the 1 µs ramp
+to 1.2 V. At ss_cold the core rings for about 35 µs after the ramp (note 3.4),
+and the settle timer, discharged by a third of a PTAT sink unit, runs about
+another 30 µs there. The run listed in note 3.4 released NRST too late, while
+the early case held. A faster-settling start-up of the core, or a timer that
+starts only once the core has settled, is needed. This item is open.
 
-5.3 Supply detector at ss_cold
-------------------------------
-
-At ss_cold a DC sweep showed HOLD asserted up to 1.139 V, above the falling
-trip, so the trip and function benches found the macro never released below
-1.12 V. The NMOS diode of the detector (w=0.15u l=10u) adds too much VGS in the
-cold. With w=4u l=0.5u a DC sweep put the threshold at 0.94 V at ss_cold and
-0.61 V at tt. That change is not yet in the cell, and this item is open.
-
-5.4 Low level of N near the trip
+5.3 Low level of N near the trip
 --------------------------------
 
 On the slow ramp at ff_hot, N sat at 0.16 to 0.2 V below the trip rather than at
@@ -442,9 +534,9 @@ the schematic, with 468 fF of wiring on QB.
 7 Repairs not yet in the cells
 ==============================
 
-Two repairs were designed against the first-cut cells and simulated on their
-own, but are not in the cells of this release, because each broke a bench that
-runs today when it was joined with the rest. Their figures are from
+One repair was designed against the first-cut cells and simulated on its own,
+but is not in the cells of this release, because it broke benches that run
+today when it was joined with the rest. Its figures are from
 `signoff sim` runs and scratch decks on the schematic.
 
 7.1 Cascoded decision node, first attempt
@@ -470,30 +562,3 @@ the delay bench at tt failed its operating point with "timestep too small", and
 the extraction loop had 43.7° of phase margin at tt and 1.0 V. The trip still
 moved +19.5 mV from 27 to 85 C at tt, and the split of its terms against
 temperature was not made.
-
-7.2 Keeper on the core's PTAT share, first attempt
---------------------------------------------------
-
-The fixed VBE + VGS detector was replaced by one mirror unit (I_P/8) against
-5/3 PTAT sink units, so that the hold ends when the extracted PTAT current has
-reached a set share of the core current. The start-up kick on PG was made an
-NMOS driven through an inverter and switched off by a mirror unit beating a
-reference drawn only while D is high, and an NMOS tied A to B while D was high.
-This removed the start-up ringing at ss and -40 C, where the kick had driven the
-mirror to four to five times its current and the core cycled every 9 µs.
-
-With it the startup bench gave ok = 1 at tt, ss_cold and ff_hot on both ramps
-(drift 0.02 % at ss_cold on the 1 µs ramp, against 39 % on the first cut), and
-the function bench gave ok = 1 at all three corners, with 1.40 % in the early
-case at ss_cold. The trip bench gave 993.46 mV and 1016.8 mV at ss_cold. DC
-sweeps from 1.2 V down put the hold's end at 0.69 V at tt, 0.85 V at ss_cold,
-0.53 V at ff_hot and 0.87 V at fs and -40 C, at least 100 mV below the falling
-trip wherever it was swept, but the decision node failed at the same 0.85 V at
-ss_cold.
-
-Joined with the cells of this release, the held rising sweep of the trip bench
-at tt crossed a fold of its own. Three points near the flip were recorded off
-the supply path after source stepping failed, the path check refused them, and
-the run passed its 5 minute limit on the repeated grids. The loop bench gave
-44.86° at ss_cold and 1.32 V, below 45°, against 45.6° without the change. The
-keeper therefore stays as in the first cut, and its rows stay listed.

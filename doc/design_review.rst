@@ -175,12 +175,15 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | held trip lies outside the bracket, or if a        |                        |
    |                                                  |          | measure finds no point.                            |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F3. The keeper's fixed supply detector fails at  | serious  | Open. A keeper on the core's PTAT share ended the  | function, early_hold,  |
-   | both ends of the ranges (hold to 1.139 V at      |          | hold at least 100 mV below the falling trip in     | hold and trip rows at  |
-   | ss_cold, release in the early case at a slow hot |          | scratch DC sweeps at the corners and crossings it  | ss_cold; pending       |
-   | crossing).                                       |          | was swept at, but made the held trip sweep stall   | keeper_headroom        |
-   |                                                  |          | at tt (`signoff sim` trip run) and is not in the   |                        |
-   |                                                  |          | cells (design notes, section 7.2).                 |                        |
+   | F3. The keeper's fixed supply detector fails at  | serious  | Partly fixed. The keeper ends the hold when one    | function, early_hold,  |
+   | both ends of the ranges (hold to 1.139 V at      |          | PTAT sink unit carries 2/3 of one mirror unit,     | hold and trip rows at  |
+   | ss_cold, release in the early case at a slow hot |          | below 0.69 V at tt, 0.86 V at ss_cold and 0.60 V   | ss_cold; pending       |
+   | crossing).                                       |          | at ff_hot (design notes, section 3.4). The         | keeper_headroom        |
+   |                                                  |          | function bench gave ok = 1 at tt on commit         |                        |
+   |                                                  |          | b929bf0. Open: NRST is released later than 50 µs   |                        |
+   |                                                  |          | after the 1 µs ramp at ss_cold, and the held       |                        |
+   |                                                  |          | rising sweep fails in the solver at ss_cold and    |                        |
+   |                                                  |          | ff_hot (design notes, sections 4.6 and 5.2).       |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F4. The trimmed trip moves up to 27 mV over      | serious  | Open. The trim bench gave 1057.64 mV at tt and -40 | trip_trimmed,          |
    | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | C and 1042.95 mV at tt and 85 C with code 20 in    | release_trimmed        |
@@ -192,10 +195,11 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    | ff_hot) and gave no value at ss_cold.            |          | value at ss_cold, in the clean-clone CI run of     |                        |
    |                                                  |          | commit fb96169.                                    |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Open in the cells. The start-up of design notes    | startup row            |
-   | settled 60 µs after the ramp (39 % drift over    |          | section 7.2 settled at every corner on both ramps  |                        |
-   | the last 10 µs).                                 |          | (0.02 % drift at ss_cold, `signoff sim` startup    |                        |
-   |                                                  |          | runs), and goes in with its keeper.                |                        |
+   | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed at ss_cold. The kick on PG is a stack of     | startup row            |
+   | settled 60 µs after the ramp (39 % drift over    |          | four long NMOS driven from a buffered D (design    |                        |
+   | the last 10 µs).                                 |          | notes, section 1.10). The startup bench gave ok =  |                        |
+   |                                                  |          | 1 at ss_cold with -0.34 % drift on the 1 µs ramp   |                        |
+   |                                                  |          | and 0.0005 % on the 100 µs ramp on commit 635ed17. |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. trim_range gave a span of 119.98 mV at       | trim_span, trim_step   |
    | off centre (span 119.998 mV at ff_hot).          |          | ff_hot and a largest step of 3.96 mV at ss_cold in |                        |
