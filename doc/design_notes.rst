@@ -183,7 +183,7 @@ to one mirror unit's in a running core at 1.2 V, and the supply below which
 that ratio falls under 2/3, from a DC sweep of the unit currents from 1.2 V
 down (scratch deck on the schematic, commit 04b10d5, whose core the keeper
 leaves unchanged). The falling trips are from `signoff sim` trip runs on
-commit b929bf0.
+commit b929bf0, at ff_hot from a run whose rising edge then failed (note 4.6).
 
 .. table::
 
@@ -192,12 +192,16 @@ commit b929bf0.
    ========= ================ ======================= ===================
    tt        1.02             0.69                    1002.4
    ss_cold   0.77             0.86                    993.5
-   ff_hot    1.24             under 0.60              FFTRIP
+   ff_hot    1.24             under 0.60              986.1
+   tt, 85 C  (not read)       under 0.60              (not run)
    ========= ================ ======================= ===================
 
 A DC sweep of the macro at tt on commit be126b4, whose detector was a single
 sink of 5/3 unit, showed HOLD low from 1.2 V down to 0.72 V and asserted from
-0.70 V, so HOLD does not move inside the trip window there.
+0.70 V, so HOLD does not move inside the trip window there. At tt and 85 C a
+DC sweep of the macro on commit b929bf0 kept HOLD low from 1.1 V down to
+0.6 V. At tt and -40 C the same sweep found no operating point at 1.1 V (note
+4.6), so that row is not filled.
 
 The first fixed detector (a VBE + VGS stack) held reset up to 1.139 V at
 ss_cold, above the falling trip, and its threshold lay below 0.36 V at ff_hot,
@@ -207,17 +211,21 @@ Two faults were met on the way.
 
 - A single sink of w=0.5u l=12u, meant as 5/3 of a unit, left DL at 0.63 V and
   HOLD asserted at 1.12 V at ss_cold (operating point on commit be126b4), and
-  the trip bench ran past its 10 minute limit there. The shorter device
+  the first operating point of the trip bench at ss_cold failed on that
+  commit. The shorter device
   carries less than its W/L suggests. The detector now uses matched units
   only.
-- With the 7 µm × 7 µm timer the core at ss_cold rings for about 35 µs after a
-  1 µs ramp, and each dip of the PTAT current lifts DL and restarts the timer.
-  NRST was then released about 65 µs after the ramp. A 5 µm × 5 µm timer
-  released it at about 58 µs but let the early case of the hold bench release
-  (100 %). Holding D low once it had fallen damped the ringing, but it made
-  the operating point of the held trip sweep at 0.9 V fail at ss_cold, and a
-  kick of half the current rang longer. The timer stays at 7 µm × 7 µm, and
-  the release within 50 µs at ss_cold is open (note 5.2).
+- At ss_cold the core rings for about 35 µs after a 1 µs ramp, and each dip
+  of the PTAT current lifts DL and restarts the timer, which then discharges
+  at about 14 mV/µs with the 7 µm × 7 µm capacitor. In the hold bench at
+  ss_cold on commit 635ed17 NRST was still low 50 µs after the ramp (100 %),
+  while the early case held (1.40 %). With a 5 µm × 5 µm capacitor a scratch
+  transient released NRST between 55 and 60 µs, and the hold bench's early
+  case released (100 %). Holding D low once it had fallen damped the ringing,
+  but the operating point of the held rising sweep at 0.9 V then failed at
+  ss_cold (commit 64c712e), and a kick of half the current rang longer. The
+  timer stays at 7 µm × 7 µm, and the release within 50 µs at ss_cold is open
+  (note 5.2).
 
 4 Simulation
 ============
@@ -308,7 +316,7 @@ the falling trip was 993.5 mV and the rising bracket 1017.0 mV, but the held
 rising sweep stopped at 1.0169 V, where the buffer flips. Gmin stepping,
 source stepping and the transient operating point all failed, the solver
 stopping in npn Q1, and the sweeps on the shifted grids failed at their first
-point. The same run with the first-cut start-up failed at the same point, and
+point. The same run with the first-cut start-up failed at the same flip, and
 so did a run in which the bench held HOLD at VSS through 10 Ω during the held
 sweep, so neither the start-up nor a flip of HOLD causes it. The hold bench at
 ss_cold, which sweeps the rising edge only, found the rising trip at
@@ -319,7 +327,12 @@ At ff_hot the function bench on commit b929bf0 bracketed the rising trip at
 shifted grids failed in the solver. The trip bench had given 1066.1 mV on
 commit be126b4. At tt the held sweeps met no fold (1002.4 mV and 1033.0 mV on
 commit b929bf0, no point refused). The held circuit's fold where the buffer
-flips is a matter for the decision node and buffer, and this item is open.
+flips is a matter for the decision node and buffer. Note that the buffered
+kick makes the solver's fallbacks weaker: at ff_hot the trip bench with the
+first-cut start-up and the new keeper gave 996.4 mV and 1068.1 mV, while on
+commit b929bf0 the coarse rising sweep failed in the solver at 1.056 V. A DC
+sweep of the macro at tt and -40 C on that commit found no operating point at
+1.1 V, and was not repeated with the first-cut start-up. This item is open.
 
 5 Open items
 ============
@@ -342,9 +355,9 @@ quarter while N must fall. The clean-clone CI run of commit f6e655f gave
 
 The hold bench requires NRST to be released within 50 µs after the 1 µs ramp
 to 1.2 V. At ss_cold the core rings for about 35 µs after the ramp (note 3.4),
-and the settle timer, discharged by a third of a PTAT sink unit, runs about
-another 30 µs there. The run listed in note 3.4 released NRST too late, while
-the early case held. A faster-settling start-up of the core, or a timer that
+and the settle timer, discharged by a third of a PTAT sink unit, needs about
+45 µs more there. The hold bench of note 3.4 found NRST still low 50 µs after
+the ramp, while its early case held. A faster-settling start-up of the core, or a timer that
 starts only once the core has settled, is needed. This item is open.
 
 5.3 Low level of N near the trip
