@@ -198,9 +198,9 @@ commit b929bf0, at ff_hot from a run whose rising edge then failed (note 4.6).
 
 A DC sweep of the macro at tt on commit be126b4, whose detector was a single
 sink of 5/3 unit, showed HOLD low from 1.2 V down to 0.72 V and asserted from
-0.70 V, so HOLD does not move inside the trip window there. At tt and 85 C a
-DC sweep of the macro on commit b929bf0 kept HOLD low from 1.1 V down to
-0.6 V. At tt and -40 C the same sweep found no operating point at 1.1 V (note
+0.70 V, so HOLD does not move inside the trip window there. At ff_hot, and
+at tt and 85 C, a DC sweep of the macro on commit b929bf0 kept HOLD low from
+1.1 V down to 0.6 V. At ss_cold that sweep did not finish within 5 minutes. At tt and -40 C the same sweep found no operating point at 1.1 V (note
 4.6), so that row is not filled.
 
 The first fixed detector (a VBE + VGS stack) held reset up to 1.139 V at
