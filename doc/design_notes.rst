@@ -225,7 +225,8 @@ Two faults were met on the way.
   but the operating point of the held rising sweep at 0.9 V then failed at
   ss_cold (commit 64c712e), and a kick of half the current rang longer. The
   timer stays at 7 µm × 7 µm, and the release within 50 µs at ss_cold is open
-  (note 5.2).
+  (note 5.2). On the 100 µs ramp the hold bench at ss_cold gave 1.40 % on
+  commit dc3ed7d, with NRST released at the end.
 
 4 Simulation
 ============
@@ -320,7 +321,9 @@ point. The same run with the first-cut start-up failed at the same flip, and
 so did a run in which the bench held HOLD at VSS through 10 Ω during the held
 sweep, so neither the start-up nor a flip of HOLD causes it. The hold bench at
 ss_cold, which sweeps the rising edge only, found the rising trip at
-1016.8 mV with the same cells (commit 635ed17).
+1016.8 mV with the same cells (commit 635ed17), while the function bench,
+which also sweeps the rising edge only, stopped at the same flip on commit
+dc3ed7d.
 
 At ff_hot the function bench on commit b929bf0 bracketed the rising trip at
 1055.0 mV, the held sweep crossed at 1057.2 mV, outside the bracket, and the
