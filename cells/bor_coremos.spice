@@ -189,7 +189,7 @@ XDI_N DI D VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDK_P DK DI VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XDK_N DK DI VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * Kick on PG while D is high, four long NMOS in series. About 110 nA at tt,
-* 130 nA at ss_cold and 80 nA at ff_hot with D at 1.2 V, below what the core
+* 130 nA at ss_cold and 80 nA at ff_hot with its gates at 1.2 V, below what the core
 * amplifier can source, so the kick cannot run the mirror far past its
 * operating point.
 XSI_1 PGA DK si_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
