@@ -31,8 +31,10 @@ PLAN = [
     ("column", ["XCC2"]),                                       # own well on NZ
     ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
     ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
-    ("column", ["XYC", "XSC", "XSI", "XSD_1", "XSD_2"]),        # start-up
-    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8", "XCD"]),
+    ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
+    ("column", ["XSI_1", "XSI_2", "XSI_3", "XSI_4"]),           # kick, apart to keep the NG bus short
+    ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
+                "XCD", "XDI_P", "XDK_P"]),
     ("column", ["XA3X", "XA3A", "XMC", "XGC"]),                 # conveyor
     ("column", ["XL3D", "XL3O"]),
 ]
