@@ -391,7 +391,7 @@ the layout unless the schematic is named. The leaves measure as follows in
    bor_npn     116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
    bor_res     518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
    bor_trim    116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
-   bor_coremos 605.34 × 64.22    38875        clean   113 devices, 11 ports  P2/PJ 2.6613 (ff_hot)
+   bor_coremos 668.88 × 70.22    46969        clean   120 devices, 11 ports  P2/PJ 2.6675 (ff_hot)
    =========== ================= ============ ======= ====================== ===========================
 
 The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
@@ -449,7 +449,7 @@ run on Metal1 to Metal2 tracks in the gap to the right of a column, and source
 and tie stubs to the gap on its left. A gap keeps the tracks of its two columns
 apart, so stubs from the two sides never meet. The tracks rise to one Metal3
 bus per net above the columns, and the zero resistor (RZ) lies along the top
-with its heads dropped onto the NZ and NG buses. LVS matches 113 devices after
+with its heads dropped onto the NZ and NG buses. LVS matches 120 devices after
 the 20 dummies are dropped. The extracted netlist keeps every unit as its own
 instance (tools/extracted.py --units), since units joined into one instance
 share one mismatch draw, and it ties the body of RZ through 1 Gohm as in note
@@ -663,6 +663,23 @@ no current, and the LVS match drops it as well. Note that the held rising
 sweep at tt then met a point where source stepping failed, and gave
 1034.47 mV with a gain of N of -0.81 V/V against 1033.3 mV before, so the
 first-cut node leaves that sweep sensitive to the solver's path (note 4.4).
+
+6.15 Start-up kick in the core MOS leaf
+---------------------------------------
+
+The buffered start-up of note 1.10 adds the inverters XDI and XDK and the four
+kick units XSI_1 to XSI_4 (w=0.15u l=50u) to the leaf. The inverter NMOS are
+placed in the start-up column beside the sinks, and the inverter PMOS above XCD
+in the pull-up column. A first placement put the kick units in the start-up
+column as well. It passed DRC and LVS, but the column took the 50 µm width of
+the kick gates, and the NG track on its right moved out with it. The extraction
+of `make layout` on that placement gave 168.7 fF on NG and 112.9 fF on Y,
+against 155.4 fF and 105.0 fF on the layout of commit e35dae5. The kick now
+has a column of its own to the right of the start-up column, which gives
+158.8 fF on NG and 105.0 fF on Y for 1719 µm² more area (extraction of
+`make layout` on commit bea8d97). The loop bench then gave a phase margin of
+44.56° at ss_cold and 1.32 V (`signoff sim` at ss_cold on commit bea8d97),
+against 44.70° on commit e35dae5, so the stability rows stay pending.
 
 7 Repairs not yet in the cells
 ==============================
