@@ -9,9 +9,13 @@
 * ------------------------------------------------------------------------------
 * one mirror unit from PG, about 30 nA at tt 27 C
 XLD    A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XIN    A     N     VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+* a third of a sink unit's density, so it switches about 40 mV above the
+* sink units' VGS, inside the range where N has gain at every corner
+XIN    A     N     VSS   VSS sg13_lv_nmos w=0.3u  l=40u  as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 * holds A high in reset with no core bias, so the chain rests in reset
-XPU    A     NRST  VDD   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* two in series, so that its current in reset stays near the load's
+XPU1   A     NRST  PU1   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU2   PU1   NRST  VDD   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * gate capacitor to VDD, drags A up with a fast supply ramp
 XCA    VDD   A     VDD   VDD sg13_lv_pmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 

@@ -115,55 +115,84 @@ XRZ NG NZ VSS rhigh w=0.5u l=170u
 * slew down through the Miller capacitor; off once Y sits at B
 XYC Y Y B VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink, carries dVBE/R1
+* sink, carries dVBE/R1. Not cascoded: a cascode here left the operating
+* point without a solution in gmin and source stepping.
 XMS_1 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS_2 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS_3 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMS_4 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* PTAT sink into N, c = 7
-XMN_1 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_2 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_3 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_4 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_5 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_6 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_7 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_8 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_9 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_10 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_11 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_12 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_13 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_14 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_15 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_16 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_17 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_18 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_19 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_20 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_21 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_22 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_23 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_24 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_25 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_26 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_27 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_28 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PTAT sink into N, c = 7.25; the 29th unit puts the code-16 trip near
+* 1.02 V
+XMN_1 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_2 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_3 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_4 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_5 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_6 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_7 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_8 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_9 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_10 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_11 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_12 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_13 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_14 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_15 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_16 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_17 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_18 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_19 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_20 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_21 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_22 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_23 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_24 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_25 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_26 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_27 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_28 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_29 MN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cascode into N, one unit per four sink units; wide, so MN sits about
+* 0.17 V under VCN at tt and N keeps its range below X
+XKN_1 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_2 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_3 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_4 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_5 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_6 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XKN_7 N VCN MN VSS sg13_lv_nmos w=10u l=6u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ------------------------------------------------------------------------------
 * Leg conveyor, X held at A
 * ------------------------------------------------------------------------------
-XA3X D3 X T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA3A G3 A T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* First stage, output on the X side. Two stages give the conveyor a gain of
+* about 1000, which the node needs: the gain of N against VDD is about
+* 1/(1/A + G_N*R_L), so a single stage of gain 50 caps it near 5.
+XA3X O3 X T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XA3A D3 A T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL3D D3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XL3O G3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL3O O3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* second stage, 90 nA; wide driver keeps O3 high for the inputs' headroom
+XP3D G3 O3 VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN3L_1 G3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3L_2 G3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN3L_3 G3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCC3 G3 O3 cap_cmim w=5.8u l=5.8u
+
 * NMOS with its source on N: a PMOS here would need a gate below the
-* amplifier's output range
-XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Above the trip the amplifier drives G3 toward VDD; the clamp holds it
-* about a VGS above X.
-XGC G3 G3 X VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* amplifier's output range. Wide, so G3 stays under VDD at ss and -40 C.
+XMC X G3 N VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+* Follower from X, so VCN follows VBE down at ff and 85 C, where X leaves
+* N the least room. The cascodes then sit about 0.1 V above the sink units.
+XFK VDD X VCN VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSK VCN NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -195,6 +224,9 @@ CWB B VSS 10f
 CWY Y VSS 10f
 CWX X VSS 5f
 CWN N VSS 5f
+CWMN MN VSS 5f
+CWG3 G3 VSS 2f
+CWVCN VCN VSS 5f
 CWPG PG VSS 20f
 CWNG NG VSS 20f
 
