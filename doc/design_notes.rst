@@ -83,6 +83,92 @@ and shifts the trip by that current times R_L. Start-up node D now holds the
 conveyor gate low until the core runs, and the override on N has since been
 removed (note 3.3).
 
+1.10 Cascoded decision node
+---------------------------
+
+The gain of N against VDD is about 1/(1/A + G_N·R_L), where A is the gain of
+the conveyor amplifier and G_N the conductance that the sink and the PMOS copy
+put on N. In the first cut A was about 48 and the 28 sink units put 217 nS on
+N, so the gain was 5.3 V/V at tt. The node now has the parts below.
+
+- The sink into N drains into MN, and seven NMOS cascodes (w=10u l=6u) carry
+  it from N to MN. Their gate VCN is a follower from X over one sink unit, so
+  VCN falls with VBE at ff and 85 C, where X leaves N the least room.
+- The conveyor amplifier has a second stage, a PMOS driver on G3 with a 90 nA
+  NMOS load and a 50 fF MIM capacitor from G3 to the first-stage output. X
+  moves by about 0.1 mV while N crosses its range. The conveyor is w=2u l=2u,
+  so that G3 stays below VDD at ss and -40 C. The gate clamp XGC is removed,
+  because its leakage into X loaded G3.
+- The restorer input is w=0.3u l=40u, about 0.1 V above the sink units' VGS
+  at its switching current, and its NRST-gated pull-up is two long PMOS in
+  series.
+- The sink at Y is not cascoded (note 1.11). The sink into N has 29 units,
+  which puts the code-16 falling trip at 1011.9 mV at tt.
+
+The table below gives the held sweeps of the trip bench (`signoff sim ...
+trip --schematic`) on the cells of commit 8ecd22a. The gain is read between 0.5 mV and 1.5 mV
+from each trip.
+
++---------+-----------+-----------+------------+-----------+-----------+
+| Corner  | Fall (mV) | Rise (mV) | Hyst. (mV) | Gain fall | Gain rise |
++=========+===========+===========+============+===========+===========+
+| tt      | 1011.9    | none      | none       | 104 V/V   | none      |
++---------+-----------+-----------+------------+-----------+-----------+
+| ff_hot  | 1057.8    | 1081.3    | 23.4       | 81.0 V/V  | 50.9 V/V  |
++---------+-----------+-----------+------------+-----------+-----------+
+| ss_cold | none      | none      | none       | none      | none      |
++---------+-----------+-----------+------------+-----------+-----------+
+
+At tt a scratch DC sweep with RST held in reset gave more than 100 V/V for N
+between 0.26 V and 0.51 V, with the restorer output falling from 1.0 V to
+0.06 V between N = 0.24 V and 0.45 V. At ff_hot the range with more than
+50 V/V is only 0.31 V to 0.40 V of N, because X sits at 0.42 V there and the
+cascode needs about 0.1 V above MN (0.17 V).
+
+The rising trip at tt gave no figure. The held sweep found the flip at
+1033.0 mV, while the whole macro's coarse sweep from 0.9 V put its bracket at
+1047 mV, and the bench refuses a held trip more than 2 mV from the bracket. A
+scratch sweep of the whole macro from 1.0 V upward released NRST at 1.030 V,
+and the same sweep from 0.9 V stalled at 1.028 V. The coarse sweep therefore
+meets a fold through the leg that, with a node gain near 100, Newton does not
+cross cleanly. At ss_cold the falling sweep found no bracket, because the
+keeper holds reset up to 1.14 V there (note 5.3). This item is open.
+
+On the same cells the loop bench at tt and 1.0 V gave a phase margin of 67.7° for the core loop
+and 48.6° for the extraction loop. Its run at 1.32 V was stopped after 5
+minutes with no figure, and the other corners were not run. The delay bench at
+tt failed its operating point at 1.2 V with "timestep too small" (note 1.13),
+so no delay figure exists for these cells.
+
+1.11 Operating point with cascoded sinks
+----------------------------------------
+
+With the sink at Y cascoded from VCN as well, the operating point of the macro
+at 1.12 V and tt, with RST held in its released state, failed dynamic gmin,
+true gmin and source stepping. With the cascode at Y removed it converged in
+dynamic gmin stepping. Without the cascode at Y the two sinks see different
+drain voltages (Y near 0.52 V, MN near 0.14 V at tt), which the trip absorbs
+through the count of sink units.
+
+1.12 Cascode bias from a diode
+------------------------------
+
+VCN was first taken from one mirror unit into an NMOS diode of w=0.15u l=40u.
+It gave 0.369 V at tt and 0.35 V at ff_hot, where X is 0.42 V, and a scratch
+DC sweep at ff_hot left N no range in which both the cascode and the conveyor
+were saturated. The follower from X replaced it and gave VCN of 0.307 V at tt
+and 0.274 V at ff_hot.
+
+1.13 Operating point without a shunt
+------------------------------------
+
+The trip bench sets rshunt=1e12, the other benches do not. A scratch
+operating point of the macro at 1.2 V and tt with NRST set high converged in
+dynamic gmin stepping with rshunt=1e12, and stalled in true gmin and source
+stepping without it, both with the two-PMOS pull-up of note 3.4 and with one
+PMOS of w=0.15u l=80u in its place. The delay bench fails the same way. The
+node that needs the shunt was not found, and this item is open.
+
 2 Leg
 =====
 
@@ -134,6 +220,21 @@ threshold. A longer timer (10 µm × 10 µm capacitor, release at 48 µs) still
 released. The keeper now drives HOLD into the buffer, where an NMOS holds the
 Schmitt output in reset, and N is left at its own level. The same transient
 then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
+
+3.4 Restorer pull-up in reset
+-----------------------------
+
+The pull-up that holds the restorer output high in reset was first one PMOS
+of w=0.15u l=40u with its gate on NRST. With a restorer input of w=0.15u
+l=40u it carried more than the load, and a scratch DC sweep at tt with RST
+held in reset left the restorer output at 0.88 V with N at 0.51 V, so the
+rising trip was never found. Four such PMOS in series made the operating point
+at 1.12 V and tt (RST free, NRST set high) stall in source stepping, and two
+in series converged in dynamic gmin stepping. A pull-up gated by PG as well
+(w=0.15u l=40u, a few nA) made the trip bench find no flip in the held falling
+sweep at tt and no falling bracket at ff_hot, and a restorer input of
+w=0.15u l=40u with the two-PMOS pull-up put the rising trip at 1257 mV at
+ff_hot. The cells hold the two-PMOS pull-up and an input of w=0.3u l=40u.
 
 4 Simulation
 ============
@@ -213,7 +314,7 @@ The other runs show a fault of the circuit. In sample 1 the coarse sweep saw
 NRST rise at 0.962 V on the way up, below that sample's falling trip of
 991.45 mV, as the first-cut keeper let go, and the held sweep found no rising
 trip inside that bracket. The first-cut search reported a trip for such a
-sample. trip_sigma is listed until the keeper of section 7.2 or another repair
+sample. trip_sigma is listed until the keeper of section 7.1 or another repair
 removes the early release.
 
 5 Open items
@@ -230,7 +331,8 @@ and gate capacitors to VDD on the extraction OTA's PMOS mirrors (2.18 µs). None
 moved the delay below 2 µs, and all three stay in the cell. A transient
 showed NG dipping by 14 mV after the step, which cuts the PTAT sink by a
 quarter while N must fall. The clean-clone CI run of commit f6e655f gave
-2.23 µs at tt and 2.44 µs at ff_hot. This item is open.
+2.23 µs at tt and 2.44 µs at ff_hot. The cascoded node of note 1.10 has no
+delay figure yet (note 1.13). This item is open.
 
 5.2 Supply detector at ff_hot
 -----------------------------
@@ -442,36 +544,12 @@ the schematic, with 468 fF of wiring on QB.
 7 Repairs not yet in the cells
 ==============================
 
-Two repairs were designed against the first-cut cells and simulated on their
-own, but are not in the cells of this release, because each broke a bench that
-runs today when it was joined with the rest. Their figures are from
+One repair was designed against the first-cut cells and simulated on its
+own, but is not in the cells of this release, because it broke a bench that
+runs today when it was joined with the rest. Its figures are from
 `signoff sim` runs and scratch decks on the schematic.
 
-7.1 Cascoded decision node, first attempt
------------------------------------------
-
-The gain of N is capped by the sink, because the kit's NMOS has a gm/gds of only
-25 to 65 at any length, and the 28 sink units put 217 nS on N against the leg's
-1.47 µS. The conveyor amplifier's own gain of about 48 caps it too. The attempt
-cascoded the sink into N and the sink at Y from one bias, cascoded the inputs of
-the conveyor amplifier, removed the conveyor gate clamp, and referenced the
-restorer to the sink drain, so that it switches inside the window where N has
-gain.
-
-In held sweeps of scratch decks built from the leaves (HOLD tied low), the gain
-at the falling and rising trips was 140 and 123 V/V at tt and 83 and 64 V/V at
-ff_hot, against 5.3 V/V in the same deck on the first cut, with X within 3 mV
-of A. The restorer's own hysteresis fell to about 0.3 mV of supply. Cascoding
-the sink at Y removed about 7 % of channel-length modulation between the two
-sinks, which moved the code-16 trip from 1003 to 1045 mV at tt.
-
-Three faults stopped it from going in. No operating point was found at -40 C,
-the delay bench at tt failed its operating point with "timestep too small", and
-the extraction loop had 43.7° of phase margin at tt and 1.0 V. The trip still
-moved +19.5 mV from 27 to 85 C at tt, and the split of its terms against
-temperature was not made.
-
-7.2 Keeper on the core's PTAT share, first attempt
+7.1 Keeper on the core's PTAT share, first attempt
 --------------------------------------------------
 
 The fixed VBE + VGS detector was replaced by one mirror unit (I_P/8) against
