@@ -169,6 +169,14 @@ stepping without it, both with the two-PMOS pull-up of note 3.4 and with one
 PMOS of w=0.15u l=80u in its place. The delay bench fails the same way. The
 node that needs the shunt was not found, and this item is open.
 
+A copy of the delay deck at tt with rshunt=1e12 added gave 3.29 µs, above the
+2 µs limit. Above the trip the conveyor's second stage is saturated, with G3
+at VDD and the first-stage output O3 at 0.28 V. After the step O3 rose at
+about 0.2 V/µs into the Miller capacitor and the driver's gate, G3 stayed
+near 0.95 V until 4 µs, and N and X fell together, X reaching 0.458 V (60 mV
+below A) at 4 µs. The output swing of the first stage must be bounded above
+the trip before the delay can be met.
+
 2 Leg
 =====
 
