@@ -128,6 +128,18 @@ segment at the VDD end and the MSB at HA, the same deck gave 3.91 to 3.95 mV at
 tt and 3.93 to 3.98 mV at ff and 27 C. Tying the bulk of each switch to its
 source made no difference.
 
+2.2 Trim step in its window
+---------------------------
+
+The trim_range bench of the clean-clone CI run of commit fb96169 gave a span of
+119.981 mV at ff_hot, where 120 mV needs a mean step of 3.871 mV, and a largest
+step of 3.96 mV at ss_cold against the limit of 4 mV. Every step scales with the
+unit segment, so the unit was lengthened by the factor that leaves the same
+margin at both ends, from 8.05 µm to 8.09 µm (0.5 %). That gives a mean step of
+about 3.89 mV at ff_hot and a largest step of about 3.98 mV at ss_cold. The
+drawn leaf passed `signoff run` of its configuration with the longer unit, with
+a step error of 1.35 % at ff_hot.
+
 3 Keeper and buffer
 ===================
 
@@ -283,7 +295,8 @@ trip run at tt.
   the next point. The held sweep now starts at the same end as the coarse one.
 - The behavioural supply repeated the knot point once, because its min and max
   terms have no slope at the knot, and ngspice accepted the first Newton step.
-  The path check allows a repeated point but no step backwards or beyond 2 mV.
+  The path check allows a repeated point but no step backwards or longer than
+  the step of its segment.
 
 With this search the trip bench gave a falling trip of 1002.70 mV, a rising trip
 of 1033.32 mV and 30.62 mV of hysteresis at tt, with a gain of 5.3 V/V from VDD
@@ -390,7 +403,7 @@ the layout unless the schematic is named. The leaves measure as follows in
    =========== ================= ============ ======= ====================== ===========================
    bor_npn     116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
    bor_res     518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
-   bor_trim    116.68 × 28.00    3267         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
+   bor_trim    116.85 × 28.00    3272         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
    bor_coremos 668.88 × 70.22    46969        clean   120 devices, 11 ports  P2/PJ 2.6675 (ff_hot)
    =========== ================= ============ ======= ====================== ===========================
 
@@ -684,10 +697,12 @@ against 44.70° on commit e35dae5, so the stability rows stay pending.
 7 Repairs not yet in the cells
 ==============================
 
-One repair was designed against the first-cut cells and simulated on its own,
-but is not in the cells of this release, because it broke benches that run
-today when it was joined with the rest. Its figures are from
-`signoff sim` runs and scratch decks on the schematic.
+Two attempts at the decision node were designed against the first-cut cells and
+simulated on their own, but are not in the cells of this release, because each
+broke benches that run today. Their figures are from `signoff sim` runs and
+scratch decks on the schematic. The second attempt's cells are kept in the
+history as commit 8ecd22a, which the history of this release joins without
+taking its changes.
 
 7.1 Cascoded decision node, first attempt
 -----------------------------------------
@@ -712,3 +727,60 @@ the delay bench at tt failed its operating point with "timestep too small", and
 the extraction loop had 43.7° of phase margin at tt and 1.0 V. The trip still
 moved +19.5 mV from 27 to 85 C at tt, and the split of its terms against
 temperature was not made.
+
+7.2 Cascoded decision node, second attempt
+------------------------------------------
+
+The gain of N against VDD is about 1/(1/A + G_N·R_L), where A is the gain of
+the conveyor amplifier and G_N the conductance that the sink and the PMOS copy
+put on N. A single-stage conveyor of gain 50 caps it near 5, so the second
+attempt (commit 8ecd22a) changed the node as follows.
+
+- The sink into N (29 units) drains into a node MN, and seven NMOS cascodes
+  (w=10u l=6u) carry its current from N. Their gate VCN is a follower from X,
+  so VCN falls with VBE at ff and 85 C, where X leaves N the least room. A
+  diode bias (one mirror unit into an NMOS of w=0.15u l=40u) left N no range at
+  ff_hot in which cascode and conveyor were both saturated.
+- The sink at Y stays uncascoded, because with it cascoded from VCN the
+  operating point at 1.12 V and tt failed gmin and source stepping.
+- The conveyor amplifier has a second stage (a PMOS driver on G3, a 90 nA load
+  and a 50 fF MIM Miller capacitor), so X moves about 0.1 mV while N crosses
+  its range. The conveyor is w=2u l=2u and the gate clamp XGC is removed.
+- The restorer input is w=0.3u l=40u, with two long PMOS in series as its
+  NRST-gated pull-up.
+
+The trip bench on these cells (`signoff sim` on the schematic, first-cut
+keeper) gave the figures in the table below.
+
+.. table::
+
+   ========= =========== =========== ============ ============ ============
+   Corner    Fall (mV)   Rise (mV)   Hyst. (mV)   Gain fall    Gain rise
+   ========= =========== =========== ============ ============ ============
+   tt        1011.9      none        none         104 V/V      none
+   ff_hot    1057.8      1081.3      23.42        81.0 V/V     50.9 V/V
+   ss_cold   none        none        none         none         none
+   ========= =========== =========== ============ ============ ============
+
+Four faults stopped it from going in.
+
+- At tt the held rising sweep flipped at 1033.0 mV, but the whole macro's
+  coarse sweep from 0.9 V put its bracket at 1047 mV, so the bench refused the
+  trip. A scratch sweep from 1.0 V released NRST at 1.030 V, so the coarse
+  sweep from 0.9 V loses its way at the fold through the leg when the node has
+  a gain near 100.
+- The operating point of the macro at 1.2 V and tt converged only with
+  rshunt=1e12, which only the trip bench sets, and the delay bench failed its
+  operating point. The node that needs the shunt was not found.
+- A copy of the delay deck with the shunt gave 3.29 µs at tt. Above the trip
+  the second stage saturates with G3 at VDD, and after the step the first-stage
+  output recovers at about 0.2 V/µs while X falls 60 mV below A. The output
+  swing of the first stage must be bounded above the trip.
+- At ff_hot the range of N with 50 V/V or more is only 0.31 to 0.40 V, and the
+  gain reading 0.5 to 1.5 mV of supply from the trip puts N 50 to 150 mV from
+  the restorer's threshold, so a node of gain 100 reads low there.
+
+The loop bench at tt and 1.0 V gave 67.7° for the core loop and 48.6° for the
+extraction loop. The ss_cold corner was not reached, since the first-cut keeper
+holds reset there up to 1.14 V.
+
