@@ -46,6 +46,9 @@ layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/extracted/own/%.spice)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
+# the core MOS script takes its devices and sizes from the schematic
+build/gds/bor_coremos.gds: cells/bor_coremos.spice
+
 build/extracted/own/%.spice: build/gds/%.gds tools/extracted.py
 	signoff extract signoff/$*.toml $* -D own_netlist= --out build/signoff/$*_extract
 	mkdir -p $(@D)

@@ -114,6 +114,36 @@ With the buffered stack (commit 635ed17) the startup bench gave ok = 1 at
 ss_cold with -0.34 % drift on the 1 µs ramp and 0.0005 % on the 100 µs ramp,
 and the operating point at 0.9 V converged in 5 s.
 
+1.11 Miller capacitor against the drawn wiring
+---------------------------------------------
+
+With the drawn bor_coremos the extracted wiring and gate end caps put 159 fF on
+NG, against 20 fF of estimated load, and the extraction loop's phase margin at
+ss_cold and 1.32 V fell to 44.57° (`signoff sim` of the loop bench on commit
+28da61e). The Miller capacitor XCC2 was widened from 20 µm to 24 µm, which
+lowers the loop's unity-gain frequency against the pole on NG. The loop bench
+on the extracted leaves then gave the phase margins in the table below.
+
+.. table::
+
+   ========= ============= ============= ================
+   Corner    Supply (V)    Core loop     Extraction loop
+   ========= ============= ============= ================
+   tt        1.0           70.75°        51.71°
+   tt        1.32          65.45°        50.00°
+   ss_cold   1.0           87.85°        61.51°
+   ss_cold   1.32          54.07°        48.87°
+   ff_hot    1.0           78.11°        54.60°
+   ff_hot    1.32          73.25°        53.84°
+   ========= ============= ============= ================
+
+The startup bench at ss_cold on the 1 µs ramp still gave ok = 1 (1.05 % drift
+over the last 10 µs). The delay bench at tt gave 4.16 µs against 4.10 µs before
+the change. Both delays are far above the 2.46 µs that the clean-clone CI run
+of commit fb96169 gave, because the drawn leaf's wiring loads the nodes that
+must slew after the step (note 5.1). The layout script takes the new size from
+the schematic, and the leaf passed `signoff run` of its configuration with it.
+
 2 Leg
 =====
 
