@@ -139,9 +139,10 @@ on the extracted leaves then gave the phase margins in the table below.
 
 The startup bench at ss_cold on the 1 µs ramp still gave ok = 1 (1.05 % drift
 over the last 10 µs). The delay bench at tt gave 4.16 µs against 4.10 µs before
-the change. Both delays are far above the 2.46 µs that the clean-clone CI run
-of commit fb96169 gave, because the drawn leaf's wiring loads the nodes that
-must slew after the step (note 5.1). The layout script takes the new size from
+the change. On commit 28da61e the delay bench gave 2.08 µs at tt with every
+cell on its schematic and 4.10 µs with the four drawn leaves extracted, so the
+wiring of the drawn core MOS leaf roughly doubles the time that N and X take
+to slew after the step (note 5.1). The layout script takes the new size from
 the schematic, and the leaf passed `signoff run` of its configuration with it.
 
 2 Leg
