@@ -16,9 +16,17 @@ trip_terms: falling trip at code 16 split into its terms
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
 CNRST    NRST 0  1p
 
+* A falling trip in volts can be given as fall_given, which skips the search.
+* The held sweep at ss and -40 C ran past 10 minutes on a loaded host.
+.param fall_given = 0
+.csparam fall_given = {fall_given}
+
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( -1 )
+if fall_given > 0
+  set trip_codes = ( )
+end
 .endc
 
 .include trip.inc
@@ -27,6 +35,9 @@ set trip_edges = ( -1 )
 if $trip_ok = 0
   echo "trip_terms: no falling trip"
   quit 1
+end
+if fall_given > 0
+  set trip_fall = "$&fall_given"
 end
 
 * ------------------------------------------------------------------------------
