@@ -38,6 +38,7 @@ if $trip_ok = 0
 end
 if fall_given > 0
   set trip_fall = "$&fall_given"
+  alter ET4 gain = 1
 end
 
 * ------------------------------------------------------------------------------
