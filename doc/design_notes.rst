@@ -114,6 +114,95 @@ With the buffered stack (commit 635ed17) the startup bench gave ok = 1 at
 ss_cold with -0.34 % drift on the 1 µs ramp and 0.0005 % on the 100 µs ramp,
 and the operating point at 0.9 V converged in 5 s.
 
+1.11 Trip against temperature
+-----------------------------
+
+At the falling trip the leg current and the copy j·I_P into N (j = 3/8) equal
+the PTAT sink current c·I_MS (c = 7). With I_P = V_A/R2 + ΔVBE/R1 this gives
+
+.. math::
+
+   V_{trip} = V_A \left(1 - j \frac{R_{leg}}{R_2}\right)
+            + (c - j) \frac{R_{leg}}{R_1} \Delta V_{BE}
+
+plus every error current at N times R_leg. The trip_terms bench finds the
+falling trip at code 16 as the trip bench does, takes one operating point at
+that supply with RST held released, and prints each term as the trip that it
+gives, in mV. The error terms are the following:
+
+- ratio: R_leg/R1 against 1.5810, its value at tt and 27 C,
+- mirror: the PJ current against 3/8 of the P2 current,
+- sink: the XMN current against 7 times the XMS current,
+- conveyor: X minus A,
+- core offset: B minus A, carried into I_P and the current in R1,
+- extraction: the XMS current against the current in R1,
+- leakage: the loss along the leg (half the difference of the leg current at
+  VDD and at X) and the currents into X and N from other devices.
+
+The terms add up to the trip within 0.02 mV. R_L/R1 reads 1.3750 to 1.3752 in
+every case. The table below gives the terms in mV, from `signoff sim` of
+trip_terms on the schematic at each corner and temperature on commit 8d0f0b4.
+At ss_cold and -40 C the held search ran past 10 minutes, so that row was run
+on commit 60c0674 with the supply given to the deck as the coarse bracket of
+the falling trip (--at fall_given=0.993). The trip bench accepts a held trip
+only within 2 mV of its bracket.
+
+.. table::
+
+   ========= ====== ======== ======== ======== ======= ======== ======= ========== ======== ========== =========
+   Corner    T (°C) Trip     V_A      ΔVBE     Ratio   Mirror   Sink    Conveyor   Offset   Extraction Leakage
+   ========= ====== ======== ======== ======== ======= ======== ======= ========== ======== ========== =========
+   tt        -40    984.4    602.3    444.2    -0.08   -0.35    -44.44  1.77       -20.01   0.60       0.41
+   tt        27     1002.6   492.9    577.0    -0.01   -0.19    -42.33  0.27       -25.76   0.31       0.52
+   tt        85     1021.3   396.4    695.0    -0.03   -0.11    -39.86  1.64       -30.51   -0.22      -0.94
+   ss_cold   -40    993.0    603.8    444.9    0.05    -0.32    -40.96  3.93       -19.25   0.63       0.21
+   ss_cold   27     1013.1   494.8    577.5    0.16    -0.16    -37.70  2.48       -24.61   0.40       0.22
+   ss_cold   85     1035.5   398.8    695.6    0.28    -0.09    -32.48  4.60       -28.79   -0.02      -2.42
+   ff_hot    -40    978.2    603.3    443.5    -0.48   -0.38    -47.34  -0.46      -21.37   0.59       0.87
+   ff_hot    27     995.5    494.2    576.4    -0.59   -0.21    -45.66  -1.57      -28.32   0.17       1.20
+   ff_hot    85     986.4    397.9    694.2    -1.16   -0.13    -70.13  1.14       -35.26   -0.73      0.58
+   ========= ====== ======== ======== ======== ======= ======== ======= ========== ======== ========== =========
+
+The ΔVBE term moves the trip the most at every corner, by about +118 mV from
+27 to 85 C and -133 mV from 27 to -40 C, and the V_A term takes back only
+-96 mV and +109 mV. The pair alone leaves +21.6 to +22.1 mV hot and -23.3 to
+-23.7 mV cold, almost the same at every corner, and sets the drift at tt,
+at ss_cold and at ff_hot from 27 to -40 C. The error terms add less than 6 mV
+there. The error term that moves the trip most is the core offset at tt
+(-4.8 mV hot, +5.8 mV cold), the sink at ss_cold from 27 to 85 C (+5.2 mV),
+the core offset at ss_cold from 27 to -40 C (+5.4 mV) and at ff_hot from 27 to
+-40 C (+7.0 mV). At ff_hot from 27 to 85 C the sink term moves -24.5 mV and the
+core offset -6.9 mV, which overturn the pair, so the trip falls by 9.2 mV. N
+sits at 0.13 V at that trip against 0.17 V at 27 C, while the drain of XMS sits
+at Y, near 0.4 V, so XMN carries less than 7 times XMS as it nears triode.
+
+Note that at tt the falling trip at code 16 rises with temperature, while
+finding F4 of the design review gives 1057.64 mV at -40 C and 1042.95 mV at
+85 C from the trim bench with code 20 on commit fb96169. That run was not
+repeated on the present cells.
+
+The pair is flat where (c - j)·R_leg/R1 equals 9.13·(1 - j·R_leg/R2), 9.13
+being the fall of V_A over the rise of ΔVBE from -40 to 85 C at tt. With
+j = 3/8 that is a leg ratio of 1.31 and a trip of about 977 mV, below the
+trimmed window, and the sink and offset errors take a further 68 mV off the
+trip at tt and 27 C. Code 16 reaches 1003 mV only with a leg about 20 % longer
+than the flat point needs, and that surplus of ΔVBE weight is the drift. A
+smaller PTAT weight alone cannot cancel it, because the 16 % cut that flattens
+the trip at tt would lower it by about 90 mV, beyond the trim range. The drift
+is cancelled at the trimmed level by the following changes together, and none
+of them is in the cells.
+
+- A copy into N that carries PTAT current only, so that the V_A term has a
+  weight of one. With PJ removed and the sink into N cut from 7 to 6.625 times
+  XMS (26.5 units), the pair is flat at V_A + 9.13·ΔVBE, about 1026 mV at tt.
+- The sink error removed at its source, with the drain of XMS held at the
+  level of N or with both sinks cascoded, which also removes the -24.5 mV at
+  ff_hot and 85 C (see note 7.1).
+- The core amplifier's offset removed. B sits 2.5 mV below A at tt and 27 C
+  and 3.4 mV below at ff_hot and 85 C, most likely because the load diode
+  of the amplifier does not sit at the VSG of the PG mirror units that its
+  output drives.
+
 2 Leg
 =====
 

@@ -189,7 +189,8 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | C and 1042.95 mV at tt and 85 C with code 20 in    | release_trimmed        |
    |                                                  |          | the clean-clone CI run of commit fb96169. The      |                        |
    |                                                  |          | split of the trip into its terms against           |                        |
-   |                                                  |          | temperature has not been made.                     |                        |
+   |                                                  |          | temperature is given in the design notes, section  |                        |
+   |                                                  |          | 1.11.                                              |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 2.46 µs at tt and 2.64 µs at ff_hot, and no  | delay row              |
    | ff_hot) and gave no value at ss_cold.            |          | value at ss_cold, in the clean-clone CI run of     |                        |
