@@ -142,10 +142,11 @@ gives, in mV. The error terms are the following:
 The terms add up to the trip within 0.02 mV. R_L/R1 reads 1.3750 to 1.3752 in
 every case. The table below gives the terms in mV, from `signoff sim` of
 trip_terms on the schematic at each corner and temperature on commit 8d0f0b4.
-At ss_cold and -40 C the held search ran past 10 minutes, so that row was run
-on commit 60c0674 with the supply given to the deck as the coarse bracket of
-the falling trip (--at fall_given=0.993). The trip bench accepts a held trip
-only within 2 mV of its bracket.
+At ss_cold and -40 C the held search took 9.3 minutes on a loaded host, and
+that row is from commit e2fef8c, whose search is the same. A falling trip can
+also be given to the deck, which then skips the search. With the coarse
+bracket given at that corner (--at fall_given=0.993, commit 60c0674), every
+term came within 0.61 mV of the searched row.
 
 .. table::
 
@@ -155,7 +156,7 @@ only within 2 mV of its bracket.
    tt        -40    984.4    602.3    444.2    -0.08   -0.35    -44.44  1.77       -20.01   0.60       0.41
    tt        27     1002.6   492.9    577.0    -0.01   -0.19    -42.33  0.27       -25.76   0.31       0.52
    tt        85     1021.3   396.4    695.0    -0.03   -0.11    -39.86  1.64       -30.51   -0.22      -0.94
-   ss_cold   -40    993.0    603.8    444.9    0.05    -0.32    -40.96  3.93       -19.25   0.63       0.21
+   ss_cold   -40    993.7    603.8    444.9    0.05    -0.32    -40.35  4.00       -19.24   0.63       0.21
    ss_cold   27     1013.1   494.8    577.5    0.16    -0.16    -37.70  2.48       -24.61   0.40       0.22
    ss_cold   85     1035.5   398.8    695.6    0.28    -0.09    -32.48  4.60       -28.79   -0.02      -2.42
    ff_hot    -40    978.2    603.3    443.5    -0.48   -0.38    -47.34  -0.46      -21.37   0.59       0.87
