@@ -159,13 +159,19 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | Case                                             | Severity | Fix or reason for none                             | Covered by             |
    +==================================================+==========+====================================================+========================+
-   | F1. The decision node has almost no gain, so the | serious  | Open. The trip bench prints the gain at both trips | trip bench (gain_vv),  |
-   | output stage sets the trip and the hysteresis    |          | (gain_vv), 5.3 V/V at tt and 0.73 V/V at ff_hot in | hysteresis row;        |
-   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | the clean-clone CI run of commit fb96169. A        | pending node_gain      |
-   | 3 V/V at ff_hot).                                |          | cascoded sink and conveyor amplifier gave 140 and  |                        |
-   |                                                  |          | 123 V/V at tt in held scratch sweeps but lost the  |                        |
-   |                                                  |          | operating point at -40 C, and is not in the cells  |                        |
-   |                                                  |          | (artbrownout design notes, section 7.1).           |                        |
+   | F1. The decision node has almost no gain, so the | serious  | Open after two attempts. The trip bench prints the | node_gain and          |
+   | output stage sets the trip and the hysteresis    |          | gain at both trips, and the own row node_gain (at  | hysteresis_samples own |
+   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | least 50 V/V at every corner) stands in            | rows, hysteresis row   |
+   | 3 V/V at ff_hot).                                |          | signoff/pending with 5.32 V/V at tt on the first-  |                        |
+   |                                                  |          | cut node. A first attempt reached 140 and 123 V/V  |                        |
+   |                                                  |          | at tt in held scratch sweeps but lost the          |                        |
+   |                                                  |          | operating point at -40 C (design notes, section    |                        |
+   |                                                  |          | 7.1). A second attempt (commit 8ecd22a) reached    |                        |
+   |                                                  |          | 104 V/V at the falling trip at tt and 81.0 and     |                        |
+   |                                                  |          | 50.9 V/V at ff_hot, but its rising trip at tt was  |                        |
+   |                                                  |          | refused, its operating point needed a shunt and    |                        |
+   |                                                  |          | its delay was 3.29 µs (design notes, section 7.2). |                        |
+   |                                                  |          | Neither is in the cells.                           |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F2. The trip search's supply path glitched (one  | serious  | Fixed. Each trip is bracketed on the whole macro   | tests/test_trip.py;    |
    | point at 1.2 V, hysteresis of 103 to 124 mV in   |          | in 2 mV steps and crossed in 0.05 mV steps with    | trip, trim_range,      |
@@ -177,34 +183,52 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F3. The keeper's fixed supply detector fails at  | serious  | Partly fixed. The keeper ends the hold when one    | function, early_hold,  |
    | both ends of the ranges (hold to 1.139 V at      |          | PTAT sink unit carries 2/3 of one mirror unit,     | hold and trip rows at  |
-   | ss_cold, release in the early case at a slow hot |          | below 0.69 V at tt, 0.86 V at ss_cold and 0.60 V   | ss_cold; pending       |
-   | crossing).                                       |          | at ff_hot (design notes, section 3.4). The         | keeper_headroom        |
+   | ss_cold, release in the early case at a slow hot |          | below 0.69 V at tt, 0.86 V at ss_cold and 0.60 V   | ss_cold                |
+   | crossing).                                       |          | at ff_hot (design notes, section 3.4). The         |                        |
    |                                                  |          | function bench gave ok = 1 at tt on commit         |                        |
    |                                                  |          | b929bf0. Open: NRST is released later than 50 µs   |                        |
    |                                                  |          | after the 1 µs ramp at ss_cold, and the held       |                        |
    |                                                  |          | rising sweep fails in the solver at ss_cold and    |                        |
    |                                                  |          | ff_hot (design notes, sections 4.6 and 5.2).       |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F4. The trimmed trip moves up to 27 mV over      | serious  | Open. The trim bench gave 1057.64 mV at tt and -40 | trip_trimmed,          |
-   | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | C and 1042.95 mV at tt and 85 C with code 20 in    | release_trimmed        |
-   |                                                  |          | the clean-clone CI run of commit fb96169. The      |                        |
-   |                                                  |          | split of the trip into its terms against           |                        |
-   |                                                  |          | temperature is given in the design notes, section  |                        |
-   |                                                  |          | 1.11.                                              |                        |
+   | F4. The trimmed trip moves up to 27 mV over      | serious  | Open, cause found. The split of the falling trip   | trip_trimmed,          |
+   | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | at code 16 into its terms (design notes, section   | release_trimmed        |
+   |                                                  |          | 1.11) shows the ΔVBE term outweighing the VBE term |                        |
+   |                                                  |          | by about 22 mV from 27 to 85 C and 23 mV from 27   |                        |
+   |                                                  |          | to -40 C at every corner, because the sink error   |                        |
+   |                                                  |          | and the core amplifier offset take about 68 mV off |                        |
+   |                                                  |          | the trip at tt, which the leg makes up with a      |                        |
+   |                                                  |          | ratio about 20 % above the one where the two terms |                        |
+   |                                                  |          | cancel. At ff_hot and 85 C the sink error moves a  |                        |
+   |                                                  |          | further -24.5 mV, as the sink into N nears triode. |                        |
+   |                                                  |          | The fix (PJ removed, the sink into N cut to 6.625  |                        |
+   |                                                  |          | units of XMS, and the sink error and offset        |                        |
+   |                                                  |          | removed) is not in the cells, because it rests on  |                        |
+   |                                                  |          | the decision node of F1. The 1057.64 mV at tt and  |                        |
+   |                                                  |          | -40 C in the clean-clone CI run of commit fb96169  |                        |
+   |                                                  |          | came from the first-cut keeper holding reset.      |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 2.46 µs at tt and 2.64 µs at ff_hot, and no  | delay row              |
-   | ff_hot) and gave no value at ss_cold.            |          | value at ss_cold, in the clean-clone CI run of     |                        |
-   |                                                  |          | commit fb96169.                                    |                        |
+   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. On commit 28da61e the delay bench gave 4.10  | delay row              |
+   | ff_hot) and gave no value at ss_cold.            |          | µs at tt with the four drawn leaves extracted and  |                        |
+   |                                                  |          | 2.08 µs with every cell on its schematic, so the   |                        |
+   |                                                  |          | wiring of the drawn core MOS leaf slows N and X    |                        |
+   |                                                  |          | after the step (design notes, sections 1.12 and    |                        |
+   |                                                  |          | 5.1). The second cascoded node gave 3.29 µs at tt  |                        |
+   |                                                  |          | (section 7.2).                                     |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed at ss_cold. The kick on PG is a stack of     | startup row            |
-   | settled 60 µs after the ramp (39 % drift over    |          | four long NMOS driven from a buffered D (design    |                        |
-   | the last 10 µs).                                 |          | notes, section 1.10). The startup bench gave ok =  |                        |
-   |                                                  |          | 1 at ss_cold with -0.34 % drift on the 1 µs ramp   |                        |
-   |                                                  |          | and 0.0005 % on the 100 µs ramp on commit 635ed17. |                        |
+   | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed. The kick on PG is a stack of four long NMOS | startup row            |
+   | settled 60 µs after the ramp (39 % drift over    |          | driven from a buffered D (design notes, section    |                        |
+   | the last 10 µs).                                 |          | 1.10). The startup bench gave ok = 1 on both ramps |                        |
+   |                                                  |          | at tt, ss_cold and ff_hot, at ss_cold with -0.34 % |                        |
+   |                                                  |          | drift on the 1 µs ramp and 0.0005 % on the 100 µs  |                        |
+   |                                                  |          | ramp on commit 635ed17.                            |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. trim_range gave a span of 119.98 mV at       | trim_span, trim_step   |
-   | off centre (span 119.998 mV at ff_hot).          |          | ff_hot and a largest step of 3.96 mV at ss_cold in |                        |
-   |                                                  |          | the clean-clone CI run of commit fb96169.          |                        |
+   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Fixed in the cells. The trim unit was lengthened   | trim_span, trim_step   |
+   | off centre (span 119.998 mV at ff_hot).          |          | from 8.05 µm to 8.09 µm, which leaves equal        |                        |
+   |                                                  |          | margins to the span at ff_hot (119.98 mV before)   |                        |
+   |                                                  |          | and to the largest step at ss_cold (3.96 mV        |                        |
+   |                                                  |          | before), both from the clean-clone CI run of       |                        |
+   |                                                  |          | commit fb96169 (design notes, section 2.2).        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F8. Trip noise is 1.2 to 1.9 mV rms (stretch     | minor    | No repair before the binding rows are met, as the  | noise (stretch)        |
    | row).                                            |          | finding states.                                    |                        |
