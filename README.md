@@ -36,12 +36,13 @@ with c = 7 and j = 3/8 in this cut. The block diagram is below.
 | bor_core | core | wiring of the three leaves |
 | bor_trim | leg | five binary rhigh segments with PMOS bypass, hysteresis segment |
 | bor_hyst | hysteresis | PMOS that shorts the hysteresis segment while NRST is high |
-| bor_keeper | keeper | supply detector, settle timer, HOLD to the buffer, backup on NRST |
+| bor_keeper | keeper | core headroom detector on PG and NG, settle timer, HOLD to the buffer, backup on NRST |
 | bor_buffer | buffer | level restorer on N, Schmitt inverter held by HOLD, NRST drivers |
 | artbrownout | top | the macro |
 
-bor_npn, bor_res and bor_trim are drawn in KLayout from the kit's device cells
-(layout/), and every macro bench simulates their extracted netlists. The
+bor_npn, bor_res, bor_trim and bor_coremos are drawn in KLayout from the kit's
+device cells (layout/), and every macro bench simulates their extracted
+netlists. The
 configuration lists only leaf cells, and the benches include bor_core and
 artbrownout as schematics through benches/macro.inc. The drawn leaves are given
 below, with their areas from `signoff run` on each leaf's own configuration.
@@ -50,7 +51,8 @@ below, with their areas from `signoff run` on each leaf's own configuration.
 |---|---|---|---|
 | bor_npn | 116.40 µm × 126.26 µm | 14697 µm² | Q2 to Q1 area ratio 8.000 (7.97 to 8.03) |
 | bor_res | 518.56 µm × 46.98 µm | 24362 µm² | R_L/R1 1.3750 (1.3714 to 1.3786) |
-| bor_trim | 116.68 µm × 28.00 µm | 3267 µm² | largest step error at 27 C, 1.350 % at ff_hot (limit 1.6 %) |
+| bor_trim | 116.85 µm × 28.00 µm | 3272 µm² | largest step error at 27 C, 1.349 % at ff_hot (limit 1.6 %) |
+| bor_coremos | 668.88 µm × 70.22 µm | 46969 µm² | P2 to PJ current ratio 2.6675 at ff_hot (2.6533 to 2.68) |
 
 Trips are measured by benches/trip.inc. A DC sweep of the whole macro in 2 mV
 steps brackets each trip, and a second sweep crosses the bracket in 0.05 mV
@@ -138,9 +140,9 @@ extracted leaves take about three times as long as on the schematic.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file (bor_npn and bor_res are written by tools/arrays.py) |
-| benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code |
+| benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code, the leaf benches and trip_terms (split of the falling trip, no row) |
 | signoff/ | configuration, locked limits, pending list |
-| layout/ | KLayout scripts of the drawn leaves bor_npn, bor_res and bor_trim, and of their views in doc/ |
+| layout/ | KLayout scripts of the drawn leaves bor_npn, bor_res, bor_trim and bor_coremos, and of their views in doc/ |
 | tools/ | netlist writer of the arrays, the filter that gives the extracted netlists the form simulated, and the crossing runs (`make crossings`, outside CI) |
-| tests/ | pytest for the measurement code |
-| doc/ | design review, design notes and layout views |
+| tests/ | pytest for the measurement code; faults/ holds the planted layout fault, a patch that signoff applies to a copy |
+| doc/ | design review, design notes, crossing runs and layout views |
