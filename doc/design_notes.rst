@@ -177,6 +177,54 @@ near 0.95 V until 4 µs, and N and X fell together, X reaching 0.458 V (60 mV
 below A) at 4 µs. The output swing of the first stage must be bounded above
 the trip before the delay can be met.
 
+1.14 Node that needs the shunt
+------------------------------
+
+The cells are those of commit 8ecd22a. The operating point of the delay
+bench's circuit was run in scratch decks at 1.2 V and tt, with NRST set high
+by a nodeset and no rshunt. In each deck a 1 Tohm resistor to VSS was placed
+on every node of one group, and the table below gives the result of each
+group.
+
+.. table::
+
+   ==================================================== ======= ==========================
+   Nodes with 1 Tohm to VSS                             Count   Operating point
+   ==================================================== ======= ==========================
+   MN, VCN, O3, G3, D3, T3, N and X                     8       failed
+   PU1 in the buffer                                    1       stopped after 9 min
+   buffer, keeper, hysteresis and trim tap nodes        18      stopped after 5 min
+   the same, the main nodes of bor_coremos and the      41      stopped after 5 min
+   core's A, B, Y and QB
+   every rhigh segment node of the core and trim        303     dynamic gmin stepping
+   R1 and R2A to R2C segments                           250     source stepping
+   RL and trim segments                                 45      failed
+   R2A and R2B segments                                 162     failed
+   R1 and R2C segments                                  88      dynamic gmin stepping
+   R1 segments                                          7       failed
+   R2C segments                                         81      dynamic gmin stepping
+   R2C segments 41 to 81, on the VSS side               41      failed
+   R2C segments 1 to 40, on the Y side                  40      dynamic gmin stepping
+   ==================================================== ======= ==========================
+
+Every run that converged gave the same point: N at 0.673 V, X at 0.683 V, A at
+0.523 V, G3 at 1.199 V, O3 at 0.276 V, VCN at 0.455 V and MN at 0.300 V. The
+nodes of the cascoded node and of the conveyor therefore all have a DC path at
+the solution, and a shunt on them does not help. What the solver needs is a
+conductance along the upper half of R2C, the 4.2 Mohm chain from Y to VSS. A
+shunt on Y itself, in the 41-node row, did not serve. In the failed run of the
+first row the rhigh model warned about 18500 times that a segment voltage
+exceeded its vmax, and 14566 of these warnings came from segments 1 to 40 of
+R2C. The solver's iterates therefore drive that chain outside the model's
+range during the gmin homotopy, and the fault lies there rather than at a node
+held only by off devices. No circuit change has been found for it, and this
+item is open.
+
+The bounded first-stage swing of note 1.13 and the trip bench at tt were not
+run in this attempt, because both depend on an operating point that converges
+without the shunt. The delay and trip figures of note 1.10 still hold for
+these cells.
+
 2 Leg
 =====
 
