@@ -217,8 +217,12 @@ first row the rhigh model warned about 18500 times that a segment voltage
 exceeded its vmax, and 14566 of these warnings came from segments 1 to 40 of
 R2C. The solver's iterates therefore drive that chain outside the model's
 range during the gmin homotopy, and the fault lies there rather than at a node
-held only by off devices. No circuit change has been found for it, and this
-item is open.
+held only by off devices. The gate clamp XGC of the first cut (w=0.3u l=2u,
+G3 to X) was put back in a scratch copy of bor_coremos, and the same operating
+point without shunts was still in source stepping after 4 min. No circuit
+change has been found for it, and this item is open. The delay bench at tt on
+the cells of commit bfe16b8, which are those of 8ecd22a, failed its operating
+point with "timestep too small" as before.
 
 The bounded first-stage swing of note 1.13 and the trip bench at tt were not
 run in this attempt, because both depend on an operating point that converges
