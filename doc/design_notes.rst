@@ -818,12 +818,12 @@ against 44.70° on commit e35dae5, so the stability rows stay pending.
 7 Repairs not yet in the cells
 ==============================
 
-Two attempts at the decision node were designed against the first-cut cells and
-simulated on their own, but are not in the cells of this release, because each
-broke benches that run today. Their figures are from `signoff sim` runs and
-scratch decks on the schematic. The second attempt's cells are kept in the
-history as commit 8ecd22a, which the history of this release joins without
-taking its changes.
+Three attempts at the decision node were designed against the first-cut cells
+and simulated on their own, but are not in the cells of this release, because
+each broke benches that run today. Their figures are from `signoff sim` runs and
+scratch decks on the schematic. The cells of the second and third attempts
+are kept in the history as commits 8ecd22a and ae06e86, which the history of
+this release joins without taking their changes.
 
 7.1 Cascoded decision node, first attempt
 -----------------------------------------
@@ -904,4 +904,30 @@ Four faults stopped it from going in.
 The loop bench at tt and 1.0 V gave 67.7° for the core loop and 48.6° for the
 extraction loop. The ss_cold corner was not reached, since the first-cut keeper
 holds reset there up to 1.14 V.
+
+7.3 Cascoded decision node, third attempt
+-----------------------------------------
+
+The third attempt (commit ae06e86) started from the cells of the second and
+looked first for the node that its operating point needed rshunt for, since
+the delay bench at tt still failed its operating point with "timestep too
+small". Scratch operating points of the delay bench's circuit at 1.2 V and tt,
+without rshunt, each placed 1 Tohm to VSS on one group of nodes. A shunt on
+the eight nodes of the cascoded node and the conveyor (MN, VCN, O3, G3, D3, T3,
+N and X) did not help, and neither did one on the buffer, keeper, hysteresis
+and trim taps with the main core nodes. A shunt on the 40 segment nodes at
+the Y end of R2C, the 4.2 Mohm chain from Y to VSS, was enough, and the point
+then converged in dynamic gmin stepping. Every converged run gave the same
+solution (N at 0.673 V, X at 0.683 V, G3 at 1.199 V), at which every node of
+the new circuit has a DC path. In a failed run the rhigh model warned about
+18500 times that a segment voltage exceeded its vmax, 14566 of them on those
+40 segments. The solver's iterates drive that chain out of the model's range
+during the gmin homotopy, so the fault lies in the convergence of the R2C
+chain rather than at a node held only by off devices. The first cut's gate
+clamp XGC, put back in a scratch copy, did not make the point converge
+without the shunt.
+
+No circuit change was found for it in this attempt, so the bounded swing of the
+conveyor's first stage and the trip bench were not run, and the node repair
+stays open with the figures of note 7.2.
 
