@@ -159,19 +159,22 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | Case                                             | Severity | Fix or reason for none                             | Covered by             |
    +==================================================+==========+====================================================+========================+
-   | F1. The decision node has almost no gain, so the | serious  | Open after two attempts. The trip bench prints the | node_gain and          |
-   | output stage sets the trip and the hysteresis    |          | gain at both trips, and the own row node_gain (at  | hysteresis_samples own |
-   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | least 50 V/V at every corner) stands in            | rows, hysteresis row   |
-   | 3 V/V at ff_hot).                                |          | signoff/pending with 5.32 V/V at tt on the first-  |                        |
-   |                                                  |          | cut node. A first attempt reached 140 and 123 V/V  |                        |
-   |                                                  |          | at tt in held scratch sweeps but lost the          |                        |
+   | F1. The decision node has almost no gain, so the | serious  | Open after three recorded attempts. The trip bench | node_gain and          |
+   | output stage sets the trip and the hysteresis    |          | prints the gain at both trips, and the own row     | hysteresis_samples own |
+   | (5.5 V/V through the falling trip at tt, 1.5 to  |          | node_gain (at least 50 V/V at every corner) stands | rows, hysteresis row   |
+   | 3 V/V at ff_hot).                                |          | in signoff/pending with 5.32 V/V at tt on the      |                        |
+   |                                                  |          | first- cut node. A first attempt reached 140 and   |                        |
+   |                                                  |          | 123 V/V at tt in held scratch sweeps but lost the  |                        |
    |                                                  |          | operating point at -40 C (design notes, section    |                        |
    |                                                  |          | 7.1). A second attempt (commit 8ecd22a) reached    |                        |
    |                                                  |          | 104 V/V at the falling trip at tt and 81.0 and     |                        |
    |                                                  |          | 50.9 V/V at ff_hot, but its rising trip at tt was  |                        |
    |                                                  |          | refused, its operating point needed a shunt and    |                        |
    |                                                  |          | its delay was 3.29 µs (design notes, section 7.2). |                        |
-   |                                                  |          | Neither is in the cells.                           |                        |
+   |                                                  |          | A third attempt traced the operating point's need  |                        |
+   |                                                  |          | for a shunt to the convergence of the R2C chain    |                        |
+   |                                                  |          | under Y and found no circuit change for it         |                        |
+   |                                                  |          | (section 7.3). None is in the cells.               |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F2. The trip search's supply path glitched (one  | serious  | Fixed. Each trip is bracketed on the whole macro   | tests/test_trip.py;    |
    | point at 1.2 V, hysteresis of 103 to 124 mV in   |          | in 2 mV steps and crossed in 0.05 mV steps with    | trip, trim_range,      |
