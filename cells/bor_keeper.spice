@@ -1,22 +1,21 @@
 * ------------------------------------------------------------------------------
-* bor_keeper.spice   core headroom detector, settle timer and hold
+* bor_keeper.spice   low-supply detector, settle timer and hold
 * ------------------------------------------------------------------------------
 
-.subckt bor_keeper VDD VSS HOLD NRST PG NG
+.subckt bor_keeper VDD VSS HOLD NRST NG
 
 * ------------------------------------------------------------------------------
-* Headroom detector
+* Supply detector
 * ------------------------------------------------------------------------------
-* Two mirror units (I_P/4) against three PTAT sink units. DL falls once one
-* sink unit carries 2/3 of one mirror unit, against 0.77 at ss_cold, 1.02 at
-* tt and 1.24 at ff_hot in a running core. Below the core's headroom, or in
-* a core on its resistors, the PTAT share collapses and DL stays high.
-XDM_1  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XDM_2  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XDS_1  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XDS_2  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XDS_3  DL    NG    VSS   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-* gate capacitor to VDD lifts DL with a fast supply ramp
+* npn diode and NMOS diode, mirrored against a weak pull-up; DL high below
+* about VBE + VGS. Self-heating off, because it stalls the solver near zero
+* current.
+XQD    VDD   VDD   E     VSS npn13G2 Nx=1 selft=0
+XMD1   E     E     VSS   VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD2   DL    E     VSS   VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR1   DL    VSS   PR1   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPR2   PR1   VSS   VDD   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* gate capacitors to VDD hold DL and HOLD up during a fast supply ramp
 XCDL   VDD   DL    VDD   VDD sg13_lv_pmos w=2u    l=2u   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XDP    DLB   DL    VDD   VDD sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDN    DLB   DL    VSS   VSS sg13_lv_nmos w=0.6u  l=0.5u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
@@ -24,7 +23,7 @@ XDN    DLB   DL    VSS   VSS sg13_lv_nmos w=0.6u  l=0.5u as=0.2p   ad=0.2p   ps=
 * ------------------------------------------------------------------------------
 * Settle timer
 * ------------------------------------------------------------------------------
-* T is held at VDD until the detector releases, then discharged
+* T is held at VDD below the detector threshold, then discharged
 XTR    T     DLB   VDD   VDD sg13_lv_pmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 * three PTAT sink units in series, a third of one unit's current
 XTS1   T     NG    TS1   VSS sg13_lv_nmos w=0.5u  l=20u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
@@ -36,7 +35,7 @@ XTP    TD    T     VDD   VDD sg13_lv_pmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=
 XTN    TD    T     VSS   VSS sg13_lv_nmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
-* Hold, asserted unless detector and timer both release
+* Hold, asserted unless supply and timer both release
 * ------------------------------------------------------------------------------
 XHP1   HOLD  DLB   VDD   VDD sg13_lv_pmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 XHP2   HOLD  TD    VDD   VDD sg13_lv_pmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u

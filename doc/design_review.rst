@@ -184,15 +184,17 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | held trip lies outside the bracket, or if a        |                        |
    |                                                  |          | measure finds no point.                            |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F3. The keeper's fixed supply detector fails at  | serious  | Partly fixed. The keeper ends the hold when one    | function, early_hold,  |
-   | both ends of the ranges (hold to 1.139 V at      |          | PTAT sink unit carries 2/3 of one mirror unit,     | hold and trip rows at  |
-   | ss_cold, release in the early case at a slow hot |          | below 0.69 V at tt, 0.86 V at ss_cold and 0.60 V   | ss_cold                |
-   | crossing).                                       |          | at ff_hot (design notes, section 3.4). The         |                        |
-   |                                                  |          | function bench gave ok = 1 at tt on commit         |                        |
-   |                                                  |          | b929bf0. Open: NRST is released later than 50 µs   |                        |
-   |                                                  |          | after the 1 µs ramp at ss_cold, and the held       |                        |
-   |                                                  |          | rising sweep fails in the solver at ss_cold and    |                        |
-   |                                                  |          | ff_hot (design notes, sections 4.6 and 5.2).       |                        |
+   | F3. The keeper's fixed supply detector fails at  | serious  | Open. A keeper that ends the hold when one PTAT    | function, early_hold,  |
+   | both ends of the ranges (hold to 1.139 V at      |          | sink unit carries 2/3 of one mirror unit, below    | hold and trip rows at  |
+   | ss_cold, release in the early case at a slow hot |          | 0.69 V at tt, 0.86 V at ss_cold and 0.60 V at      | ss_cold                |
+   | crossing).                                       |          | ff_hot, gave ok = 1 in the function bench at tt    |                        |
+   |                                                  |          | and held the early case, but at ss_cold the whole  |                        |
+   |                                                  |          | macro's DC sweeps with it fell back to transient   |                        |
+   |                                                  |          | operating points at nearly every point, so one     |                        |
+   |                                                  |          | hold run passed 20 minutes, and it is not in the   |                        |
+   |                                                  |          | cells of this release (design notes, sections 5.2  |                        |
+   |                                                  |          | and 7.4). The first-cut keeper holds reset up to   |                        |
+   |                                                  |          | 1.14 V at ss_cold.                                 |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F4. The trimmed trip moves up to 27 mV over      | serious  | Open, cause found. The split of the falling trip   | trip_trimmed,          |
    | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | at code 16 into its terms (design notes, section   | release_trimmed        |
@@ -224,7 +226,9 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    | the last 10 µs).                                 |          | 1.10). The startup bench gave ok = 1 on both ramps |                        |
    |                                                  |          | at tt, ss_cold and ff_hot, at ss_cold with -0.34 % |                        |
    |                                                  |          | drift on the 1 µs ramp and 0.0005 % on the 100 µs  |                        |
-   |                                                  |          | ramp on commit 635ed17.                            |                        |
+   |                                                  |          | ramp on commit 635ed17, with the keeper of section |                        |
+   |                                                  |          | 7.4. The start-up stays in the cells with the      |                        |
+   |                                                  |          | first-cut keeper.                                  |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Fixed in the cells. The trim unit was lengthened   | trim_span, trim_step   |
    | off centre (span 119.998 mV at ff_hot).          |          | from 8.05 µm to 8.09 µm, which leaves equal        |                        |
