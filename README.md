@@ -36,7 +36,7 @@ with c = 7 and j = 3/8 in this cut. The block diagram is below.
 | bor_core | core | wiring of the three leaves |
 | bor_trim | leg | five binary rhigh segments with PMOS bypass, hysteresis segment |
 | bor_hyst | hysteresis | PMOS that shorts the hysteresis segment while NRST is high |
-| bor_keeper | keeper | core headroom detector on PG and NG, settle timer, HOLD to the buffer, backup on NRST |
+| bor_keeper | keeper | supply detector, settle timer, HOLD to the buffer, backup on NRST |
 | bor_buffer | buffer | level restorer on N, Schmitt inverter held by HOLD, NRST drivers |
 | artbrownout | top | the macro |
 
