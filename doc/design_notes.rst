@@ -259,7 +259,10 @@ unit segment, so the unit was lengthened by the factor that leaves the same
 margin at both ends, from 8.05 µm to 8.09 µm (0.5 %). That gives a mean step of
 about 3.89 mV at ff_hot and a largest step of about 3.98 mV at ss_cold. The
 drawn leaf passed `signoff run` of its configuration with the longer unit, with
-a step error of 1.35 % at ff_hot.
+a step error of 1.35 % at ff_hot. The clean-clone CI run of commit 9de3e13
+then gave a span of 119.991 mV at ff_hot and a largest step of 4.00 mV at
+ss_cold, so the spread of the step over the corners, and not its centre,
+fills the window. This item is open.
 
 3 Keeper and buffer
 ===================

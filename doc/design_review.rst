@@ -213,13 +213,14 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | -40 C in the clean-clone CI run of commit fb96169  |                        |
    |                                                  |          | came from the first-cut keeper holding reset.      |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. On commit 28da61e the delay bench gave 4.10  | delay row              |
-   | ff_hot) and gave no value at ss_cold.            |          | µs at tt with the four drawn leaves extracted and  |                        |
-   |                                                  |          | 2.08 µs with every cell on its schematic, so the   |                        |
-   |                                                  |          | wiring of the drawn core MOS leaf slows N and X    |                        |
-   |                                                  |          | after the step (design notes, sections 1.12 and    |                        |
-   |                                                  |          | 5.1). The second cascoded node gave 3.29 µs at tt  |                        |
-   |                                                  |          | (section 7.2).                                     |                        |
+   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 4.30 µs at ff_hot in the clean-clone CI run  | delay row              |
+   | ff_hot) and gave no value at ss_cold.            |          | of commit 9de3e13. On commit 28da61e the delay     |                        |
+   |                                                  |          | bench gave 4.10 µs at tt with the four drawn       |                        |
+   |                                                  |          | leaves extracted and 2.08 µs with every cell on    |                        |
+   |                                                  |          | its schematic, so the wiring of the drawn core MOS |                        |
+   |                                                  |          | leaf slows N and X after the step (design notes,   |                        |
+   |                                                  |          | sections 1.12 and 5.1). The second cascoded node   |                        |
+   |                                                  |          | gave 3.29 µs at tt (section 7.2).                  |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed. The kick on PG is a stack of four long NMOS | startup row            |
    | settled 60 µs after the ramp (39 % drift over    |          | driven from a buffered D (design notes, section    |                        |
@@ -230,12 +231,13 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | 7.4. The start-up stays in the cells with the      |                        |
    |                                                  |          | first-cut keeper.                                  |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Fixed in the cells. The trim unit was lengthened   | trim_span, trim_step   |
-   | off centre (span 119.998 mV at ff_hot).          |          | from 8.05 µm to 8.09 µm, which leaves equal        |                        |
-   |                                                  |          | margins to the span at ff_hot (119.98 mV before)   |                        |
-   |                                                  |          | and to the largest step at ss_cold (3.96 mV        |                        |
-   |                                                  |          | before), both from the clean-clone CI run of       |                        |
-   |                                                  |          | commit fb96169 (design notes, section 2.2).        |                        |
+   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. The trim unit was lengthened from 8.05 µm to | trim_span, trim_step   |
+   | off centre (span 119.998 mV at ff_hot).          |          | 8.09 µm to leave equal margins at both ends of the |                        |
+   |                                                  |          | window (design notes, section 2.2), but the clean- |                        |
+   |                                                  |          | clone CI run of commit 9de3e13 gave a span of      |                        |
+   |                                                  |          | 119.991 mV at ff_hot and a largest step of 4.00 mV |                        |
+   |                                                  |          | at ss_cold, so the spread of the step over the     |                        |
+   |                                                  |          | corners fills the window.                          |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F8. Trip noise is 1.2 to 1.9 mV rms (stretch     | minor    | No repair before the binding rows are met, as the  | noise (stretch)        |
    | row).                                            |          | finding states.                                    |                        |

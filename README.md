@@ -72,41 +72,54 @@ The macro has the following ports.
 ## Results
 
 The table below gives each row of the specification as the clean-clone CI run
-of commit fb96169 measured it (`.ci/run`, which calls `signoff run` on every
-configuration), with bor_npn, bor_res and bor_trim extracted and the other
-cells on their schematics. Where a row gave no figure because some runs failed,
-the values of the other runs are read from the run logs of that run. A row
-marked pending stands in signoff/pending with its reason.
+of commit 9de3e13 measured it (`.ci/run`, which calls `signoff run` on every
+configuration). Every figure is on the extracted bor_npn, bor_res, bor_trim
+and bor_coremos, with bor_hyst, bor_keeper and bor_buffer on their
+schematics. A row marked pending stands in signoff/pending with its reason.
+Each figure is as signoff printed it, with its worst case and where it was
+found.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| function_typical | ok ≥ 1 | 1 | tt | met |
-| function | ok ≥ 1 | 1 at tt and ff_hot, none at ss_cold | all | pending |
-| early_hold (own row) | ≤ 10 % | 0.70 % at tt, 0.04 % at ff_hot, none at ss_cold | all | pending |
-| trip_trimmed | 1000 to 1040 mV | 1057.64 mV | tt, -40 C | pending |
-| release_trimmed | ≤ 1080 mV | 1099.76 mV | ff_hot, 85 C | pending |
-| hysteresis | 15 to 35 mV | 30.62 mV at tt, 71.67 mV at ff_hot, none at ss_cold | all | pending |
-| trip_sigma | ≤ 15 mV | 15.30 mV over 96 samples, 4 without a trip | tt, 100 samples | pending |
-| trip_mean (stretch) | none | 1005.58 mV over 96 samples | tt | not measured |
-| trim_span | ≥ 120 mV | 119.98 mV | ff_hot, 27 C | pending |
-| trim_step | ≤ 4 mV | 3.96 mV | ss_cold, 27 C | met |
-| hold | ≤ 10 % | 0.045 % at ff_hot, none at ss_cold | ss_cold, ff_hot, 20 samples | pending |
-| startup | ok ≥ 1 | 1 except ss_cold on the 1 µs ramp (no value) | all | pending |
-| delay | ≤ 2 µs | 2.64 µs at ff_hot, none at ss_cold | all | pending |
-| stability | ≥ 45° | 45.6° | ss_cold, 1.32 V | met |
-| stability_extraction (own row) | ≥ 45° | 45.6° | ss_cold, 1.32 V | met |
-| iq | ≤ 6 µA | 2.58 µA | tt | met |
-| iq_stretch (stretch) | ≤ 3 µA | 2.58 µA | tt | met |
-| noise (stretch) | ≤ 1000 µV | 2082 µV | ss_cold | missed, .noise estimate |
-| model_mean, model_sigma (stretch) | within 3 and 2 mV of the transistors | none | tt | not built |
+| Row | Limit | Figure in the run | Status |
+|---|---|---|---|
+| function_typical | ≥ 1 | 1 (at least 1) at tt | met |
+| function | ≥ 1 | 1 of 3 runs gave no value: at ss_cold, ngspice: exit code 1 | pending |
+| trip_trimmed | 1000 to 1040 mV | 4 of 9 runs gave no value: at tt temp=27, the command of bench trim exited with 1: trim: ngspice failed on trimmed (exit 1) | pending |
+| release_trimmed | ≤ 1080 mV | 4 of 9 runs gave no value: at tt temp=27, the command of bench trim exited with 1: trim: ngspice failed on trimmed (exit 1) | pending |
+| hysteresis | 15 to 35 mV | 1 of 3 runs gave no value: at ss_cold, ngspice: exit code 1 | pending |
+| trip_sigma | ≤ 15 mV | 22 of 100 runs gave no value: at tt sample 5, ngspice had not finished after 10 minutes (patience = 3 triples every time-out) | pending |
+| trim_span | ≥ 120 mV | 119.991 mV (at least 120) at ff_hot temp=27; 3 values from 119.99 to 122.44, 1 outside | pending |
+| trim_step | ≤ 4 mV | 4 mV (at most 4) at ss_cold temp=27; 3 values from 3.9 to 4 | met |
+| hold | ≤ 10 % | 42 of 80 runs gave no value: at ss_cold ramp_us=1 sample 1, ngspice: exit code 1 | pending |
+| startup | ≥ 1 | 1 (at least 1) at tt ramp_us=1; 6 values from 1 to 1 | met |
+| delay | ≤ 2 us | 4.303947 us (at most 2) at ff_hot; 3 values from 0.65846 to 4.3039, 2 outside | pending |
+| stability | ≥ 45 deg | 49.325 deg (at least 45) at ss_cold vdd=1.32; 6 values from 49.325 to 62.012 | met |
+| iq | ≤ 6 uA | 2.584822 uA (at most 6) at tt | met |
+| early_hold (own row) | ≤ 10 % | 1 of 3 runs gave no value: at ss_cold, ngspice: exit code 1 | pending |
+| stability_extraction (own row) | ≥ 45 deg | 49.325 deg (at least 45) at ss_cold vdd=1.32; 6 values from 49.325 to 62.012 | met |
+| node_gain (own row) | ≥ 50 V/V | 1 of 3 runs gave no value: at ss_cold, ngspice: exit code 1 | pending |
+| hysteresis_samples (own row) | 15 to 35 mV | 22 of 100 runs gave no value: at tt sample 5, ngspice had not finished after 10 minutes (patience = 3 triples every time-out) | pending |
 
-The trip bench gave a gain from VDD to N of 5.3 V/V at tt and 0.73 V/V at
-ff_hot at the falling trip, far below the 50 V/V that the decision node needs,
-and a hysteresis of 27.6 to 33.6 mV over the samples at tt that gave a trip.
-Most misses at ss_cold share one cause: the keeper's supply detector holds reset
-up to 1.14 V there. A cascoded decision node and a keeper that follows the
-core's PTAT share were simulated but are not in the cells yet (design notes,
-section 7). The drawn leaves passed DRC, LVS and their own rows in the same run.
+In the same run artbrownout gave SIGNOFF OPEN with its lock check passing, and
+bor_npn, bor_res, bor_trim and bor_coremos each gave SIGNOFF PASS (DRC, LVS,
+extraction and own row), with the planted layout fault of bor_npn caught.
+
+The decision node of this release is the first cut's, with a gain from VDD to N
+of about 5 V/V at tt and below 1 V/V at ff_hot, far below the 50 V/V of the
+node_gain row, and three attempts at a cascoded node did not reach a state
+that runs every bench (design notes, sections 7.1 to 7.3). The keeper is the
+first cut's as well, whose supply detector holds reset up to 1.14 V at
+ss_cold, so most rows give no value there. A keeper that releases on the
+core's PTAT share met the function bench but made the whole macro's DC sweeps
+at ss_cold too slow to run (section 7.4). The start-up kick, the drawn core MOS
+leaf, the centred trim step and the wider Miller capacitor are in the cells.
+The split of the falling trip against temperature is in section 1.11.
+
+`make crossings` ran the function, trip, delay and startup benches at the 24
+crossings of doc/crossings.rst on commit 28da61e, in 69 minutes on 8 cores.
+That commit held the keeper of section 7.4 and the 20 µm Miller capacitor, so
+its figures differ from this release in those two blocks. Start-up was
+settled at every crossing, the delay lay between 1.65 and 9.14 µs, and 16 of
+the 120 runs gave no value, most of them at cold crossings.
 
 ## Use
 
@@ -130,10 +143,11 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
 met and every part of the specification not built yet.
 
-On this machine (8 cores) the clean-clone run of `.ci/run` for commit fb96169
-took 2469 s for `make test`, nearly all of it in `signoff run` of the macro,
-which is longer than the 30 minutes that CI aims at. The trip benches with the
-extracted leaves take about three times as long as on the schematic.
+On this machine (8 cores) the clean-clone run of `.ci/run` for commit 9de3e13
+took 3716 s (62 minutes) in all, nearly all of it in `signoff
+run` of the macro, against the 30 minutes that CI aims at. The trip searches
+of the 100 mismatch samples, the 32 codes of trim_range and the hold runs set
+the time.
 
 ## Files
 
