@@ -419,6 +419,17 @@ VSS, and rose gradually from 0.2 to 0.43 V through the trip with no sharp edge.
 N high near the trip is 0.3 to 0.45 V at that corner, so the switching level of
 the restorer cannot sit safely between the two. This item is open.
 
+5.4 Runs without a value in the CI run
+--------------------------------------
+
+In the clean-clone CI run of commit 9de3e13, 22 of the 100 trip samples at tt
+reached the 10-minute limit of the trip bench, in the held sweeps at the fold
+of the first-cut node (note 4.4), so trip_sigma and hysteresis_samples have no
+figure. The trim bench failed at tt and 27 C with "ngspice failed on trimmed",
+and at ss_cold at every temperature as the first-cut keeper holds reset (note
+5.2). The cause of the failure at tt and 27 C was not looked for in this
+release, and this item is open.
+
 6 Layout
 ========
 
@@ -429,7 +440,8 @@ signoff/bor_res.toml, signoff/bor_coremos.toml and signoff/bor_trim.toml),
 which runs the kit's DRC deck, the LVS match, the extraction and one row on the
 extracted netlist at tt, ss_cold and ff_hot. The runs in this section are on
 the layout unless the schematic is named. The leaves measure as follows in
-`signoff run` of each configuration.
+`signoff run` of each configuration, in the clean-clone CI run of commit
+9de3e13.
 
 .. table::
 
@@ -439,7 +451,7 @@ the layout unless the schematic is named. The leaves measure as follows in
    bor_npn     116.40 × 126.26   14697        clean   225 devices, 3 ports   area ratio 8.000
    bor_res     518.56 × 46.98    24362        clean   265 devices, 7 ports   R_L/R1 1.3750
    bor_trim    116.85 × 28.00    3272         clean   42 devices, 9 ports    step error 1.35 % (ff_hot)
-   bor_coremos 668.88 × 70.22    46969        clean   120 devices, 11 ports  P2/PJ 2.6675 (ff_hot)
+   bor_coremos 668.88 × 72.22    48307        clean   120 devices, 11 ports  P2/PJ 2.6675 (ff_hot)
    =========== ================= ============ ======= ====================== ===========================
 
 The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD

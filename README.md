@@ -45,14 +45,15 @@ device cells (layout/), and every macro bench simulates their extracted
 netlists. The
 configuration lists only leaf cells, and the benches include bor_core and
 artbrownout as schematics through benches/macro.inc. The drawn leaves are given
-below, with their areas from `signoff run` on each leaf's own configuration.
+below, with their areas and rows from `signoff run` on each leaf's own
+configuration in the clean-clone CI run of commit 9de3e13.
 
 | Leaf | Size | Area | Own row on the extracted netlist |
 |---|---|---|---|
 | bor_npn | 116.40 µm × 126.26 µm | 14697 µm² | Q2 to Q1 area ratio 8.000 (7.97 to 8.03) |
 | bor_res | 518.56 µm × 46.98 µm | 24362 µm² | R_L/R1 1.3750 (1.3714 to 1.3786) |
 | bor_trim | 116.85 µm × 28.00 µm | 3272 µm² | largest step error at 27 C, 1.349 % at ff_hot (limit 1.6 %) |
-| bor_coremos | 668.88 µm × 70.22 µm | 46969 µm² | P2 to PJ current ratio 2.6675 at ff_hot (2.6533 to 2.68) |
+| bor_coremos | 668.88 µm × 72.22 µm | 48307 µm² | P2 to PJ current ratio 2.6675 at ff_hot (2.6533 to 2.68) |
 
 Trips are measured by benches/trip.inc. A DC sweep of the whole macro in 2 mV
 steps brackets each trip, and a second sweep crosses the bracket in 0.05 mV
@@ -104,7 +105,7 @@ bor_npn, bor_res, bor_trim and bor_coremos each gave SIGNOFF PASS (DRC, LVS,
 extraction and own row), with the planted layout fault of bor_npn caught.
 
 The decision node of this release is the first cut's, with a gain from VDD to N
-of about 5 V/V at tt and below 1 V/V at ff_hot, far below the 50 V/V of the
+at the falling trip of 5.32 V/V at tt and 0.74 V/V at ff_hot in the same run, far below the 50 V/V of the
 node_gain row, and three attempts at a cascoded node did not reach a state
 that runs every bench (design notes, sections 7.1 to 7.3). The keeper is the
 first cut's as well, whose supply detector holds reset up to 1.14 V at
