@@ -14,16 +14,22 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "trip_standin.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
-NOMINAL = dict(fall=1.0, hyst=0.025, gain=100, skew=0, step=0.004, bend=0, polarity=1)
+NOMINAL = dict(fall=1.0, hyst=0.025, gain=100, skew=0, step=0.004, bend=0, polarity=1, width=0.06)
 
 
-def run_bench(folder, bench, **changes):
-    """Run a bench deck on the stand-in; return (exit code, figures, log)."""
+def run_bench(folder, bench, standin=None, **changes):
+    """Run a bench deck on the stand-in; return (exit code, figures, log).
+
+    bench is a deck in benches/ or the text of a deck, title line first.
+    """
     params = dict(NOMINAL, **changes)
     shutil.copy(ROOT / "benches" / "trip.inc", folder)
-    shutil.copy(STANDIN, folder)
+    (folder / STANDIN.name).write_text(standin or STANDIN.read_text())
     (folder / "macro.inc").write_text("* the stand-in needs no parent levels\n")
-    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    if bench.endswith(".sp"):
+        body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    else:
+        bench, body = "deck", bench.split("\n", 1)[1]
     lines = [f"{bench} on the stand-in", ".param vdd=1.2"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     lines += [f".include {STANDIN.name}", body]
@@ -50,7 +56,15 @@ def test_trips_and_gain(tmp_path, fall, hyst, gain):
     assert figures["gain_vv"] == pytest.approx(gain, rel=0.05)
 
 
-@pytest.mark.parametrize("skew", [0.5, -0.5])
+def test_trip_between_grid_points(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", fall=1.00137, hyst=0.02251)
+    assert code == 0, log
+    assert figures["fall_mv"] == pytest.approx(1001.37, abs=0.02)
+    assert figures["rise_mv"] == pytest.approx(1023.88, abs=0.02)
+    assert figures["hyst_mv"] == pytest.approx(22.51, abs=0.04)
+
+
+@pytest.mark.parametrize("skew", [0.5, -0.5, 1.0])
 def test_smaller_gain_is_reported_in_either_state(tmp_path, skew):
     code, figures, log = run_bench(tmp_path, "trip.sp", skew=skew)
     assert code == 0, log
@@ -69,6 +83,50 @@ def test_no_trip_in_range_fails(tmp_path):
 def test_inverted_output_fails(tmp_path):
     code, figures, log = run_bench(tmp_path, "trip.sp", polarity=-1)
     assert code != 0
+    assert "fall_mv" not in figures
+
+
+RISING_ONLY = """rising edge only
+.include macro.inc
+XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
+.control
+set trip_codes = ( 16 )
+set trip_edges = ( 1 )
+.endc
+.include trip.inc
+.control
+if $trip_ok = 0
+  quit 1
+end
+let rise_mv = $trip_rise * 1000
+let gain_rise_vv = $trip_rise_gain
+let falls = $#trip_fall
+print rise_mv gain_rise_vv falls
+.endc
+.end
+"""
+
+
+def test_rising_edge_alone_gives_the_rising_trip(tmp_path):
+    code, figures, log = run_bench(tmp_path, RISING_ONLY, skew=1.0)
+    assert code == 0, log
+    assert figures["rise_mv"] == pytest.approx(1025.0, abs=0.02)
+    assert figures["gain_rise_vv"] == pytest.approx(200, rel=0.05)
+    assert figures["falls"] == 0
+
+
+def test_hold_that_misses_b_fails(tmp_path):
+    standin = STANDIN.read_text().replace("XBUF ", "XBUFFER ")
+    code, figures, log = run_bench(tmp_path, "trip.sp", standin=standin)
+    assert code != 0
+    assert "no turning point" in log
+    assert "fall_mv" not in figures
+
+
+def test_turning_point_beyond_the_held_range_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", width=2.0)
+    assert code != 0
+    assert "no turning point" in log
     assert "fall_mv" not in figures
 
 
