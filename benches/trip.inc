@@ -107,8 +107,9 @@ foreach trip_code $trip_codes
     dc VPATH 0 $trip_count 1
 
     * every point on its path, one way and no step longer than the grid
-    let trip_last = length(v(VDD)) - 1
-    let trip_steps = $trip_dir * (v(VDD)[1, trip_last] - v(VDD)[0, trip_last - 1])
+    let trip_set = v(trip_set)
+    let trip_last = length(trip_set) - 1
+    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
     let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
     let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_coarse - 1e-9)
     let trip_out = v(NRST) / v(VDD)
@@ -133,34 +134,29 @@ foreach trip_code $trip_codes
     * ------------------------------------------------------------------------
     * Fine trip, B held
     * ------------------------------------------------------------------------
-    * The path runs with B on its pre-trip rail, in 5 mV steps to 4 mV short of
-    * the bracket and in 0.25 mV steps to 2 mV past it. B is then let off its
-    * rail and the servo balances the hold. Each point of the servo's curve is
-    * a supply at which the macro holds B at that level, and the trip is the
-    * lowest such supply while NRST is still high (the highest while it is
-    * still low for a rising trip), where the two states meet.
+    * With B on its pre-trip rail the path runs in 5 mV steps to 4 mV short of
+    * the bracket. B is then let off its rail and the servo balances the hold.
+    * Each point of the servo's curve is a supply at which the free macro rests
+    * with B at that level, and the trip is the lowest such supply while NRST
+    * is still high (the highest while NRST is still low for a rising trip),
+    * where the two states meet.
     let trip_calc = $trip_bracket - $trip_dir * 0.004
-    alter VK1 dc = $&trip_calc
     let trip_count = ceil(abs(trip_calc - $trip_from) / $trip_stride)
-    alter VN1 dc = $&trip_count
-    let trip_calc = $trip_bracket + $trip_dir * 0.002
+    alter VK1 dc = $&trip_calc
     alter VK2 dc = $&trip_calc
-    alter VN2 dc = 24
+    alter VN1 dc = $&trip_count
     alter VSERVO dc = 1e8
     alter @RHOLD[resistance] = 10
-    let trip_held = trip_count + 24
-    let trip_first = trip_held + 29
+    let trip_first = trip_count + 30
     let trip_last = trip_first + 50
     dc VPATH 0 $&trip_last 1
 
-    * every point on its path, the servo balanced on the curve
-    let trip_vdd = v(VDD)
-    let trip_steps = $trip_dir * (trip_vdd[1, trip_held] - trip_vdd[0, trip_held - 1])
+    let trip_set = v(trip_set)
+    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
     let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
     let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_stride - 1e-9)
 
-    * the turning point of the balanced curve in the pre-trip state
-    let trip_curve = trip_vdd[trip_first, trip_last]
+    let trip_curve = v(VDD)[trip_first, trip_last]
     let trip_state = (v(NRST)[trip_first, trip_last] / trip_curve gt 0.5) eq ($trip_dir lt 0)
     let trip_state = trip_state * (abs(i(VHOLD)[trip_first, trip_last]) lt 1e-9)
     let trip_score = $trip_dir * trip_curve - 10 * (1 - trip_state)
@@ -179,16 +175,7 @@ foreach trip_code $trip_codes
       let trip_spread = max(abs(trip_curve[trip_best - 1] - trip_at), abs(trip_curve[trip_best + 1] - trip_at))
       let trip_turned = trip_turned * (trip_spread lt 1e-4)
     end
-
-    * node gain on the held path, 0.5 and 1.5 mV before the trip
-    let trip_near = trip_at - $trip_dir * 0.0005
-    let trip_far = trip_at - $trip_dir * 0.0015
-    let trip_n_near = -1
-    let trip_n_far = -1
-    meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near from=0 to=$&trip_held
-    meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far from=0 to=$&trip_held
-    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
-
+    set trip_at = "$&trip_at"
     set trip_pass = 0
     if trip_offpath gt 1e-6
       echo "trip: code $trip_code, edge $trip_dir, held sweep left its path"
@@ -196,7 +183,7 @@ foreach trip_code $trip_codes
       if trip_turned eq 0
         echo "trip: code $trip_code, edge $trip_dir, no turning point on the balanced curve"
       else
-        if abs(trip_at - $trip_bracket) gt $trip_coarse or trip_n_near lt 0 or trip_n_far lt 0
+        if abs($trip_at - $trip_bracket) gt $trip_coarse
           echo "trip: code $trip_code, edge $trip_dir, fine trip outside the coarse bracket"
         else
           set trip_pass = 1
@@ -207,11 +194,46 @@ foreach trip_code $trip_codes
       set trip_ok = 0
       break
     end
+    destroy all
+
+    * ------------------------------------------------------------------------
+    * Node gain, B on its pre-trip rail
+    * ------------------------------------------------------------------------
+    * The path stops 0.25 mV short of the trip, because past it the Schmitt's
+    * drive into the hold swings and the solver can land in another state.
+    let trip_calc = $trip_at - $trip_dir * 0.002
+    let trip_count = ceil(abs(trip_calc - $trip_from) / $trip_stride)
+    alter VK1 dc = $&trip_calc
+    alter VN1 dc = $&trip_count
+    let trip_calc = $trip_at - $trip_dir * 0.00025
+    alter VK2 dc = $&trip_calc
+    alter VN2 dc = 7
+    alter VSERVO dc = 0
+    let trip_last = trip_count + 7
+    dc VPATH 0 $&trip_last 1
+
+    let trip_set = v(trip_set)
+    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
+    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
+    let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_stride - 1e-9)
+
+    let trip_near = $trip_at - $trip_dir * 0.0005
+    let trip_far = $trip_at - $trip_dir * 0.0015
+    let trip_n_near = -1
+    let trip_n_far = -1
+    meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near
+    meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far
+    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
+    if trip_offpath gt 1e-6 or trip_n_near lt 0 or trip_n_far lt 0
+      echo "trip: code $trip_code, edge $trip_dir, no node gain on the held path"
+      set trip_ok = 0
+      break
+    end
     if $trip_dir lt 0
-      set trip_fall = ( $trip_fall "$&trip_at" )
+      set trip_fall = ( $trip_fall $trip_at )
       set trip_fall_gain = ( $trip_fall_gain "$&trip_gain" )
     else
-      set trip_rise = ( $trip_rise "$&trip_at" )
+      set trip_rise = ( $trip_rise $trip_at )
       set trip_rise_gain = ( $trip_rise_gain "$&trip_gain" )
     end
     destroy all

@@ -3,7 +3,7 @@ trip_terms: falling trip at code 16 split into its terms
 * trip_terms.sp     falling trip at code 16 split into its terms
 * ------------------------------------------------------------------------------
 * The trip is found as in the trip bench, then one operating point is taken at
-* that supply with RST held released. At the trip
+* that supply with B held high, so the macro stays released. At the trip
 *
 *   VDD = V_A (1 - j R_leg/R2) + (c - j) (R_leg/R1) dVBE + errors
 *
@@ -42,13 +42,13 @@ if fall_given > 0
 end
 
 * ------------------------------------------------------------------------------
-* Operating point at the trip, RST held low
+* Operating point at the trip, B held high
 * ------------------------------------------------------------------------------
 alter VK0 dc = $trip_fall
 alter VK1 dc = $trip_fall
 alter VK2 dc = $trip_fall
 alter VPATH dc = 0
-alter @EHOLD[gain] = 0
+alter VDIR dc = -1
 alter @RHOLD[resistance] = 10
 op
 

@@ -324,7 +324,72 @@ tran 10n.
 
 A fresh operating point of the macro costs about 1.1 s of dynamic gmin stepping,
 and near the trip it can fail outright or land in either state. Every trip is
-therefore taken from DC sweeps in which each point starts from the last.
+therefore taken from DC sweeps in which each point starts from the last. The
+search lives in benches/trip.inc and runs two sweeps for each code and edge.
+
+The first sweep brackets the trip on the whole macro. It steps the supply by
+2 mV from the end of the range where only one state exists (1.12 V or the
+corner supply for a falling trip, 0.9 V for a rising one), and the bracket is
+the supply at which NRST crosses half of VDD.
+
+The second sweep holds B, the output of the Schmitt inverter, through 10 Ω.
+RST, NRST and the hysteresis switch follow B, and the Schmitt's own feedback
+pair is gated by B, so no loop of the held macro regenerates and N and A move
+smoothly with the supply. The sweep first runs with B on its pre-trip rail, in
+5 mV steps to 4 mV short of the bracket and then in 0.25 mV steps to 2 mV past
+it. The node gain is read on this part as the slope of N between 1.5 mV and
+0.5 mV before the trip. B is then moved a distance D off its rail, from 1 mV to
+0.32 V in steps of 1/20 decade, while a servo on the supply drives the current
+in the hold to zero. Every point of this part is a supply at which the free
+macro would rest with B at that level. Where the pre-trip state ends, this
+curve turns, so the falling trip is its lowest supply while NRST is still high
+and the rising trip its highest supply while NRST is still low. The servo's
+gain rises from zero over 28 steps, so the supply settles from its set point
+without a jump, and it can move the supply at most 50 mV.
+
+The curve is flat near its turning point. At tt the falling trip moves by
+0.04 mV while D runs from 10 mV to 100 mV, so the lowest point of the grid
+lies within a few µV of the turning point. The deck passes each trip on with
+six significant digits (10 µV).
+
+The bench fails and reports no figure in any of the following cases:
+
+- a point of either sweep is off its path, that is, its step count differs from
+  its index, or the supply runs backwards or by more than the grid step on its
+  way to the bracket,
+- the best point of the curve is at an end of the curve, is not in the
+  pre-trip state or not balanced (more than 1 nA left in the hold), or a
+  neighbour lies more than 0.1 mV from it,
+- the fine trip lies more than 2 mV from the coarse bracket.
+
+The include is tested on a behavioural stand-in (tests/cases/trip_standin.spice)
+whose B regenerates through RST as the macro's does, with trips known to a few
+µV (tests/test_trip.py).
+
+The table below gives the trip bench with this search (`signoff sim` on commit
+9354952, first-cut cells, the four drawn leaves extracted) against the search of note
+4.4 on commit cecfb04, with the wall time of each run on a shared host.
+
+.. table::
+
+   ========= ========= ========= =========== ========== ========== ==========
+   Corner    Search    Fall (mV) Rise (mV)   Hyst. (mV) Gain (V/V) Time (s)
+   ========= ========= ========= =========== ========== ========== ==========
+   tt        RST held  1002.80   1033.47     30.67      5.32       28.7
+   tt        B held    1002.83   1033.45     30.62      5.32       29.7
+   ff_hot    RST held  986.894   1056.86     69.97      0.744      26.6
+   ff_hot    B held    986.92    1056.86     69.94      0.745      35.5
+   ss_cold   RST held  none      none        none       none       12.6
+   ss_cold   B held    none      none        none       none       12.1
+   ========= ========= ========= =========== ========== ========== ==========
+
+At ss_cold the first-cut keeper holds reset up to 1.14 V, so the coarse sweep
+finds no bracket (note 5.2). With five mismatch samples at tt
+(`--samples 5`) every sample gave both trips, with hysteresis from 29.55 to
+31.53 mV, in 134 s for the nominal run and the five samples.
+
+4.4 Earlier searches
+--------------------
 
 The first cut swept a seven-knot piecewise supply path with a 4 mV bracket and
 a 0.05 mV pass through the whole macro's fold. The fine pass stalled at the fold
@@ -333,55 +398,63 @@ In one trip run at tt, samples 14, 23 and 89 gave 103 to 124 mV of hysteresis,
 because a knot of zero length put one point of the path at 1.2 V and the rising
 trip was read as the mean of 1.2 V and 1.018 V.
 
-The search now lives in benches/trip.inc. A 2 mV sweep of the whole macro from
-the end of the range where only one state exists brackets each trip. A second
-sweep takes the same approach with RST held by the bench in the state before the
-trip, and crosses the bracket in 0.05 mV steps. With the leg held, the sweep
-meets no fold through the leg, though the held circuit can still fold (note
-4.5). The held trip must lie inside the whole macro's bracket, every
-point of the path must run one way between its end knots, and every measure must
-find its point, or the bench fails. The include is tested on a behavioural
-stand-in with known trips (tests/test_trip.py).
+The second search crossed the bracket in 0.05 mV steps with RST held by the
+bench in its pre-trip state and read the flip as the current that the buffer
+drove against the hold. Holding RST removed the fold through the leg, but the
+Schmitt inverter kept its own feedback (XSP3 and XSN3, gated by B), so the held
+sweep still met a fold where B flipped. The solver fell back to source
+stepping at that fold and recorded points with the path at its start, and up
+to three such points were patched over. In the clean-clone CI run of commit
+9de3e13, 22 of the 100 trip samples at tt reached the 10-minute limit of the
+trip bench in these sweeps, and the CI run took 62 minutes.
 
-4.4 Held sweep
---------------
-
-Three faults were met while the held sweep was written, each in a `signoff sim`
-trip run at tt.
+Three further faults were met while the RST hold was written, and the present
+search keeps their fixes.
 
 - Holding RST also holds NRST, which is driven from RST, so NRST never moved.
-  The flip is read instead as the current that the buffer drives against the
-  hold.
+  The present search reads its result from the servo, not from NRST.
 - A held sweep that started from a fresh operating point 5 mV below the rising
   trip landed with N at 0.68 V and the buffer released, and jumped to reset at
-  the next point. The held sweep now starts at the same end as the coarse one.
+  the next point. The held sweep starts at the same end as the coarse one.
 - The behavioural supply repeated the knot point once, because its min and max
   terms have no slope at the knot, and ngspice accepted the first Newton step.
   The path check allows a repeated point but no step backwards or longer than
-  the step of its segment.
+  the grid step.
 
-With this search the trip bench gave a falling trip of 1002.70 mV, a rising trip
-of 1033.32 mV and 30.62 mV of hysteresis at tt, with a gain of 5.3 V/V from VDD
-to N at the falling trip and 5.6 V/V at the rising one (first-cut core).
-trim_range gave a span of 120.69 mV and steps from 3.848 to 3.95 mV at tt.
-
-4.5 Rising trips in mismatch samples
-------------------------------------
-
-The clean-clone CI run of commit 303e04f gave no value for 17 of the 100 trip
-samples at tt and for the trim bench at tt and 27 C. In every case the held
-rising sweep failed. In some runs the solver fell back to source stepping at
-the fold of the held sweep and recorded a few points with the path at its
-start, which the path check refused. Such points now take the values of the
-point before them, and up to three are accepted, so a trip is still resolved to
-0.2 mV. With this the trim bench gave 1018.3 mV and 1050.1 mV at tt and 27 C with
-code 20, and 17 of the first 20 trip samples at tt gave trips.
-
-The other runs show a fault of the circuit. In sample 1 the coarse sweep saw
+In sample 1 of the clean-clone CI run of commit 303e04f the coarse sweep saw
 NRST rise at 0.962 V on the way up, below that sample's falling trip of
-991.45 mV, as the first-cut keeper let go, and the held sweep found no rising
-trip inside that bracket. The first-cut search reported a trip for such a
-sample. The headroom detector of note 7.4 was designed to replace that keeper.
+991.45 mV, as the first-cut keeper let go, and no rising trip was found inside
+that bracket. Such a sample still fails the present search, because its
+turning point lies outside the bracket.
+
+4.5 Faults met with the held B
+------------------------------
+
+- With D starting at 0.1 mV, the falling trip at ff_hot found no balance. At
+  85 C about 10 nA leaks from B with B on its rail, more than the pull-up
+  delivers across 0.1 mV, so the servo drove the supply to 1.42 V and then
+  below zero. The solver fell back to source stepping and a transient operating
+  point, and the run failed after 440 s. D now starts at 1 mV, and the servo
+  can move the supply at most 50 mV, so a missing balance leaves current in
+  the hold and the point is refused.
+- With D running up to 0.8 V, the rising sweep at tt crossed the switching
+  level of RST near 0.44 V, where the balanced supply jumps by the hysteresis,
+  and the transient operating point failed with "timestep too small". D now
+  stops at 0.32 V. At tt the turning points lie at about 30 mV (falling) and
+  60 mV (rising).
+- The step count to the bracket was rounded to the nearest integer, which gave
+  steps of 5.04 mV, and the path check refused them on the stand-in. The
+  counts now round up.
+
+The trim bench failed at tt and 27 C with "ngspice failed on trimmed" in the
+clean-clone CI run of commit 9de3e13. A `signoff sim` trim run at tt and 27 C
+on commit cecfb04 repeated it. The search chose code 20 (1018.50 mV), and in
+the trimmed deck the rising sweep with RST held met the Schmitt's fold: the
+first pass read 1050.87 mV against a bracket of 1049.00 mV, with N at 0.021 V
+0.5 mV before that point, and both passes on shifted grids failed in the
+solver, so the include reported no trip and the deck exited with 1 after 365 s.
+With the present search the same run gave code 20, a falling trip of
+1018.50 mV and a rising trip of 1049.95 mV in 87 s (commit 9354952).
 
 5 Open items
 ============
@@ -423,12 +496,14 @@ the restorer cannot sit safely between the two. This item is open.
 --------------------------------------
 
 In the clean-clone CI run of commit 9de3e13, 22 of the 100 trip samples at tt
-reached the 10-minute limit of the trip bench, in the held sweeps at the fold
-of the first-cut node (note 4.4), so trip_sigma and hysteresis_samples have no
-figure. The trim bench failed at tt and 27 C with "ngspice failed on trimmed",
-and at ss_cold at every temperature as the first-cut keeper holds reset (note
-5.2). The cause of the failure at tt and 27 C was not looked for in this
-release, and this item is open.
+reached the 10-minute limit of the trip bench, in the sweeps held on RST at the
+fold of the Schmitt inverter (note 4.4), so trip_sigma and hysteresis_samples
+have no figure. The trim bench failed at tt and 27 C with "ngspice failed on
+trimmed" for the same fold (note 4.5), and at ss_cold at every temperature as
+the first-cut keeper holds reset (note 5.2). The search of note 4.3 leaves no
+fold in the fine sweep, and the trim bench at tt and 27 C now gives a value.
+The clean-clone CI run with 100 samples has not been repeated with that
+search, so this item stays open until it has.
 
 6 Layout
 ========
@@ -643,7 +718,7 @@ the leaves only, and each macro deck includes benches/macro.inc, which brings
 in bor_core and artbrownout as schematics. On a copy with the first-cut trip
 search and all three leaves extracted, the trip bench gave a rising trip of
 1118.7 mV at tt, because the operating point at the start of its sweep fell
-back to a transient one. With the search of note 4.3 the trip bench gave
+back to a transient one. With the search held on RST (note 4.4) the trip bench gave
 1002.7 mV and 1033.3 mV at tt on the extracted bor_npn, bor_res and bor_trim,
 the same as on their schematics, in 35 s against 11 s (`signoff sim` at tt).
 The delay bench gave 2.46 µs at tt on the extracted leaves, against 2.23 µs on
