@@ -1,10 +1,9 @@
 * ------------------------------------------------------------------------------
 * trip.inc          falling and rising trips at each trim code
 * ------------------------------------------------------------------------------
-* The deck sets trip_codes and trip_edges (-1 falls, 1 rises) before this
-* include. It leaves trip_fall, trip_rise, trip_fall_gain and trip_rise_gain
-* with one value a code, trip_supply at {vdd}, and trip_ok at 1 only if every
-* check passed.
+* The deck sets trip_codes and trip_edges (-1 falls, 1 rises) first. This
+* leaves trip_fall, trip_rise and their gains with one value a code,
+* trip_supply at {vdd}, and trip_ok at 1 only if every check passed.
 
 * ------------------------------------------------------------------------------
 * Supply path, trim pins and hold
@@ -63,9 +62,6 @@ let trip_calc = @VK0[dc]
 set trip_supply = "$&trip_calc"
 let trip_calc = max(trip_calc, 1.12)
 set trip_top = "$&trip_calc"
-set trip_bottom = 0.9
-set trip_coarse = 0.002
-set trip_stride = 0.005
 set trip_ok = 1
 set trip_fall = ( )
 set trip_rise = ( )
@@ -73,62 +69,43 @@ set trip_fall_gain = ( )
 set trip_rise_gain = ( )
 
 foreach trip_code $trip_codes
-  let trip_bit = floor($trip_code / 16) % 2
-  alter ET4 gain = $&trip_bit
-  let trip_bit = floor($trip_code / 8) % 2
-  alter ET3 gain = $&trip_bit
-  let trip_bit = floor($trip_code / 4) % 2
-  alter ET2 gain = $&trip_bit
-  let trip_bit = floor($trip_code / 2) % 2
-  alter ET1 gain = $&trip_bit
-  let trip_bit = $trip_code % 2
-  alter ET0 gain = $&trip_bit
+  foreach trip_bit 4 3 2 1 0
+    let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
+    alter ET$trip_bit gain = $&trip_calc
+  end
 
   foreach trip_dir $trip_edges
     alter VDIR dc = $trip_dir
-    set trip_pass = 0
+    let trip_calc = ($trip_dir lt 0) * $trip_top + ($trip_dir gt 0) * 0.9
+    set trip_from = "$&trip_calc"
 
     * ------------------------------------------------------------------------
     * Coarse bracket, whole macro, from the end where one state exists
     * ------------------------------------------------------------------------
-    let trip_calc = ($trip_dir lt 0) * $trip_top + ($trip_dir gt 0) * $trip_bottom
-    set trip_from = "$&trip_calc"
-    let trip_calc = ($trip_dir lt 0) * $trip_bottom + ($trip_dir gt 0) * $trip_top
-    set trip_to = "$&trip_calc"
-    let trip_calc = ceil(abs($trip_to - $trip_from) / $trip_coarse - 1e-6)
-    set trip_count = "$&trip_calc"
+    let trip_calc = ($trip_dir lt 0) * 0.9 + ($trip_dir gt 0) * $trip_top
+    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.002 - 1e-6)
     alter VK0 dc = $trip_from
-    alter VK1 dc = $trip_to
-    alter VK2 dc = $trip_to
-    alter VN1 dc = $trip_count
+    alter VK1 dc = $&trip_calc
+    alter VK2 dc = $&trip_calc
+    alter VN1 dc = $&trip_count
     alter VN2 dc = 1
     alter VSERVO dc = 0
     alter @RHOLD[resistance] = 1e15
-    dc VPATH 0 $trip_count 1
+    dc VPATH 0 $&trip_count 1
 
     * every point on its path, one way and no step longer than the grid
     let trip_set = v(trip_set)
-    let trip_last = length(trip_set) - 1
-    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
-    let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_coarse - 1e-9)
+    let trip_steps = $trip_dir * (trip_set[1, length(trip_set) - 1] - trip_set[0, length(trip_set) - 2])
+    let trip_offpath = vecmax(abs(v(trip_u) - vector(length(trip_set)))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.002 - 1e-9)
     let trip_out = v(NRST) / v(VDD)
     let trip_bracket = -1
     meas dc trip_bracket find v(VDD) when trip_out=0.5 cross=1
-    if trip_offpath gt 1e-6
-      echo "trip: code $trip_code, edge $trip_dir, coarse sweep left its path"
-    else
-      if trip_bracket gt 0 and (trip_out[0] gt 0.5) eq ($trip_dir lt 0)
-        set trip_pass = 1
-        set trip_bracket = "$&trip_bracket"
-      else
-        echo "trip: code $trip_code, edge $trip_dir, no coarse bracket"
-      end
-    end
-    if $trip_pass = 0
+    if trip_offpath gt 1e-6 or trip_bracket lt 0 or (trip_out[0] gt 0.5) ne ($trip_dir lt 0)
+      echo "trip: code $trip_code, edge $trip_dir, no coarse bracket on the path"
       set trip_ok = 0
       break
     end
+    set trip_bracket = "$&trip_bracket"
     destroy all
 
     * ------------------------------------------------------------------------
@@ -141,7 +118,7 @@ foreach trip_code $trip_codes
     * is still high (the highest while NRST is still low for a rising trip),
     * where the two states meet.
     let trip_calc = $trip_bracket - $trip_dir * 0.004
-    let trip_count = ceil(abs(trip_calc - $trip_from) / $trip_stride)
+    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.005)
     alter VK1 dc = $&trip_calc
     alter VK2 dc = $&trip_calc
     alter VN1 dc = $&trip_count
@@ -153,44 +130,34 @@ foreach trip_code $trip_codes
 
     let trip_set = v(trip_set)
     let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
-    let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_stride - 1e-9)
+    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.005 - 1e-9)
+    if trip_offpath gt 1e-6
+      echo "trip: code $trip_code, edge $trip_dir, held sweep left its path"
+      set trip_ok = 0
+      break
+    end
 
+    * best balanced point in the pre-trip state, which must have such
+    * neighbours within 0.1 mV
     let trip_curve = v(VDD)[trip_first, trip_last]
     let trip_state = (v(NRST)[trip_first, trip_last] / trip_curve gt 0.5) eq ($trip_dir lt 0)
     let trip_state = trip_state * (abs(i(VHOLD)[trip_first, trip_last]) lt 1e-9)
     let trip_score = $trip_dir * trip_curve - 10 * (1 - trip_state)
-    let trip_k = 0
-    let trip_best = 0
-    while trip_k lt length(trip_score)
-      if trip_score[trip_k] gt trip_score[trip_best]
-        let trip_best = trip_k
-      end
-      let trip_k = trip_k + 1
+    let trip_best = vecmax((trip_score eq vecmax(trip_score)) * vector(length(trip_score)))
+    let trip_turned = trip_best gt 0 and trip_best lt length(trip_score) - 1
+    if trip_turned
+      let trip_calc = max(abs(trip_curve[trip_best - 1] - trip_curve[trip_best]), abs(trip_curve[trip_best + 1] - trip_curve[trip_best]))
+      let trip_turned = trip_state[trip_best - 1] * trip_state[trip_best] * trip_state[trip_best + 1] * (trip_calc lt 1e-4)
+    end
+    if trip_turned eq 0
+      echo "trip: code $trip_code, edge $trip_dir, no turning point on the balanced curve"
+      set trip_ok = 0
+      break
     end
     let trip_at = trip_curve[trip_best]
-    let trip_turned = 0
-    if trip_best gt 0 and trip_best lt length(trip_score) - 1
-      let trip_turned = trip_state[trip_best - 1] * trip_state[trip_best + 1]
-      let trip_spread = max(abs(trip_curve[trip_best - 1] - trip_at), abs(trip_curve[trip_best + 1] - trip_at))
-      let trip_turned = trip_turned * (trip_spread lt 1e-4)
-    end
     set trip_at = "$&trip_at"
-    set trip_pass = 0
-    if trip_offpath gt 1e-6
-      echo "trip: code $trip_code, edge $trip_dir, held sweep left its path"
-    else
-      if trip_turned eq 0
-        echo "trip: code $trip_code, edge $trip_dir, no turning point on the balanced curve"
-      else
-        if abs($trip_at - $trip_bracket) gt $trip_coarse
-          echo "trip: code $trip_code, edge $trip_dir, fine trip outside the coarse bracket"
-        else
-          set trip_pass = 1
-        end
-      end
-    end
-    if $trip_pass = 0
+    if abs($trip_at - $trip_bracket) gt 0.002
+      echo "trip: code $trip_code, edge $trip_dir, fine trip outside the coarse bracket"
       set trip_ok = 0
       break
     end
@@ -202,7 +169,7 @@ foreach trip_code $trip_codes
     * The path stops 0.25 mV short of the trip, because past it the Schmitt's
     * drive into the hold swings and the solver can land in another state.
     let trip_calc = $trip_at - $trip_dir * 0.002
-    let trip_count = ceil(abs(trip_calc - $trip_from) / $trip_stride)
+    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.005)
     alter VK1 dc = $&trip_calc
     alter VN1 dc = $&trip_count
     let trip_calc = $trip_at - $trip_dir * 0.00025
@@ -214,21 +181,19 @@ foreach trip_code $trip_codes
 
     let trip_set = v(trip_set)
     let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1)))
-    let trip_offpath = trip_offpath + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - $trip_stride - 1e-9)
-
+    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.005 - 1e-9)
     let trip_near = $trip_at - $trip_dir * 0.0005
     let trip_far = $trip_at - $trip_dir * 0.0015
     let trip_n_near = -1
     let trip_n_far = -1
     meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near
     meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far
-    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
     if trip_offpath gt 1e-6 or trip_n_near lt 0 or trip_n_far lt 0
       echo "trip: code $trip_code, edge $trip_dir, no node gain on the held path"
       set trip_ok = 0
       break
     end
+    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
     if $trip_dir lt 0
       set trip_fall = ( $trip_fall $trip_at )
       set trip_fall_gain = ( $trip_fall_gain "$&trip_gain" )
