@@ -325,7 +325,7 @@ tran 10n.
 A fresh operating point of the macro costs about 1.1 s of dynamic gmin stepping,
 and near the trip it can fail outright or land in either state. Every trip is
 therefore taken from DC sweeps in which each point starts from the last. The
-search lives in benches/trip.inc and runs two sweeps for each code and edge.
+search lives in benches/trip.inc and runs three sweeps for each code and edge.
 
 The first sweep brackets the trip on the whole macro. It steps the supply by
 2 mV from the end of the range where only one state exists (1.12 V or the
@@ -336,16 +336,18 @@ The second sweep holds B, the output of the Schmitt inverter, through 10 Ω.
 RST, NRST and the hysteresis switch follow B, and the Schmitt's own feedback
 pair is gated by B, so no loop of the held macro regenerates and N and A move
 smoothly with the supply. The sweep first runs with B on its pre-trip rail, in
-5 mV steps to 4 mV short of the bracket and then in 0.25 mV steps to 2 mV past
-it. The node gain is read on this part as the slope of N between 1.5 mV and
-0.5 mV before the trip. B is then moved a distance D off its rail, from 1 mV to
-0.32 V in steps of 1/20 decade, while a servo on the supply drives the current
-in the hold to zero. Every point of this part is a supply at which the free
+5 mV steps to 4 mV short of the bracket. B is then moved a distance D off its
+rail, from 1 mV to 0.32 V in steps of 1/20 decade, while a servo on the supply
+drives the current in the hold to zero. Every point of this part is a supply at which the free
 macro would rest with B at that level. Where the pre-trip state ends, this
 curve turns, so the falling trip is its lowest supply while NRST is still high
 and the rising trip its highest supply while NRST is still low. The servo's
 gain rises from zero over 28 steps, so the supply settles from its set point
 without a jump, and it can move the supply at most 50 mV.
+
+The third sweep holds B on its pre-trip rail again and runs in 5 mV steps to
+2 mV short of the fine trip and in 0.25 mV steps to 0.25 mV short of it. The
+node gain is the slope of N between 1.5 mV and 0.5 mV before the trip.
 
 The curve is flat near its turning point. At tt the falling trip moves by
 0.04 mV while D runs from 10 mV to 100 mV, so the lowest point of the grid
@@ -354,21 +356,22 @@ six significant digits (10 µV).
 
 The bench fails and reports no figure in any of the following cases:
 
-- a point of either sweep is off its path, that is, its step count differs from
-  its index, or the supply runs backwards or by more than the grid step on its
-  way to the bracket,
+- a point of any sweep is off its path, that is, its step count differs from
+  its index, or the set point runs backwards or by more than the grid step,
 - the best point of the curve is at an end of the curve, is not in the
   pre-trip state or not balanced (more than 1 nA left in the hold), or a
   neighbour lies more than 0.1 mV from it,
-- the fine trip lies more than 2 mV from the coarse bracket.
+- the fine trip lies more than 2 mV from the coarse bracket,
+- N is not found at both points of the gain.
 
 The include is tested on a behavioural stand-in (tests/cases/trip_standin.spice)
 whose B regenerates through RST as the macro's does, with trips known to a few
 µV (tests/test_trip.py).
 
 The table below gives the trip bench with this search (`signoff sim` on commit
-9354952, first-cut cells, the four drawn leaves extracted) against the search of note
-4.4 on commit cecfb04, with the wall time of each run on a shared host.
+705bb03, first-cut cells, the four drawn leaves extracted) against the search
+of note 4.4 on commit cecfb04, with the wall time of each run on a host shared
+with other jobs.
 
 .. table::
 
@@ -376,17 +379,37 @@ The table below gives the trip bench with this search (`signoff sim` on commit
    Corner    Search    Fall (mV) Rise (mV)   Hyst. (mV) Gain (V/V) Time (s)
    ========= ========= ========= =========== ========== ========== ==========
    tt        RST held  1002.80   1033.47     30.67      5.32       28.7
-   tt        B held    1002.83   1033.45     30.62      5.32       29.7
+   tt        B held    1002.83   1033.45     30.62      5.32       36.9
    ff_hot    RST held  986.894   1056.86     69.97      0.744      26.6
-   ff_hot    B held    986.92    1056.86     69.94      0.745      35.5
+   ff_hot    B held    986.921   1056.86     69.94      0.745      40.0
    ss_cold   RST held  none      none        none       none       12.6
-   ss_cold   B held    none      none        none       none       12.1
+   ss_cold   B held    none      none        none       none       15.0
    ========= ========= ========= =========== ========== ========== ==========
 
 At ss_cold the first-cut keeper holds reset up to 1.14 V, so the coarse sweep
-finds no bracket (note 5.2). With five mismatch samples at tt
-(`--samples 5`) every sample gave both trips, with hysteresis from 29.55 to
-31.53 mV, in 134 s for the nominal run and the five samples.
+finds no bracket (note 5.2).
+
+With five mismatch samples at tt (`--samples 5`) the run took 165 s with this
+search (commit 5f7b887, the same search before its control block was
+shortened) and 841 s with the search of note 4.4. The table below compares the
+samples.
+
+.. table::
+
+   ====== ========== ========== ========== ========== ========== ==========
+   Sample Rise, RST  Rise, B    Hyst., RST Hyst., B   Gain, RST  Gain, B
+          held (mV)  held (mV)  held (mV)  held (mV)  held (V/V) held (V/V)
+   ====== ========== ========== ========== ========== ========== ==========
+   1      1018.62    1018.04    30.12      29.55      -221       5.40
+   2      1043.32    1042.51    31.97      31.15      -262       5.25
+   3      1040.22    1040.20    31.57      31.53      5.31       5.32
+   4      1027.52    1027.52    30.27      30.27      5.34       5.35
+   5      none       1029.96    none       30.56      none       5.34
+   ====== ========== ========== ========== ========== ========== ==========
+
+With RST held, sample 5 reached the 10-minute limit, and in samples 1 and 2 the
+rising trip lay 0.58 and 0.81 mV above the turning point and the gain of N was
+read across the Schmitt's flip.
 
 4.4 Earlier searches
 --------------------
@@ -445,6 +468,12 @@ turning point lies outside the bracket.
 - The step count to the bracket was rounded to the nearest integer, which gave
   steps of 5.04 mV, and the path check refused them on the stand-in. The
   counts now round up.
+- The held sweep first ran on to 2 mV past the bracket, and the node gain was
+  read on it. In trim_range at tt, code 11, three points just past the trip
+  failed Newton where the Schmitt's drive into the hold swings, and source
+  stepping left N at 0.02 V, another state of the held macro. The path check
+  refused the run. The held path now stops 4 mV short of the bracket, and the
+  gain is read on a third sweep that stops 0.25 mV short of the fine trip.
 
 The trim bench failed at tt and 27 C with "ngspice failed on trimmed" in the
 clean-clone CI run of commit 9de3e13. A `signoff sim` trim run at tt and 27 C
@@ -455,6 +484,9 @@ first pass read 1050.87 mV against a bracket of 1049.00 mV, with N at 0.021 V
 solver, so the include reported no trip and the deck exited with 1 after 365 s.
 With the present search the same run gave code 20, a falling trip of
 1018.50 mV and a rising trip of 1049.95 mV in 87 s (commit 9354952).
+At commit 5f7b887 trim_range gave a span of 121.20 mV and steps from 3.873
+to 3.93 mV at tt in 404 s, the hold bench on the 1 µs ramp gave 0.96 % with a
+rising trip of 1033.45 mV, and the function bench gave ok = 1 at tt.
 
 5 Open items
 ============
