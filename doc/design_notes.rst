@@ -483,10 +483,17 @@ first pass read 1050.87 mV against a bracket of 1049.00 mV, with N at 0.021 V
 0.5 mV before that point, and both passes on shifted grids failed in the
 solver, so the include reported no trip and the deck exited with 1 after 365 s.
 With the present search the same run gave code 20, a falling trip of
-1018.50 mV and a rising trip of 1049.95 mV in 87 s (commit 9354952).
-At commit 5f7b887 trim_range gave a span of 121.20 mV and steps from 3.873
-to 3.93 mV at tt in 404 s, the hold bench on the 1 µs ramp gave 0.96 % with a
+1018.50 mV and a rising trip of 1049.95 mV in 111 s (commit 705bb03).
+On the same commit trim_range gave a span of 121.20 mV and steps from 3.873
+to 3.93 mV at tt in 452 s, the hold bench on the 1 µs ramp gave 0.96 % with a
 rising trip of 1033.45 mV, and the function bench gave ok = 1 at tt.
+
+The trip_terms bench holds B high for its operating point at the trip. On the
+extracted bor_coremos it stops, because Magic numbers the units (X1, X2 and so
+on) while the deck reads them by their schematic names (XP2_1 and so on). With
+`--schematic` it gave a trip of 1002.8 mV at tt with 0.006 mV left unnamed
+(commit 705bb03). The deck must read the units by their nets before it can
+run on the drawn leaf, and this item is open.
 
 5 Open items
 ============
