@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------
 * trip.inc          falling and rising trips at each trim code
 * ------------------------------------------------------------------------------
-* The deck sets trip_codes and trip_edges (-1 falls, 1 rises) first. This
-* leaves trip_fall, trip_rise and their gains with one value a code,
-* trip_supply at {vdd}, and trip_ok at 1 only if every check passed.
+* In: trip_codes, trip_edges (-1 falls, 1 rises). Out: trip_fall, trip_rise and
+* their gains a code each, trip_supply at {vdd}, trip_ok at 1 if all passed.
 
 * ------------------------------------------------------------------------------
 * Supply path, trim pins and hold
@@ -89,7 +88,6 @@ foreach trip_code $trip_codes
     alter VK2 dc = $&trip_calc
     alter VN1 dc = $&trip_count
     alter VN2 dc = 1
-    alter VSERVO dc = 0
     alter @RHOLD[resistance] = 1e15
     dc VPATH 0 $&trip_count 1
 
@@ -111,12 +109,10 @@ foreach trip_code $trip_codes
     * ------------------------------------------------------------------------
     * Fine trip, B held
     * ------------------------------------------------------------------------
-    * With B on its pre-trip rail the path runs in 5 mV steps to 4 mV short of
-    * the bracket. B is then let off its rail and the servo balances the hold.
-    * Each point of the servo's curve is a supply at which the free macro rests
-    * with B at that level, and the trip is the lowest such supply while NRST
-    * is still high (the highest while NRST is still low for a rising trip),
-    * where the two states meet.
+    * B is let off its rail 4 mV short of the bracket. Each point of the
+    * servo's curve is a supply at which the free macro rests with B there, and
+    * the falling trip is its lowest point while NRST is high (the rising trip
+    * its highest while NRST is low), where the two states meet.
     let trip_calc = $trip_bracket - $trip_dir * 0.004
     let trip_count = ceil(abs(trip_calc - $trip_from) / 0.005)
     alter VK1 dc = $&trip_calc
@@ -140,8 +136,7 @@ foreach trip_code $trip_codes
     * best balanced point in the pre-trip state, which must have such
     * neighbours within 0.1 mV
     let trip_curve = v(VDD)[trip_first, trip_last]
-    let trip_state = (v(NRST)[trip_first, trip_last] / trip_curve gt 0.5) eq ($trip_dir lt 0)
-    let trip_state = trip_state * (abs(i(VHOLD)[trip_first, trip_last]) lt 1e-9)
+    let trip_state = ((v(NRST)[trip_first, trip_last] / trip_curve gt 0.5) eq ($trip_dir lt 0)) * (abs(i(VHOLD)[trip_first, trip_last]) lt 1e-9)
     let trip_score = $trip_dir * trip_curve - 10 * (1 - trip_state)
     let trip_best = vecmax((trip_score eq vecmax(trip_score)) * vector(length(trip_score)))
     let trip_turned = trip_best gt 0 and trip_best lt length(trip_score) - 1
@@ -208,6 +203,5 @@ foreach trip_code $trip_codes
     break
   end
 end
-alter VSERVO dc = 0
 alter @RHOLD[resistance] = 1e15
 .endc
