@@ -35,7 +35,7 @@ alter VK2 dc = $&early_v
 alter VN1 dc = 1
 alter VN2 dc = 1
 alter @VPATH[pwl] = [ 0 0 1u 1 101u 1 ]
-tran 10n 101u
+tran 10n 101u 0 50n
 let early_ratio = v(nrst) / max(v(vdd), 0.05)
 let early_from = -1
 let early_max = -1
@@ -58,7 +58,7 @@ alter VK0 dc = 0
 alter VK1 dc = $top
 alter VK2 dc = 0.95
 alter @VPATH[pwl] = [ 0 0 10u 1 100u 1 100.1u 2 130u 2 130.1u 1 220u 1 ]
-tran 10n 220u
+tran 10n 220u 0 50n
 let ramp_ratio = v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1

@@ -39,7 +39,7 @@ alter VK2 dc = 1.2
 alter VN1 dc = 1
 alter VN2 dc = 1
 alter @VPATH[pwl] = [ 0 0 $ramp_time 1 $ramp_stop 1 ]
-tran 10n $ramp_stop
+tran 10n $ramp_stop 0 50n
 let ramp_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1
@@ -73,7 +73,7 @@ let early_v = $rise - 0.02
 alter VK1 dc = $&early_v
 alter VK2 dc = $&early_v
 alter @VPATH[pwl] = [ 0 0 1u 1 101u 1 ]
-tran 10n 101u
+tran 10n 101u 0 50n
 let early_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let early_from = -1
 let early_max = -1

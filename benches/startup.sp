@@ -18,6 +18,9 @@ RT2      T2   0  10k
 RT1      T1   0  10k
 RT0      T0   0  10k
 
+* KLU runs the ramp about twice as fast as the default solver
+.option klu
+
 * ramp time in us, read by the sequence
 VRAMP    RAMP 0  {ramp_us}
 RRAMP    RAMP 0  1meg
@@ -36,7 +39,8 @@ save v(vdd) v(xdut.xcore.xmos.d) i(vprobe)
 * ------------------------------------------------------------------------------
 * Ramp and settle
 * ------------------------------------------------------------------------------
-tran 10n $settle_stop
+* at a 100 ns maximum step a core npn stopped the ramp with "timestep too small"
+tran 10n $settle_stop 0 50n
 let iptat = -i(vprobe)
 
 let i_end = -1
