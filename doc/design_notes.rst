@@ -262,7 +262,16 @@ drawn leaf passed `signoff run` of its configuration with the longer unit, with
 a step error of 1.35 % at ff_hot. The clean-clone CI run of commit 9de3e13
 then gave a span of 119.991 mV at ff_hot and a largest step of 4.00 mV at
 ss_cold, so the spread of the step over the corners, and not its centre,
-fills the window. This item is open.
+fills the window.
+
+The steps of that run alternate between two values about 0.05 mV apart at
+every corner (3.90 and 3.95 mV at ss_cold), which is the 0.05 mV grid of the
+first held search, so the largest step read up to one grid step above the
+mean. The mean steps were 3.950 mV at ss_cold and 3.871 mV at ff_hot, whose
+middle lies 0.6 % below the middle of the window. The unit is now 8.14 µm.
+trim_range with it gave a span of 120.74 mV at ff_hot and 123.19 mV at
+ss_cold (mean steps of 3.895 and 3.974 mV), and a largest step of 4.01 mV at
+ss_cold on the 0.05 mV grid (`signoff sim` on commit cd0374f, with KLU in the search).
 
 3 Keeper and buffer
 ===================
@@ -316,8 +325,19 @@ npn13G2 carries selft=0, because at 5 nA a device warms by microkelvins only.
 
 Transients stopped with "timestep too small" in a core npn13G2 during start-up
 whenever the maximum step was 100 ns, whatever the integration options. A 10 ns
-maximum step with reltol 1e-4, gear integration and trtol 1 ran. The benches use
-tran 10n.
+maximum step with reltol 1e-4, gear integration and trtol 1 ran, and the
+benches used tran 10n.
+
+With the four leaves extracted, a hold run at ff_hot took 257 s, of which the
+two transients took 154 s and the held sweep 100 s, since its operating point
+failed gmin and source stepping and fell back to a transient one. The same
+deck with the KLU solver took 95 s and converged at once, and with a 50 ns
+maximum step on the transients as well it took 37 s, with the same figures
+within 0.002 % of VDD. The startup bench with KLU and a 50 ns maximum step
+gave settled ramps at tt, ss_cold and ff_hot on both ramps. With KLU the
+first held search still stopped at the fold of the Schmitt inverter in the
+function bench at tt ("timestep too small" in a core npn at the held rising
+sweep), which the default solver had passed in 123 s.
 
 4.3 Trip search
 ---------------
