@@ -71,11 +71,17 @@ XT2_2 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2_3 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2_4 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* conveyor amplifier tail, 120 nA, sets how fast N follows a supply step
+* conveyor amplifier tail, 240 nA; after a step G3 slews at the pace of N
+* and the amplifier gets its current only from X falling below A, which
+* costs leg current, so this tail sets how fast N can fall
 XT3_1 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_2 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_3 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_4 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3_5 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3_6 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3_7 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT3_8 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Core amplifier, B non-inverting
@@ -162,9 +168,14 @@ XL3O G3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * NMOS with its source on N: a PMOS here would need a gate below the
 * amplifier's output range
 XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Above the trip the amplifier drives G3 toward VDD; the clamp holds it
-* about a VGS above X.
-XGC G3 G3 X VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Above the trip the amplifier drives G3 toward VDD, and the clamp holds it
+* about a VSG above X. It sinks into VSS, not into X: an NMOS diode from G3
+* to X fed the amplifier's full output into the leg and on into N, which
+* held N up for about 0.5 us after a step.
+XGC VSS X G3 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak diode to X, kept only for the operating point: without it the solver
+* lands in a half-started core at ff_hot and fails in the R2 chain
+XGD G3 G3 X VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -25,23 +25,30 @@ PLAN = [
     ("column", ["XL1D"]),                                       # core amplifier
     ("column", ["XL1O"]),
     ("column", ["XA1B", "XA1A"]),
+    ("column", ["XSI_1", "XSI_2", "XSI_3", "XSI_4"]),           # kick, beside PGA
     ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
     ("column", ["XA2B", "XA2Y", "XN2D", "XN2O"]),               # extraction amplifier
     ("column", ["XL2B", "XL2Y", "XL2S", "XL2T", "XC2Y", "XC2B"]),
     ("column", ["XCC2"]),                                       # own well on NZ
     ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
+    ("column", ["XL3D", "XL3O", "XGC"]),                        # conveyor, between
+    ("column", ["XA3X", "XA3A", "XMC", "XGD"]),                 # the ends of N
     ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
     ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
-    ("column", ["XSI_1", "XSI_2", "XSI_3", "XSI_4"]),           # kick, apart to keep the NG bus short
     ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
                 "XCD", "XDI_P", "XDK_P"]),
-    ("column", ["XA3X", "XA3A", "XMC", "XGC"]),                 # conveyor
-    ("column", ["XL3D", "XL3O"]),
 ]
 
 PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
 TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
-LOW_BUSES = ["Y", "N", "X"] # lowest, so their tracks stay short; little else loads these nodes
+LOW_BUSES = ["N", "X", "VSS", "Y", "B", "A", "T1", "D1", "VDD", "PG", "PGA"]
+
+# Bus order from the bottom. A supply step must not reach the sink into N
+# through NG or Y, so N is kept off their tracks and buses, and Y off VDD.
+# PG must follow VDD, so its buses lie between VDD and the amplifier's
+# mirror node D1, and the kick sits beside the amplifier to keep PGA short.
+TRACK_RANK  = {"PG": 0, "PGA": 0, "VDD": 1, "N": 2, "X": 2, "Y": 4, "NG": 5}
+APART       = [{"N", "Y"}, {"N", "NG"}, {"N", "NZ"}, {"Y", "VDD"}]
 
 # ------------------------------------------------------------------------------
 # Layers and sizes (nm)
@@ -194,22 +201,39 @@ def body_net(column):
 # column's tracks and then the right column's, so stubs from the two sides
 # never meet.
 
-right_nets = [list(dict.fromkeys(net for slot in column for net in (slot[5], slot[4]))) for column in columns]
+right_nets = [sorted(dict.fromkeys(net for slot in column for net in (slot[5], slot[4])), key=lambda net: TRACK_RANK.get(net, 3))
+              for column in columns]
 left_nets = [list(dict.fromkeys([slot[6] for slot in column] + [body_net(column)])) for column in columns]
+
+
+def gap(keys):
+    """Track offsets in a gap, with a free pitch between nets that must stay apart."""
+    offsets, number = [], 0
+    for place, key in enumerate(keys):
+        if place and {keys[place - 1][2], key[2]} in APART:
+            number += 1
+        offsets.append(number)
+        number += 1
+    return offsets, number
+
+
 track_x = {}
 places = []
 x = 0
 for index, column in enumerate(columns):
     nets = [("right", index - 1, net) for net in (right_nets[index - 1] if index else [])]
     nets += [("left", index, net) for net in left_nets[index]]
-    for number, key in enumerate(nets):
+    offsets, count = gap(nets)
+    for number, key in zip(offsets, nets):
         track_x[key] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
-    x += 2 * GAP_MARGIN + len(nets) * TRACK_PITCH
+    x += 2 * GAP_MARGIN + count * TRACK_PITCH
     places.append(x)
     x += max(pcell(slot[1], slot[2], slot[3])["width"] for slot in column)
-for number, net in enumerate(right_nets[-1]):
-    track_x[("right", len(columns) - 1, net)] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
-east = x + 2 * GAP_MARGIN + len(right_nets[-1]) * TRACK_PITCH
+last = [("right", len(columns) - 1, net) for net in right_nets[-1]]
+offsets, count = gap(last)
+for number, key in zip(offsets, last):
+    track_x[key] = x + GAP_MARGIN + number * TRACK_PITCH + TRACK_WIDTH // 2
+east = x + 2 * GAP_MARGIN + count * TRACK_PITCH
 lowest = {}
 
 
@@ -317,6 +341,21 @@ for net, xs in spans.items():
     box(METAL3, min(xs) - 150, bus_y[net] - 150, max(max(xs) + 150, min(xs) + 850), bus_y[net] + 150)
     if net in PORTS:
         top.shapes(layer(LABEL_METAL3)).insert(pya.Text(net, pya.Trans(min(xs), bus_y[net])))
+
+# ------------------------------------------------------------------------------
+# Shield under PG
+# ------------------------------------------------------------------------------
+# A Metal1 strip on VDD under the PG and PGA buses, tied at every VDD track
+# it crosses. Their charge to the substrate made PG lag a falling supply by
+# 4 mV, which cut every mirror copy by 10 % for several us.
+
+low, high = min(spans["PG"] + spans["PGA"]), max(spans["PG"] + spans["PGA"])
+bottom, upper = bus_y["PG"] - 450, bus_y["PGA"] + 450
+box(METAL1, low - 150, bottom, high + 150, upper)
+for (side, index, net), place in track_x.items():
+    if net == "VDD" and low - 150 <= place - VIA // 2 and place + VIA // 2 <= high + 150:
+        box(METAL2, place - TRACK_WIDTH // 2, bus_y["VDD"], place + TRACK_WIDTH // 2, (bottom + upper) // 2 + 150)
+        cut(VIA1, place, (bottom + upper) // 2)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 ly.write(OUTPUT)
