@@ -7,12 +7,11 @@
 * ------------------------------------------------------------------------------
 * Level restorer on N
 * ------------------------------------------------------------------------------
-* two mirror units from PG, about 60 nA at tt 27 C, against an input of twice
-* the first cut's width, so the threshold on N stays where it was and A
-* charges twice as fast
+* two mirror units from PG, about 60 nA at tt 27 C; one unit left A to charge
+* its Schmitt gates for about 0.6 us after N fell through the threshold
 XLD_1  A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XLD_2  A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XIN    A     N     VSS   VSS sg13_lv_nmos w=0.6u  l=4u   as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XIN    A     N     VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 * holds A high in reset with no core bias, so the chain rests in reset
 XPU    A     NRST  VDD   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * gate capacitor to VDD, drags A up with a fast supply ramp

@@ -249,11 +249,12 @@ and X sits at 0.666 V instead of 0.738 V at 1.2 V and tt.
 
 With the PMOS clamp alone the delay bench at ff_hot failed its operating point
 with "timestep too small" in the R2 chain of bor_res, after the solver had
-landed in a half-started core with HOLD asserted. The same failure followed
-with w=1u l=2u, with the bulk on G3, and with the gate on A. A weak NMOS diode
-from G3 to X (XGD, w=0.15u l=10u) beside the PMOS restores the operating
-point, and the bench at ff_hot then ran (scratch runs of the delay deck on the
-cells of commit 293954f).
+landed on the dead core (A at 0.03 V, NG at 0.02 V, HOLD asserted). A PMOS of
+w=1u l=2u, one with its bulk on G3 and one with its gate on A failed the same
+way, and one of w=0.5u left the macro in reset. A weak NMOS diode from G3 to X
+(XGD, w=0.15u l=10u) beside the PMOS restores the operating point (scratch
+runs of the delay deck at ff_hot on the cells of commit 293954f without and
+with XGD).
 
 Once X falls below A, G3 must follow N down, and the amplifier gets its
 current only from the error of X, which adds leg current into N at about
