@@ -245,7 +245,8 @@ conveyor into N. After the supply step it still carried 50 to 110 nA for about
 deck on the extraction of commit cecfb04). The clamp is now a PMOS
 (w=1u l=1u) with its gate on X, its source on G3 and its drain on VSS. It
 holds G3 at about the same level, but its current no longer enters the leg,
-and X sits at 0.666 V instead of 0.738 V at 1.2 V and tt.
+and X sits at 0.697 V instead of 0.738 V at 1.2 V and tt (with the weak
+diode below).
 
 With the PMOS clamp alone the delay bench at ff_hot failed its operating point
 with "timestep too small" in the R2 chain of bor_res, after the solver had
@@ -253,8 +254,8 @@ landed on the dead core (A at 0.03 V, NG at 0.02 V, HOLD asserted). A PMOS of
 w=1u l=2u, one with its bulk on G3 and one with its gate on A failed the same
 way, and one of w=0.5u left the macro in reset. A weak NMOS diode from G3 to X
 (XGD, w=0.15u l=10u) beside the PMOS restores the operating point (scratch
-runs of the delay deck at ff_hot on the cells of commit 293954f without and
-with XGD).
+runs of the delay deck at ff_hot on the cells of commit 293954f, with and
+without XGD).
 
 Once X falls below A, G3 must follow N down, and the amplifier gets its
 current only from the error of X, which adds leg current into N at about
@@ -334,10 +335,33 @@ then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
 The restorer's output A was charged by one mirror unit, about 30 nA at tt,
 into roughly 35 fF of Schmitt gates and XCA, so it took about 0.6 µs from N
 falling through the input's threshold until the Schmitt trigger flipped
-(scratch transients of the delay deck on commit cecfb04). The pull-up is now
-two units and the input twice as wide (w=0.6u l=4u), which keeps the
-threshold on N where it was and cut the delay by 0.27 µs in the same deck
-with NG held.
+(scratch transients of the delay deck on commit cecfb04). Two changes were
+tried on the cells of commit 293954f.
+
+- Two pull-up units against an input twice as wide (w=0.6u l=4u) keep the
+  threshold on N. The delay bench then gave 2.53 µs at tt and 1.94 µs at
+  ff_hot, but the held rising sweep of the trip bench at tt fell back to a
+  transient operating point at every point and ran past its 10 minute limit.
+- Half-length Schmitt inputs gave 2.89 µs at ff_hot, against 3.20 µs with the
+  first-cut restorer on the same cells.
+
+The pull-up is now two units against the first-cut input, which raises the
+threshold on N. In a scratch copy of the trip deck every sweep converged
+without a fallback, and `signoff sim` of the trip bench on commit 9b9e15b gave
+the figures in the table below against commit cecfb04.
+
+.. table::
+
+   ========= ============ ============ ============ ============
+   Commit    Fall (mV)    Rise (mV)    Hyst. (mV)   Gain fall
+   ========= ============ ============ ============ ============
+   cecfb04   1002.7       1033.3       30.62        5.56 V/V
+   9b9e15b   1009.9       1036.9       27.07        5.56 V/V
+   ========= ============ ============ ============ ============
+
+The falling trip moved up 7.2 mV and the hysteresis fell 3.5 mV, since N now
+flips the restorer at a higher level (finding F1 of the design review). The
+trim range covers the shift.
 
 4 Simulation
 ============
@@ -456,22 +480,26 @@ constant near 10 µs, which the start-up cannot wait for, and the gate leakage
 of the 28 sink units through a 5 MΩ filter resistor lowered their gate by
 0.3 mV, about 4 mV of trip.
 
-The table below gives the delay on the extracted leaves (`signoff sim` of the
-delay bench on commit 293954f) against commit cecfb04.
+The table below gives the delay on the extracted leaves from `signoff sim` of
+the delay bench on commit 9b9e15b. The earlier figures are from `signoff sim`
+on commit cecfb04 at tt and from the clean-clone CI run of commit 9de3e13 at
+ff_hot.
 
 .. table::
 
    ========= ================ ================
-   Corner    cecfb04 (µs)     293954f (µs)
+   Corner    Before (µs)      9b9e15b (µs)
    ========= ================ ================
-   tt        4.17             2.53
-   ff_hot    4.30             1.94
+   tt        4.17             2.42
+   ff_hot    4.30             1.66
    ========= ================ ================
 
 At tt the limit of 2 µs is still missed. A scratch run of the same deck with
-the keeper's node T held by 1 µF gave DELAY_T_HELD µs, so the keeper's timer is
+the keeper's node T held by 1 µF gave 1.73 µs, so the keeper's timer is
 now the largest single cause. It lies outside the core, and the keeper is
-being replaced (note 5.2). This item is open.
+being replaced (note 5.2). The keeper's timer must not pull NG when the
+supply falls, for example by taking XCT to VSS or by keeping T from going
+below VSS. This item is open.
 
 5.2 First-cut keeper
 --------------------
