@@ -494,6 +494,11 @@ ff_hot.
    ff_hot    4.30             1.66
    ========= ================ ================
 
+At ss_cold the bench gives no value on the extracted leaves. On the schematic
+(`signoff sim` with --schematic on commit 9b9e15b) NRST fell 0.66 µs after the
+step, but at that corner the first-cut keeper asserts HOLD below 1.139 V
+(note 5.2), so that figure is the keeper's and not the core's.
+
 At tt the limit of 2 µs is still missed. A scratch run of the same deck with
 the keeper's node T held by 1 µF gave 1.73 µs, so the keeper's timer is
 now the largest single cause. It lies outside the core, and the keeper is
