@@ -174,7 +174,7 @@ XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * held N up for about 0.5 us after a step.
 XGC VSS X G3 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * weak diode to X, kept only for the operating point: without it the solver
-* lands in a half-started core at ff_hot and fails in the R2 chain
+* lands on the dead core at ff_hot and fails in the R2 chain
 XGD G3 G3 X VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
