@@ -30,6 +30,10 @@ set ramp_time = "$&ramp_time"
 set ramp_stop = "$&ramp_stop"
 save v(nrst) v(vdd)
 
+* KLU for the transients only, about twice as fast; the held trip sweeps
+* converge better with the default solver
+option klu
+
 * ------------------------------------------------------------------------------
 * Ramp from 0 to 1.2 V, then 50 us at 1.2 V
 * ------------------------------------------------------------------------------

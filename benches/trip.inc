@@ -56,10 +56,6 @@ RHOLD    trip_hm   xdut.xbuf.b 1e15
 * 1 pA/V on every node keeps the coarse sweep past a fold off a singular matrix
 .option rshunt=1e12
 
-* KLU: the held sweeps converge where the default solver falls back to a
-* transient operating point, and transients run about 1.7 times faster
-.option klu
-
 .control
 let trip_calc = @VK0[dc]
 set trip_supply = "$&trip_calc"
