@@ -6,6 +6,6 @@
 XTRIM VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HA HB bor_trim
 XHYST HA HB RST VDD bor_hyst
 XCORE VDD VSS HB N PG NG bor_core
-XKEEP VDD VSS HOLD NRST NG bor_keeper
+XKEEP VDD VSS HOLD NRST PG NG bor_keeper
 XBUF VDD VSS N PG HOLD NRST RST bor_buffer
 .ends artbrownout
