@@ -43,7 +43,10 @@ XCDS   VDD   DS    VDD   VDD sg13_lv_pmos w=2u    l=2u   as=0.68p  ad=0.68p  ps=
 * a running core, and its current rises with supply, so the wait is longer
 * near the trip, where the core restarts later after a fast ramp. The
 * mirror unit stops the timer in a dead core whose leakage passes DS.
-XTR    T     DS    VSS   VSS sg13_lv_nmos w=0.3u  l=1u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+* long and stacked: at 85 C a single short reset leaked enough to hold T
+* 0.26 V below VDD against the chain
+XTR1   T     DS    TR    VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+XTR2   TR    DS    VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 XTM    TC0   PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XTC1   TC1   VSS   TC0   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC2   TC2   VSS   TC1   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
