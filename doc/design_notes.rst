@@ -381,7 +381,7 @@ The other runs show a fault of the circuit. In sample 1 the coarse sweep saw
 NRST rise at 0.962 V on the way up, below that sample's falling trip of
 991.45 mV, as the first-cut keeper let go, and the held sweep found no rising
 trip inside that bracket. The first-cut search reported a trip for such a
-sample. The headroom detector of note 7.4 was designed to replace that keeper.
+sample. The keeper of note 3.4 replaces that keeper.
 
 5 Open items
 ============
@@ -399,19 +399,7 @@ showed NG dipping by 14 mV after the step, which cuts the PTAT sink by a
 quarter while N must fall. The clean-clone CI run of commit f6e655f gave
 2.23 µs at tt and 2.44 µs at ff_hot. This item is open.
 
-5.2 First-cut keeper
---------------------
-
-The keeper of this release is the first cut's, whose supply detector is a VBE
-+ VGS stack. It holds reset up to 1.139 V at ss_cold, above the falling trip,
-so the trip, function, hold and trim benches find no trip there, and its
-threshold lies below 0.36 V at ff_hot, where the settle timer alone holds
-reset. One stack spans about 0.9 to 1.1 V at ss_cold and 0.5 to 0.7 V at
-ff_hot, so no single threshold serves both corners. The keeper of note 7.4,
-which releases on the core's PTAT share, removed both faults but is not in the
-cells. This item is open.
-
-5.3 Low level of N near the trip
+5.2 Low level of N near the trip
 --------------------------------
 
 On the slow ramp at ff_hot, N sat at 0.16 to 0.2 V below the trip rather than at
@@ -419,15 +407,15 @@ VSS, and rose gradually from 0.2 to 0.43 V through the trip with no sharp edge.
 N high near the trip is 0.3 to 0.45 V at that corner, so the switching level of
 the restorer cannot sit safely between the two. This item is open.
 
-5.4 Runs without a value in the CI run
+5.3 Runs without a value in the CI run
 --------------------------------------
 
 In the clean-clone CI run of commit 9de3e13, 22 of the 100 trip samples at tt
 reached the 10-minute limit of the trip bench, in the held sweeps at the fold
 of the first-cut node (note 4.4), so trip_sigma and hysteresis_samples have no
 figure. The trim bench failed at tt and 27 C with "ngspice failed on trimmed",
-and at ss_cold at every temperature as the first-cut keeper holds reset (note
-5.2). The cause of the failure at tt and 27 C was not looked for in this
+and at ss_cold at every temperature as the first-cut keeper held reset there
+(note 3.4). The cause of the failure at tt and 27 C was not looked for in this
 release, and this item is open.
 
 6 Layout
@@ -744,7 +732,7 @@ against 44.70° on commit e35dae5, so the stability rows stay pending.
 7 Repairs not yet in the cells
 ==============================
 
-Three attempts at the decision node and a second keeper were designed against
+Three attempts at the decision node were designed against
 the first-cut cells and simulated, but are not in the cells of this release,
 because each broke benches that run today. Their figures are from `signoff sim` runs and
 scratch decks on the schematic. The cells of the second and third attempts
@@ -856,111 +844,3 @@ without the shunt.
 No circuit change was found for it in this attempt, so the bounded swing of the
 conveyor's first stage and the trip bench were not run, and the node repair
 stays open with the figures of note 7.2.
-
-7.4 Keeper on the core's PTAT share, second attempt
----------------------------------------------------
-
-A keeper that releases on the core's own headroom was in the cells from commit
-b0ff8c9 and is taken out of this release, whose keeper is the first cut's
-again. At ss_cold the whole macro's DC sweeps with it failed Newton at nearly
-every point and fell back to gmin stepping, source stepping and a transient
-operating point, so one run of the hold bench at ss_cold on the 1 µs ramp
-passed 20 minutes without finishing its coarse rising sweep (`signoff sim` on
-commit aad81c2, with the four leaves extracted). The hold row alone runs 40
-such cases, which would hold the CI run for well over an hour. With the
-first-cut keeper and the same start-up the trip bench at ss_cold ends in 17 s
-(no bracket, as the first-cut keeper holds reset up to 1.14 V), and gives
-1002.8 and 1033.5 mV at tt and 986.89 and 1056.9 mV at ff_hot (commit
-f5030e9 with the first-cut keeper). The start-up kick of note 1.10 stays in
-the cells. The keeper's cells are kept in the history at commit 7094227.
-
-The keeper releases on the core's own state, not on a supply level. Two mirror
-units on PG (I_P/4) pull the detector node DL up against three PTAT sink units
-on NG, so DL falls once one sink unit carries more than 2/3 of one mirror unit.
-In a running core that ratio is 0.77 at ss_cold, 1.02 at tt and 1.24 at
-ff_hot. It collapses when the core runs out of headroom, and it is near zero in
-a core that runs on its resistors, so DL then stays high and HOLD is asserted.
-After DL falls the settle timer of note 3.2 must also run out. The detector
-needs the gate line PG, which is a port of bor_keeper.
-
-The table below gives, for each corner, the ratio of one sink unit's current
-to one mirror unit's in a running core at 1.2 V, and the supply below which
-that ratio falls under 2/3, from a DC sweep of the unit currents from 1.2 V
-down (scratch deck on the schematic, commit 04b10d5, whose core the keeper
-leaves unchanged). The falling trips are from `signoff sim` trip runs on
-commit b929bf0, at ff_hot from a run whose rising edge then failed (see below).
-
-.. table::
-
-   ========= ================ ======================= ===================
-   Corner    Ratio at 1.2 V   Hold ends below (V)     Falling trip (mV)
-   ========= ================ ======================= ===================
-   tt        1.02             0.69                    1002.4
-   ss_cold   0.77             0.86                    993.5
-   ff_hot    1.24             under 0.60              986.1
-   tt, 85 C  (not read)       under 0.60              (not run)
-   ========= ================ ======================= ===================
-
-A DC sweep of the macro at tt on commit be126b4, whose detector was a single
-sink of 5/3 unit, showed HOLD low from 1.2 V down to 0.72 V and asserted from
-0.70 V, so HOLD does not move inside the trip window there. At ff_hot, and
-at tt and 85 C, a DC sweep of the macro on commit b929bf0 kept HOLD low from
-1.1 V down to 0.6 V. At ss_cold that sweep did not finish within 5 minutes. At tt and -40 C the same sweep found no operating point at 1.1 V (see below), so that row is not filled.
-
-The first fixed detector (a VBE + VGS stack) held reset up to 1.139 V at
-ss_cold, above the falling trip, and its threshold lay below 0.36 V at ff_hot,
-so no single stack served both corners.
-
-Two faults were met on the way.
-
-- A single sink of w=0.5u l=12u, meant as 5/3 of a unit, left DL at 0.63 V and
-  HOLD asserted at 1.12 V at ss_cold (operating point on commit be126b4), and
-  the first operating point of the trip bench at ss_cold failed on that
-  commit. The shorter device
-  carries less than its W/L suggests. The detector now uses matched units
-  only.
-- At ss_cold the core rings for about 35 µs after a 1 µs ramp, and each dip
-  of the PTAT current lifts DL and restarts the timer, which then discharges
-  at about 14 mV/µs with the 7 µm × 7 µm capacitor. In the hold bench at
-  ss_cold on commit 635ed17 NRST was still low 50 µs after the ramp (100 %),
-  while the early case held (1.40 %). With a 5 µm × 5 µm capacitor a scratch
-  transient released NRST between 55 and 60 µs, and the hold bench's early
-  case released (100 %). Holding D low once it had fallen damped the ringing,
-  but the operating point of the held rising sweep at 0.9 V then failed at
-  ss_cold (commit 64c712e), and a kick of half the current rang longer. The
-  timer stays at 7 µm × 7 µm, and the release within 50 µs at ss_cold is open
-  (see below). On the 100 µs ramp the hold bench at ss_cold gave 1.40 % on
-  commit dc3ed7d, with NRST released at the end.
-
-With the headroom detector the trip bench reached the rising trip at ss_cold
-for the first time. In the `signoff sim` trip run at ss_cold on commit b929bf0
-the falling trip was 993.5 mV and the rising bracket 1017.0 mV, but the held
-rising sweep stopped at 1.0169 V, where the buffer flips. Gmin stepping,
-source stepping and the transient operating point all failed, the solver
-stopping in npn Q1, and the sweeps on the shifted grids failed at their first
-point. The same run with the first-cut start-up failed at the same flip, and
-so did a run in which the bench held HOLD at VSS through 10 Ω during the held
-sweep, so neither the start-up nor a flip of HOLD causes it. The hold bench at
-ss_cold, which sweeps the rising edge only, found the rising trip at
-1016.8 mV with the same cells (commit 635ed17), while the function bench,
-which also sweeps the rising edge only, stopped at the same flip on commit
-dc3ed7d.
-
-At ff_hot the function bench on commit b929bf0 bracketed the rising trip at
-1055.0 mV, the held sweep crossed at 1057.2 mV, outside the bracket, and the
-shifted grids failed in the solver. The trip bench had given 1066.1 mV on
-commit be126b4. At tt the held sweeps met no fold (1002.4 mV and 1033.0 mV on
-commit b929bf0, no point refused). The held circuit's fold where the buffer
-flips is a matter for the decision node and buffer. Note that the buffered
-kick makes the solver's fallbacks weaker: at ff_hot the trip bench with the
-first-cut start-up and the new keeper gave 996.4 mV and 1068.1 mV, while on
-commit b929bf0 the coarse rising sweep failed in the solver at 1.056 V. A DC
-sweep of the macro at tt and -40 C on that commit found no operating point at
-1.1 V, and was not repeated with the first-cut start-up. This item is open.
-
-The hold bench requires NRST to be released within 50 µs after the 1 µs ramp
-to 1.2 V. At ss_cold the core rings for about 35 µs after the ramp ,
-and the settle timer, discharged by a third of a PTAT sink unit, needs about
-45 µs more there. The hold bench found NRST still low 50 µs after
-the ramp, while its early case held. A faster-settling start-up of the core, or a timer that
-starts only once the core has settled, is needed. This item is open.
