@@ -56,10 +56,11 @@ XTC5   TC5   VSS   TC4   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=
 XTC6   TC6   VSS   TC5   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC7   TC7   VSS   TC6   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC8   T     VSS   TC7   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* PMOS in its own well on VSS, in accumulation across the whole swing of T.
-* A gate capacitor to VDD lifted T on a slow ramp at ff_hot, where leakage
-* keeps DS low in a dead core, and HOLD let go at 0.3 V.
-XCT    VSS   T     VSS   VSS sg13_lv_pmos w=6u    l=7u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* MIM to VSS, linear across the swing of T. A gate capacitor to VDD lifted
+* T on a slow ramp at ff_hot, where leakage keeps DS low in a dead core, and
+* HOLD let go at 0.3 V. A MOS capacitor to VSS is depleted below the
+* inverter's threshold and ended the wait too early.
+XCT    T     VSS   cap_cmim w=17u l=17u
 XTP    TD    T     VDD   VDD sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTN    TD    T     VSS   VSS sg13_lv_nmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
