@@ -286,7 +286,8 @@ returned ok = 0, with the PTAT current still drifting by 31.6 % over its last
 10 µs. The timer is now discharged by three sink units in series into a
 7 µm × 7 µm gate capacitor. A 100 µs ramp transient of the macro at tt then
 released NRST at 29 µs, and in the clean-clone CI run of commit f6e655f the
-startup bench gave ok = 1 at tt and ff_hot on both ramps.
+startup bench gave ok = 1 at tt and ff_hot on both ramps. Note 3.4 replaces
+this timer.
 
 3.3 Release just below the rising trip
 --------------------------------------
@@ -301,6 +302,135 @@ threshold. A longer timer (10 µm × 10 µm capacitor, release at 48 µs) still
 released. The keeper now drives HOLD into the buffer, where an NMOS holds the
 Schmitt output in reset, and N is left at its own level. The same transient
 then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
+
+3.4 Headroom keeper
+-------------------
+
+The keeper releases on the core's own state rather than on a supply level. Two
+current comparators read the gate lines PG and NG, so every unit carries the
+current of a mirror unit (I_P/8) or of a PTAT sink unit (I_PTAT/4), and their
+ratio r says how much of the core's current is PTAT. In a running core r is
+flat above about 0.95 V. It falls as the core's PMOS mirror loses headroom
+into A, B and Y, and it is near zero in a core that runs on its resistors.
+
+- The headroom detector DL compares three mirror units with five sink units,
+  so it is low for r above 3/5. HOLD follows it directly.
+- The start detector DS compares one mirror unit with three sink units, so it
+  is low for r above 1/3. It only resets the settle timer.
+- The settle timer T is held at VSS while DS is high and is then charged
+  through one mirror unit and eight long PMOS (w=0.15u l=50u) in series, with
+  their gates on VSS, into a 17 µm × 17 µm MIM capacitor to VSS. An inverter
+  with a strong NMOS reads T near the NMOS threshold.
+
+HOLD is asserted while DL is high or T is below that threshold. Each
+comparator drives its node with the full surplus of one side, so DL and DS
+sit within 50 mV of a rail in a running core at every corner, and every node
+of the keeper has a DC path.
+
+The table below gives the ratio in a running core at 1.2 V and the supply at
+which HOLD is asserted in a falling DC sweep of the macro in 10 mV steps (a
+scratch deck run with `signoff sim` on commit 4c48cf3 at ff_hot and on commit
+9110973 at tt and ss_cold, whose detectors are the same). The falling trip
+is the whole macro's in the same sweep.
+
+.. table::
+
+   ========= ============ ========== ============== ===================== ============
+   Corner    r at 1.2 V   Margin     HOLD from (V)  Falling trip (V)      Distance
+   ========= ============ ========== ============== ===================== ============
+   tt        1.04         73 %       0.685          1.005                 320 mV
+   ss_cold   0.79         31 %       0.845          0.995                 150 mV
+   ff_hot    1.24         107 %      0.555          0.985                 430 mV
+   ========= ============ ========== ============== ===================== ============
+
+The threshold of DL is set by the decision node, not by the supply. At
+ss_cold N stayed below 0.1 V down to 0.84 V and rose to 0.39 V at 0.82 V,
+where r was 0.49, so HOLD must be asserted above 0.835 V there. A detector
+at 1/3 alone, in the same sweep on a variant that was not committed, let
+NRST rise to VDD at 0.82 V. At ff_hot the
+hold is not ended by DL (r is still 0.94 at 0.60 V) but by T, whose DC level
+falls with the supply (see below).
+
+The settle timer must cover the core's start-up, which after a 1 µs ramp at
+ss_cold starts twice. A transient of the macro at ss_cold (scratch deck on
+commit 9110973) showed the first start at 8 µs, a sink unit overshooting to
+131 nA at 14 µs, a collapse onto the resistors (sink unit below 1 nA from 20
+to 25 µs) and a second start at 28 µs. On a ramp to 0.997 V, 20 mV below the
+rising trip, the second start came at 38 µs, and N read high until 53 µs,
+while r was still 0.63 to 0.65. The wait after the last start must
+therefore be at least 17 µs at 0.997 V but less than 22 µs at 1.2 V for NRST
+to be released within 50 µs of the ramp. The PMOS chain in strong inversion
+carries 7.9 nA at 1.0 V at every corner and 13.6 nA at 1.2 V at ss_cold, so
+the wait is longer near the trip. The table below gives the times read in
+those transients, from the start of the ramp (scratch deck run with `signoff
+sim` on commit 7c454f3 at ss_cold and on commit 4c48cf3 at ff_hot, whose timer
+had a MOS capacitor of about the same value). The last start is the last time
+r rose through a third.
+
+.. table::
+
+   ========= =========== ===================== ================ ================
+   Corner    Supply (V)  Last start (µs)       HOLD ends (µs)   N low from (µs)
+   ========= =========== ===================== ================ ================
+   ss_cold   1.2         29                    42.8             (above trip)
+   ss_cold   0.997       36                    58.6             53.0
+   ff_hot    1.2         19                    34.2             (above trip)
+   ff_hot    1.036       24                    43               28
+   ========= =========== ===================== ================ ================
+
+The early case at ss_cold thus has 5.6 µs to spare, and the release at 1.2 V
+comes 8 µs before the 50 µs limit. The `signoff sim` function runs on commit
+7c454f3 gave ok = 1 with early_pct of 0.48 % at tt and 0.035 % at ff_hot.
+
+The faults below were met on the way, each in a `signoff sim` run of a
+scratch deck or bench on the schematic of the keeper.
+
+- A timer inverter at VDD/2 cancelled the supply dependence of the chain, as
+  the threshold rose with the supply as much as the current. The early case
+  at ss_cold released HOLD at 48.8 µs with N at 0.55 V. The inverter is now
+  skewed (PMOS w=0.15u l=2u, NMOS w=1u l=0.5u).
+- A gate capacitor from T to VDD lifted T to 0.3 V on the 10 µs ramp of the
+  function bench at ff_hot, where DS stays low in the dead core (next item),
+  and NRST followed VDD from 0.35 V (ramp_pct 99.9 % on commit 4c48cf3). A
+  PMOS in a well on VSS is depleted below the inverter's threshold, and with
+  it the wait at ss_cold ended 9 µs earlier (commit 4faff92). The timer
+  capacitor is now a MIM capacitor to VSS.
+- At ff_hot the core is dead for the first 16 µs after the ramp, and its
+  leakage gives sink and mirror units about 1 nA each with a ratio above 1, so
+  DS and DL fall. The mirror unit in series with the chain limits the timer
+  to that current, and T reached only 0.06 V by 20 µs.
+- A single reset NMOS of w=0.3u l=1u on T leaked enough at ff_hot to hold T
+  at 0.94 V at 1.2 V in DC, and HOLD was asserted from 0.815 V (commit
+  9110973). Two NMOS of w=0.3u l=4u in series moved this to 0.555 V (commit
+  4c48cf3). T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
+  the wait there by about a third. The leaking device was not found.
+- On commit 9110973 the coarse rising sweep of the function bench at ff_hot
+  failed Newton at the buffer's flip at 1.056 V, and its transient operating
+  point landed in a core state with NG at 0.33 V instead of 0.216 V. The sweep
+  then bracketed the rising trip at 1.089 V and the held sweeps found no trip.
+  The DC solution of the macro is the same with this keeper (a scratch sweep
+  from 0.9 V flipped at 1.055 V, as without any keeper), and on commit 4c48cf3
+  the same bench converged through the flip and gave 1055.6 mV.
+- The slow DC sweeps at ss_cold are not caused by a keeper. On the cells of
+  commit cecfb04 with the keeper replaced by a tie from HOLD to VSS, the trip
+  bench at ss_cold converged in its
+  coarse sweeps and in the held falling sweep (993.75 mV), but the held rising
+  sweep failed dynamic gmin, true gmin and source stepping at every point at
+  the buffer's flip near 1.017 V and fell back to a transient operating point,
+  10 times in the first 8 minutes, with no "timestep too small". The hold
+  bench at ss_cold on the 1 µs ramp on commit 9110973 did the same 29 times
+  and stopped after 14 minutes with "timestep too small" in the npn array,
+  without a value. The keeper's own falling DC sweep at ss_cold from 1.2 V
+  down to 0.78 V needed no fallback. The fold of the held circuit at the
+  buffer's flip is a matter for the decision node and the trip search.
+
+The second keeper (commit 7094227) used one comparator at 2/3, two mirror
+units against three sink units, for both the hold and the timer, and a timer
+discharged by a third of a sink unit into a 7 µm × 7 µm capacitor. Its ratio
+margin at ss_cold was 15 %, each dip of r during the core's second start
+restarted its timer, and NRST was still low 50 µs after the 1 µs ramp there.
+The first-cut keeper, a VBE + VGS stack, held reset up to 1.139 V at ss_cold
+and let go below 0.36 V at ff_hot.
 
 4 Simulation
 ============
