@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 * Three mirror units (I_P/8 each) against five PTAT sink units (I_PTAT/4
 * each), so DL falls once one sink unit carries 3/5 of one mirror unit. A
-* running core gives 0.79 at ss_cold, 1.04 at tt and 1.25 at ff_hot. The
-* ratio falls as the core runs out of headroom, and the decision node N
-* stops reading low near 0.5 at ss_cold.
+* running core gives 0.79 at ss_cold, 1.04 at tt and 1.24 at ff_hot. The
+* ratio falls as the core runs out of headroom, and N stops reading low
+* below about 0.5 at ss_cold.
 XDM_1  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XDM_2  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XDM_3  DL    PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -38,15 +38,16 @@ XCDS   VDD   DS    VDD   VDD sg13_lv_pmos w=2u    l=2u   as=0.68p  ad=0.68p  ps=
 * ------------------------------------------------------------------------------
 * Settle timer
 * ------------------------------------------------------------------------------
-* T is held at VSS until the core has started, then charged through one
-* mirror unit and a long PMOS chain in series. The chain sets the rate in
-* a running core, and its current rises with supply, so the wait is longer
-* near the trip, where the core restarts later after a fast ramp. The
-* mirror unit stops the timer in a dead core whose leakage passes DS.
-* long and stacked: at 85 C a single short reset leaked enough to hold T
-* 0.26 V below VDD against the chain
+* T is held at VSS until DS falls, then charged through a mirror unit and a
+* PMOS chain in series. The chain's current rises with supply, so the wait
+* is longer near the trip, where the core restarts later after a fast ramp.
+* The mirror unit stalls the timer in a dead core whose leakage passes DS.
+
+* reset, long and stacked against its leakage at 85 C
 XTR1   T     DS    TR    VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 XTR2   TR    DS    VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+
+* charge path
 XTM    TC0   PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XTC1   TC1   VSS   TC0   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC2   TC2   VSS   TC1   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -56,11 +57,12 @@ XTC5   TC5   VSS   TC4   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=
 XTC6   TC6   VSS   TC5   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC7   TC7   VSS   TC6   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTC8   T     VSS   TC7   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* MIM to VSS, linear across the swing of T. A gate capacitor to VDD lifted
-* T on a slow ramp at ff_hot, where leakage keeps DS low in a dead core, and
-* HOLD let go at 0.3 V. A MOS capacitor to VSS is depleted below the
-* inverter's threshold and ended the wait too early.
+
+* MIM to VSS. A gate capacitor to VDD lifts T on a slow ramp while leakage
+* holds DS low, and a MOS capacitor to VSS is depleted below the threshold.
 XCT    T     VSS   cap_cmim w=17u l=17u
+
+* read near the NMOS threshold, so the wait tracks the chain's current
 XTP    TD    T     VDD   VDD sg13_lv_pmos w=0.15u l=2u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTN    TD    T     VSS   VSS sg13_lv_nmos w=1u    l=0.5u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 

@@ -329,9 +329,9 @@ of the keeper has a DC path.
 
 The table below gives the ratio in a running core at 1.2 V and the supply at
 which HOLD is asserted in a falling DC sweep of the macro in 10 mV steps (a
-scratch deck run with `signoff sim` on commit 4c48cf3 at ff_hot and on commit
-9110973 at tt and ss_cold, whose detectors are the same). The falling trip
-is the whole macro's in the same sweep.
+scratch deck run with `signoff sim` on commit 7c454f3). The falling trip is
+the whole macro's in the same sweep. The sweep at ss_cold needed no fallback
+of the solver, and the one at tt one transient operating point.
 
 .. table::
 
@@ -340,7 +340,7 @@ is the whole macro's in the same sweep.
    ========= ============ ========== ============== ===================== ============
    tt        1.04         73 %       0.685          1.005                 320 mV
    ss_cold   0.79         31 %       0.845          0.995                 150 mV
-   ff_hot    1.24         107 %      0.555          0.985                 430 mV
+   ff_hot    1.24         107 %      0.575          0.985                 410 mV
    ========= ============ ========== ============== ===================== ============
 
 The threshold of DL is set by the decision node, not by the supply. At
@@ -402,7 +402,7 @@ scratch deck or bench on the schematic of the keeper.
 - A single reset NMOS of w=0.3u l=1u on T leaked enough at ff_hot to hold T
   at 0.94 V at 1.2 V in DC, and HOLD was asserted from 0.815 V (commit
   9110973). Two NMOS of w=0.3u l=4u in series moved this to 0.555 V (commit
-  4c48cf3). T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
+  4c48cf3), and 0.575 V with the MIM capacitor. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
   the wait there by about a third. The leaking device was not found.
 - On commit 9110973 the coarse rising sweep of the function bench at ff_hot
   failed Newton at the buffer's flip at 1.056 V, and its transient operating
