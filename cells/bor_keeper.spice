@@ -43,9 +43,10 @@ XCDS   VDD   DS    VDD   VDD sg13_lv_pmos w=2u    l=2u   as=0.68p  ad=0.68p  ps=
 * is longer near the trip, where the core restarts later after a fast ramp.
 * The mirror unit stalls the timer in a dead core whose leakage passes DS.
 
-* reset, long and stacked against its leakage at 85 C
-XTR1   T     DS    TR    VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
-XTR2   TR    DS    VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+* reset, long against its leakage at 85 C; a stack of two left a node
+* between them that only leakage defines, and the operating point at 0.9 V
+* and ss_cold stalled in gmin stepping
+XTR    T     DS    VSS   VSS sg13_lv_nmos w=0.3u  l=8u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * charge path
 XTM    TC0   PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u

@@ -382,6 +382,33 @@ The early case at ss_cold thus has 5.6 µs to spare, and the release at 1.2 V
 comes 8 µs before the 50 µs limit. The `signoff sim` function runs on commit
 7c454f3 gave ok = 1 with early_pct of 0.48 % at tt and 0.035 % at ff_hot.
 
+The runs of the project's benches with this keeper (`signoff sim` on the
+schematic of the keeper, commit 7c454f3, whose circuit is that of the
+release) gave the figures in the table below. The hold runs at ff_hot are
+mismatch samples 1 and 2 (`--samples 2`). The startup runs at tt are on
+commit 4c48cf3, whose core is the same.
+
+.. table::
+
+   ========= ===================================== ============================
+   Corner    Bench                                 Result
+   ========= ===================================== ============================
+   tt        function                              ok, early_pct 0.48 %
+   tt        trip (36 s)                           1002.5 mV, 1033.1 mV
+   tt        hold, 1 µs ramp (2 min 13 s)          nrst_pct 0.71 %
+   tt        startup, 1 µs and 100 µs              ok, drift -0.055 %, 0.023 %
+   ss_cold   startup, 1 µs and 100 µs              ok, drift 0.29 %, 0.065 %
+   ss_cold   trip                                  TRIP_SS
+   ff_hot    function                              ok, early_pct 0.035 %
+   ff_hot    trip (31 s)                           985.8 mV, 1055.6 mV
+   ff_hot    hold, 1 µs ramp, 2 samples            nrst_pct 0.043 %, 0.044 %
+   ff_hot    hold, 100 µs ramp, 2 samples          nrst_pct 0.036 %, 0.037 %
+   ff_hot    startup, 1 µs and 100 µs              ok, drift -0.002 %, 0.003 %
+   ========= ===================================== ============================
+
+The function and hold benches at ss_cold give no value, for the reason given
+in the last item below. One hold run at ff_hot took 2.5 to 4 minutes.
+
 The faults below were met on the way, each in a `signoff sim` run of a
 scratch deck or bench on the schematic of the keeper.
 
