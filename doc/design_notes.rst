@@ -383,10 +383,12 @@ comes 8 µs before the 50 µs limit. The `signoff sim` function runs on commit
 7c454f3 gave ok = 1 with early_pct of 0.48 % at tt and 0.035 % at ff_hot.
 
 The runs of the project's benches with this keeper (`signoff sim` on the
-schematic of the keeper, commit 7c454f3, whose circuit is that of the
-release) gave the figures in the table below. The hold runs at ff_hot are
-mismatch samples 1 and 2 (`--samples 2`). The startup runs at tt are on
-commit 4c48cf3, whose core is the same.
+schematic of the keeper) gave the figures in the table below. The trip and
+hold runs at ss_cold and the function run at ff_hot are on commit 88d9574,
+the keeper of this release. The others are on commit 7c454f3, which differs only in the
+timer's reset (see the faults below), and the startup runs at tt on commit
+4c48cf3. The hold runs at ff_hot are mismatch samples 1 and 2
+(`--samples 2`).
 
 .. table::
 
@@ -398,7 +400,8 @@ commit 4c48cf3, whose core is the same.
    tt        hold, 1 µs ramp (2 min 13 s)          nrst_pct 0.71 %
    tt        startup, 1 µs and 100 µs              ok, drift -0.055 %, 0.023 %
    ss_cold   startup, 1 µs and 100 µs              ok, drift 0.29 %, 0.065 %
-   ss_cold   trip                                  TRIP_SS
+   ss_cold   trip (34 s)                           993.65 mV, 1016.9 mV
+   ss_cold   hold, 1 µs ramp                       no value (see below)
    ff_hot    function                              ok, early_pct 0.035 %
    ff_hot    trip (31 s)                           985.8 mV, 1055.6 mV
    ff_hot    hold, 1 µs ramp, 2 samples            nrst_pct 0.043 %, 0.044 %
@@ -406,8 +409,8 @@ commit 4c48cf3, whose core is the same.
    ff_hot    startup, 1 µs and 100 µs              ok, drift -0.002 %, 0.003 %
    ========= ===================================== ============================
 
-The function and hold benches at ss_cold give no value, for the reason given
-in the last item below. One hold run at ff_hot took 2.5 to 4 minutes.
+The hold bench at ss_cold gives no value, for the reason given in the last
+item below. One hold run at ff_hot took 2.5 to 4 minutes.
 
 The faults below were met on the way, each in a `signoff sim` run of a
 scratch deck or bench on the schematic of the keeper.
@@ -429,7 +432,11 @@ scratch deck or bench on the schematic of the keeper.
 - A single reset NMOS of w=0.3u l=1u on T leaked enough at ff_hot to hold T
   at 0.94 V at 1.2 V in DC, and HOLD was asserted from 0.815 V (commit
   9110973). Two NMOS of w=0.3u l=4u in series moved this to 0.555 V (commit
-  4c48cf3), and 0.575 V with the MIM capacitor. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
+  4c48cf3), and 0.575 V with the MIM capacitor (commit 7c454f3). The node
+  between the two is defined only by leakage when DS is low, and on commit
+  964e86a the first point of the trip bench's rising sweep at ss_cold
+  (0.9 V) was still in true gmin stepping after 6 minutes. The reset is now
+  one NMOS of w=0.3u l=8u. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
   the wait there by about a third. The leaking device was not found.
 - On commit 9110973 the coarse rising sweep of the function bench at ff_hot
   failed Newton at the buffer's flip at 1.056 V, and its transient operating
@@ -438,18 +445,23 @@ scratch deck or bench on the schematic of the keeper.
   The DC solution of the macro is the same with this keeper (a scratch sweep
   from 0.9 V flipped at 1.055 V, as without any keeper), and on commit 4c48cf3
   the same bench converged through the flip and gave 1055.6 mV.
-- The slow DC sweeps at ss_cold are not caused by a keeper. On the cells of
-  commit cecfb04 with the keeper replaced by a tie from HOLD to VSS, the trip
-  bench at ss_cold converged in its
-  coarse sweeps and in the held falling sweep (993.75 mV), but the held rising
-  sweep failed dynamic gmin, true gmin and source stepping at every point at
-  the buffer's flip near 1.017 V and fell back to a transient operating point,
-  10 times in the first 8 minutes, with no "timestep too small". The hold
-  bench at ss_cold on the 1 µs ramp on commit 9110973 did the same 29 times
-  and stopped after 14 minutes with "timestep too small" in the npn array,
-  without a value. The keeper's own falling DC sweep at ss_cold from 1.2 V
-  down to 0.78 V needed no fallback. The fold of the held circuit at the
-  buffer's flip is a matter for the decision node and the trip search.
+- The whole macro's DC sweeps at ss_cold depend on the solver's path more
+  than on the keeper. On the cells of commit cecfb04 with the keeper
+  replaced by a tie from HOLD to VSS, the trip bench at ss_cold converged in
+  its coarse sweeps and in the held falling sweep (993.75 mV), but the held
+  rising sweep failed dynamic gmin, true gmin and source stepping at every
+  point at the buffer's flip near 1.017 V and fell back to a transient
+  operating point, 10 times in the first 8 minutes, with no "timestep too
+  small". The hold bench at ss_cold on commit 9110973 did the same 29 times
+  and stopped after 14 minutes with "timestep too small" in the npn array.
+  On commit 88d9574 the trip bench crossed both held sweeps without a
+  fallback in 34 s, while the hold bench's coarse rising sweep, the same
+  sweep from a fresh operating point at 0.9 V, fell back to a transient
+  operating point from its first point and stopped at 1.036 V with
+  "timestep too small" in the npn array after 4 minutes, without a value.
+  The keeper's own falling DC sweep at ss_cold from 1.2 V down to 0.78 V
+  needed no fallback. This item is open, and the hold at ss_cold rests on
+  the transients in the second table above.
 
 The second keeper (commit 7094227) used one comparator at 2/3, two mirror
 units against three sink units, for both the hold and the timer, and a timer
