@@ -329,8 +329,9 @@ of the keeper has a DC path.
 
 The table below gives the ratio in a running core at 1.2 V and the supply at
 which HOLD is asserted in a falling DC sweep of the macro in 10 mV steps (a
-scratch deck run with `signoff sim` on commit 7c454f3). The falling trip is
-the whole macro's in the same sweep. The sweep at ss_cold needed no fallback
+scratch deck run with `signoff sim` on commit 7c454f3 at tt and ss_cold and
+on commit 88d9574 at ff_hot). The falling trip is the whole macro's in the
+same sweep. The sweep at ss_cold needed no fallback
 of the solver, and the one at tt one transient operating point.
 
 .. table::
@@ -340,7 +341,7 @@ of the solver, and the one at tt one transient operating point.
    ========= ============ ========== ============== ===================== ============
    tt        1.04         73 %       0.685          1.005                 320 mV
    ss_cold   0.79         31 %       0.845          0.995                 150 mV
-   ff_hot    1.24         107 %      0.575          0.985                 410 mV
+   ff_hot    1.24         107 %      0.615          0.985                 370 mV
    ========= ============ ========== ============== ===================== ============
 
 The threshold of DL is set by the decision node, not by the supply. At
@@ -401,7 +402,7 @@ timer's reset (see the faults below), and the startup runs at tt on commit
    tt        startup, 1 µs and 100 µs              ok, drift -0.055 %, 0.023 %
    ss_cold   startup, 1 µs and 100 µs              ok, drift 0.29 %, 0.065 %
    ss_cold   trip (34 s)                           993.65 mV, 1016.9 mV
-   ss_cold   hold, 1 µs ramp                       no value (see below)
+   ss_cold   hold, 1 µs and 100 µs ramps           no value (see below)
    ff_hot    function                              ok, early_pct 0.035 %
    ff_hot    trip (31 s)                           985.8 mV, 1055.6 mV
    ff_hot    hold, 1 µs ramp, 2 samples            nrst_pct 0.043 %, 0.044 %
@@ -436,7 +437,7 @@ scratch deck or bench on the schematic of the keeper.
   between the two is defined only by leakage when DS is low, and on commit
   964e86a the first point of the trip bench's rising sweep at ss_cold
   (0.9 V) was still in true gmin stepping after 6 minutes. The reset is now
-  one NMOS of w=0.3u l=8u. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
+  one NMOS of w=0.3u l=8u, with which HOLD is asserted from 0.615 V. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
   the wait there by about a third. The leaking device was not found.
 - On commit 9110973 the coarse rising sweep of the function bench at ff_hot
   failed Newton at the buffer's flip at 1.056 V, and its transient operating
