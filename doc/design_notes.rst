@@ -384,8 +384,9 @@ comes 8 µs before the 50 µs limit. The `signoff sim` function runs on commit
 7c454f3 gave ok = 1 with early_pct of 0.48 % at tt and 0.035 % at ff_hot.
 
 The runs of the project's benches with this keeper (`signoff sim` on the
-schematic of the keeper) gave the figures in the table below. The trip and
-hold runs at ss_cold and the function run at ff_hot are on commit 88d9574,
+schematic of the keeper) gave the figures in the table below. The function,
+trip and hold runs at ss_cold, the function run at ff_hot and that at tt are
+on commit 88d9574,
 the keeper of this release. The others are on commit 7c454f3, which differs only in the
 timer's reset (see the faults below), and the startup runs at tt on commit
 4c48cf3. The hold runs at ff_hot are mismatch samples 1 and 2
@@ -400,6 +401,7 @@ timer's reset (see the faults below), and the startup runs at tt on commit
    tt        trip (36 s)                           1002.5 mV, 1033.1 mV
    tt        hold, 1 µs ramp (2 min 13 s)          nrst_pct 0.71 %
    tt        startup, 1 µs and 100 µs              ok, drift -0.055 %, 0.023 %
+   ss_cold   function (5 min 30 s)                 ok, early_pct 1.41 %
    ss_cold   startup, 1 µs and 100 µs              ok, drift 0.29 %, 0.065 %
    ss_cold   trip (34 s)                           993.65 mV, 1016.9 mV
    ss_cold   hold, 1 µs and 100 µs ramps           no value (see below)
@@ -411,7 +413,7 @@ timer's reset (see the faults below), and the startup runs at tt on commit
    ========= ===================================== ============================
 
 The hold bench at ss_cold gives no value, for the reason given in the last
-item below. One hold run at ff_hot took 2.5 to 4 minutes.
+item below, while the function bench's same rising sweep converged there. One hold run at ff_hot took 2.5 to 4 minutes.
 
 The faults below were met on the way, each in a `signoff sim` run of a
 scratch deck or bench on the schematic of the keeper.
