@@ -322,7 +322,8 @@ returned ok = 0, with the PTAT current still drifting by 31.6 % over its last
 10 µs. The timer is now discharged by three sink units in series into a
 7 µm × 7 µm gate capacitor. A 100 µs ramp transient of the macro at tt then
 released NRST at 29 µs, and in the clean-clone CI run of commit f6e655f the
-startup bench gave ok = 1 at tt and ff_hot on both ramps.
+startup bench gave ok = 1 at tt and ff_hot on both ramps. Note 3.4 replaces
+this timer.
 
 3.3 Release just below the rising trip
 --------------------------------------
@@ -338,7 +339,178 @@ released. The keeper now drives HOLD into the buffer, where an NMOS holds the
 Schmitt output in reset, and N is left at its own level. The same transient
 then kept NRST at 0 V for 100 µs, with N settled at 0.19 V.
 
-3.4 Restorer charge current
+3.4 Headroom keeper
+-------------------
+
+The keeper releases on the core's own state rather than on a supply level. Two
+current comparators read the gate lines PG and NG, so every unit carries the
+current of a mirror unit (I_P/8) or of a PTAT sink unit (I_PTAT/4), and their
+ratio r says how much of the core's current is PTAT. In a running core r is
+flat above about 0.95 V. It falls as the core's PMOS mirror loses headroom
+into A, B and Y, and it is near zero in a core that runs on its resistors.
+
+- The headroom detector DL compares three mirror units with five sink units,
+  so it is low for r above 3/5. HOLD follows it directly.
+- The start detector DS compares one mirror unit with three sink units, so it
+  is low for r above 1/3. It only resets the settle timer.
+- The settle timer T is held at VSS while DS is high and is then charged
+  through one mirror unit and eight long PMOS (w=0.15u l=50u) in series, with
+  their gates on VSS, into a 17 µm × 17 µm MIM capacitor to VSS. An inverter
+  with a strong NMOS reads T near the NMOS threshold.
+
+HOLD is asserted while DL is high or T is below that threshold. Each
+comparator drives its node with the full surplus of one side, so DL and DS
+sit within 50 mV of a rail in a running core at every corner, and every node
+of the keeper has a DC path.
+
+The table below gives the ratio in a running core at 1.2 V and the supply at
+which HOLD is asserted in a falling DC sweep of the macro in 10 mV steps (a
+scratch deck run with `signoff sim` on commit 7c454f3 at tt and ss_cold and
+on commit 88d9574 at ff_hot). The falling trip is the whole macro's in the
+same sweep. The sweep at ss_cold needed no fallback
+of the solver, and the one at tt one transient operating point.
+
+.. table::
+
+   ========= ============ ========== ============== ===================== ============
+   Corner    r at 1.2 V   Margin     HOLD from (V)  Falling trip (V)      Distance
+   ========= ============ ========== ============== ===================== ============
+   tt        1.04         73 %       0.685          1.005                 320 mV
+   ss_cold   0.79         31 %       0.845          0.995                 150 mV
+   ff_hot    1.24         107 %      0.615          0.985                 370 mV
+   ========= ============ ========== ============== ===================== ============
+
+The threshold of DL is set by the decision node, not by the supply. At
+ss_cold N stayed below 0.1 V down to 0.84 V and rose to 0.39 V at 0.82 V,
+where r was 0.49, so HOLD must be asserted above 0.835 V there. A detector
+at 1/3 alone, in the same sweep on a variant that was not committed, let
+NRST rise to VDD at 0.82 V. At ff_hot the
+hold is not ended by DL (r is still 0.94 at 0.60 V) but by T, whose DC level
+falls with the supply (see below).
+
+The settle timer must cover the core's start-up, which after a 1 µs ramp at
+ss_cold starts twice. A transient of the macro at ss_cold (scratch deck on
+commit 9110973) showed the first start at 8 µs, a sink unit overshooting to
+131 nA at 14 µs, a collapse onto the resistors (sink unit below 1 nA from 20
+to 25 µs) and a second start at 28 µs. On a ramp to 0.997 V, 20 mV below the
+rising trip, the second start came at 38 µs, and N read high until 53 µs,
+while r was still 0.63 to 0.65. The wait after the last start must
+therefore be at least 17 µs at 0.997 V but less than 22 µs at 1.2 V for NRST
+to be released within 50 µs of the ramp. The PMOS chain in strong inversion
+carries 7.9 nA at 1.0 V at every corner and 13.6 nA at 1.2 V at ss_cold, so
+the wait is longer near the trip. The table below gives the times read in
+those transients, from the start of the ramp (scratch deck run with `signoff
+sim` on commit 7c454f3 at ss_cold and on commit 4c48cf3 at ff_hot, whose timer
+had a MOS capacitor of about the same value). The last start is the last time
+r rose through a third.
+
+.. table::
+
+   ========= =========== ===================== ================ ================
+   Corner    Supply (V)  Last start (µs)       HOLD ends (µs)   N low from (µs)
+   ========= =========== ===================== ================ ================
+   ss_cold   1.2         29                    42.8             (above trip)
+   ss_cold   0.997       36                    58.6             53.0
+   ff_hot    1.2         19                    34.2             (above trip)
+   ff_hot    1.036       24                    43               28
+   ========= =========== ===================== ================ ================
+
+The early case at ss_cold thus has 5.6 µs to spare, and the release at 1.2 V
+comes 8 µs before the 50 µs limit. The `signoff sim` function runs on commit
+7c454f3 gave ok = 1 with early_pct of 0.48 % at tt and 0.035 % at ff_hot.
+
+The runs of the project's benches with this keeper (`signoff sim` on the
+schematic of the keeper) gave the figures in the table below. The function,
+trip and hold runs at ss_cold, the function run at ff_hot and that at tt are
+on commit 88d9574,
+the keeper of this release. The others are on commit 7c454f3, which differs only in the
+timer's reset (see the faults below), and the startup runs at tt on commit
+4c48cf3. The hold runs at ff_hot are mismatch samples 1 and 2
+(`--samples 2`).
+
+.. table::
+
+   ========= ===================================== ============================
+   Corner    Bench                                 Result
+   ========= ===================================== ============================
+   tt        function                              ok, early_pct 0.48 %
+   tt        trip (36 s)                           1002.5 mV, 1033.1 mV
+   tt        hold, 1 µs ramp (2 min 13 s)          nrst_pct 0.71 %
+   tt        startup, 1 µs and 100 µs              ok, drift -0.055 %, 0.023 %
+   ss_cold   function (5 min 30 s)                 ok, early_pct 1.41 %
+   ss_cold   startup, 1 µs and 100 µs              ok, drift 0.29 %, 0.065 %
+   ss_cold   trip (34 s)                           993.65 mV, 1016.9 mV
+   ss_cold   hold, 1 µs and 100 µs ramps           no value (see below)
+   ff_hot    function                              ok, early_pct 0.035 %
+   ff_hot    trip (31 s)                           985.8 mV, 1055.6 mV
+   ff_hot    hold, 1 µs ramp, 2 samples            nrst_pct 0.043 %, 0.044 %
+   ff_hot    hold, 100 µs ramp, 2 samples          nrst_pct 0.036 %, 0.037 %
+   ff_hot    startup, 1 µs and 100 µs              ok, drift -0.002 %, 0.003 %
+   ========= ===================================== ============================
+
+The hold bench at ss_cold gives no value, for the reason given in the last
+item below, while the function bench's same rising sweep converged there. One hold run at ff_hot took 2.5 to 4 minutes.
+
+The faults below were met on the way, each in a `signoff sim` run of a
+scratch deck or bench on the schematic of the keeper.
+
+- A timer inverter at VDD/2 cancelled the supply dependence of the chain, as
+  the threshold rose with the supply as much as the current. The early case
+  at ss_cold released HOLD at 48.8 µs with N at 0.55 V. The inverter is now
+  skewed (PMOS w=0.15u l=2u, NMOS w=1u l=0.5u).
+- A gate capacitor from T to VDD lifted T to 0.3 V on the 10 µs ramp of the
+  function bench at ff_hot, where DS stays low in the dead core (next item),
+  and NRST followed VDD from 0.35 V (ramp_pct 99.9 % on commit 4c48cf3). A
+  PMOS in a well on VSS is depleted below the inverter's threshold, and with
+  it the wait at ss_cold ended 9 µs earlier (commit 4faff92). The timer
+  capacitor is now a MIM capacitor to VSS.
+- At ff_hot the core is dead for the first 16 µs after the ramp, and its
+  leakage gives sink and mirror units about 1 nA each with a ratio above 1, so
+  DS and DL fall. The mirror unit in series with the chain limits the timer
+  to that current, and T reached only 0.06 V by 20 µs.
+- A single reset NMOS of w=0.3u l=1u on T leaked enough at ff_hot to hold T
+  at 0.94 V at 1.2 V in DC, and HOLD was asserted from 0.815 V (commit
+  9110973). Two NMOS of w=0.3u l=4u in series moved this to 0.555 V (commit
+  4c48cf3), and 0.575 V with the MIM capacitor (commit 7c454f3). The node
+  between the two is defined only by leakage when DS is low, and on commit
+  964e86a the first point of the trip bench's rising sweep at ss_cold
+  (0.9 V) was still in true gmin stepping after 6 minutes. The reset is now
+  one NMOS of w=0.3u l=8u, with which HOLD is asserted from 0.615 V. T still sits 0.21 V below VDD at 1.2 V and ff_hot, which lengthens
+  the wait there by about a third. The leaking device was not found.
+- On commit 9110973 the coarse rising sweep of the function bench at ff_hot
+  failed Newton at the buffer's flip at 1.056 V, and its transient operating
+  point landed in a core state with NG at 0.33 V instead of 0.216 V. The sweep
+  then bracketed the rising trip at 1.089 V and the held sweeps found no trip.
+  The DC solution of the macro is the same with this keeper (a scratch sweep
+  from 0.9 V flipped at 1.055 V, as without any keeper), and on commit 4c48cf3
+  the same bench converged through the flip and gave 1055.6 mV.
+- The whole macro's DC sweeps at ss_cold depend on the solver's path more
+  than on the keeper. On the cells of commit cecfb04 with the keeper
+  replaced by a tie from HOLD to VSS, the trip bench at ss_cold converged in
+  its coarse sweeps and in the held falling sweep (993.75 mV), but the held
+  rising sweep failed dynamic gmin, true gmin and source stepping at every
+  point at the buffer's flip near 1.017 V and fell back to a transient
+  operating point, 10 times in the first 8 minutes, with no "timestep too
+  small". The hold bench at ss_cold on commit 9110973 did the same 29 times
+  and stopped after 14 minutes with "timestep too small" in the npn array.
+  On commit 88d9574 the trip bench crossed both held sweeps without a
+  fallback in 34 s, while the hold bench's coarse rising sweep, the same
+  sweep from a fresh operating point at 0.9 V, fell back to a transient
+  operating point from its first point and stopped at 1.036 V with
+  "timestep too small" in the npn array after 4 minutes, without a value.
+  The keeper's own falling DC sweep at ss_cold from 1.2 V down to 0.78 V
+  needed no fallback. This item is open, and the hold at ss_cold rests on
+  the transients in the second table above.
+
+The second keeper (commit 7094227) used one comparator at 2/3, two mirror
+units against three sink units, for both the hold and the timer, and a timer
+discharged by a third of a sink unit into a 7 µm × 7 µm capacitor. Its ratio
+margin at ss_cold was 15 %, each dip of r during the core's second start
+restarted its timer, and NRST was still low 50 µs after the 1 µs ramp there.
+The first-cut keeper, a VBE + VGS stack, held reset up to 1.139 V at ss_cold
+and let go below 0.36 V at ff_hot.
+
+3.5 Restorer charge current
 ---------------------------
 
 The restorer's output A was charged by one mirror unit, about 30 nA at tt,
@@ -468,7 +640,7 @@ with other jobs.
    ========= ========= ========= =========== ========== ========== ==========
 
 At ss_cold the first-cut keeper holds reset up to 1.14 V, so the coarse sweep
-finds no bracket (note 5.2).
+finds no bracket (note 3.4).
 
 With five mismatch samples at tt (`--samples 5`) the run took 165 s with this
 search (commit 5f7b887, the same search before its control block was
@@ -529,7 +701,8 @@ In sample 1 of the clean-clone CI run of commit 303e04f the coarse sweep saw
 NRST rise at 0.962 V on the way up, below that sample's falling trip of
 991.45 mV, as the first-cut keeper let go, and no rising trip was found inside
 that bracket. Such a sample still fails the present search, because its
-turning point lies outside the bracket.
+turning point lies outside the bracket. The keeper of note 3.4 replaces that
+keeper.
 
 4.5 Faults met with the held B
 ------------------------------
@@ -605,7 +778,7 @@ node with 1 µF or by taking one group of wire capacitors out of the netlist.
   crossing its threshold to NRST.
 
 With NG held the delay was 1.82 µs at tt. The changes for the first three and
-the last cause are in notes 1.13, 3.4 and 6.16. A larger XCPG (twice the
+the last cause are in notes 1.13, 3.5 and 6.16. A larger XCPG (twice the
 area), 1 pF on Y, and a first-order filter between NG and the gates of the
 sinks into N were tried in scratch runs and left out. The filter needs a time
 constant near 10 µs, which the start-up cannot wait for, and the gate leakage
@@ -629,28 +802,16 @@ ff_hot.
 At ss_cold the bench gives no value on the extracted leaves. On the schematic
 (`signoff sim` with --schematic on commit 9b9e15b) NRST fell 0.66 µs after the
 step, but at that corner the first-cut keeper asserts HOLD below 1.139 V
-(note 5.2), so that figure is the keeper's and not the core's.
+(note 3.4), so that figure is the keeper's and not the core's.
 
 At tt the limit of 2 µs is still missed. A scratch run of the same deck with
 the keeper's node T held by 1 µF gave 1.73 µs, so the keeper's timer is
 now the largest single cause. It lies outside the core, and the keeper is
-being replaced (note 5.2). The keeper's timer must not pull NG when the
+being replaced (note 3.4). The keeper's timer must not pull NG when the
 supply falls, for example by taking XCT to VSS or by keeping T from going
 below VSS. This item is open.
 
-5.2 First-cut keeper
---------------------
-
-The keeper of this release is the first cut's, whose supply detector is a VBE
-+ VGS stack. It holds reset up to 1.139 V at ss_cold, above the falling trip,
-so the trip, function, hold and trim benches find no trip there, and its
-threshold lies below 0.36 V at ff_hot, where the settle timer alone holds
-reset. One stack spans about 0.9 to 1.1 V at ss_cold and 0.5 to 0.7 V at
-ff_hot, so no single threshold serves both corners. The keeper of note 7.4,
-which releases on the core's PTAT share, removed both faults but is not in the
-cells. This item is open.
-
-5.3 Low level of N near the trip
+5.2 Low level of N near the trip
 --------------------------------
 
 On the slow ramp at ff_hot, N sat at 0.16 to 0.2 V below the trip rather than at
@@ -658,7 +819,7 @@ VSS, and rose gradually from 0.2 to 0.43 V through the trip with no sharp edge.
 N high near the trip is 0.3 to 0.45 V at that corner, so the switching level of
 the restorer cannot sit safely between the two. This item is open.
 
-5.4 Runs without a value in the CI run
+5.3 Runs without a value in the CI run
 --------------------------------------
 
 In the clean-clone CI run of commit 9de3e13, 22 of the 100 trip samples at tt
@@ -666,7 +827,7 @@ reached the 10-minute limit of the trip bench, in the sweeps held on RST at the
 fold of the Schmitt inverter (note 4.4), so trip_sigma and hysteresis_samples
 have no figure. The trim bench failed at tt and 27 C with "ngspice failed on
 trimmed" for the same fold (note 4.5), and at ss_cold at every temperature as
-the first-cut keeper holds reset (note 5.2). The search of note 4.3 leaves no
+the first-cut keeper held reset there (note 3.4). The search of note 4.3 leaves no
 fold in the fine sweep, and the trim bench at tt and 27 C now gives a value.
 The clean-clone CI run with 100 samples has not been repeated with that
 search, so this item stays open until it has.
@@ -1012,7 +1173,7 @@ leaf is 48636 µm² and passed `signoff run` of its configuration (DRC, LVS of
 7 Repairs not yet in the cells
 ==============================
 
-Three attempts at the decision node and a second keeper were designed against
+Three attempts at the decision node were designed against
 the first-cut cells and simulated, but are not in the cells of this release,
 because each broke benches that run today. Their figures are from `signoff sim` runs and
 scratch decks on the schematic. The cells of the second and third attempts
@@ -1124,111 +1285,3 @@ without the shunt.
 No circuit change was found for it in this attempt, so the bounded swing of the
 conveyor's first stage and the trip bench were not run, and the node repair
 stays open with the figures of note 7.2.
-
-7.4 Keeper on the core's PTAT share, second attempt
----------------------------------------------------
-
-A keeper that releases on the core's own headroom was in the cells from commit
-b0ff8c9 and is taken out of this release, whose keeper is the first cut's
-again. At ss_cold the whole macro's DC sweeps with it failed Newton at nearly
-every point and fell back to gmin stepping, source stepping and a transient
-operating point, so one run of the hold bench at ss_cold on the 1 µs ramp
-passed 20 minutes without finishing its coarse rising sweep (`signoff sim` on
-commit aad81c2, with the four leaves extracted). The hold row alone runs 40
-such cases, which would hold the CI run for well over an hour. With the
-first-cut keeper and the same start-up the trip bench at ss_cold ends in 17 s
-(no bracket, as the first-cut keeper holds reset up to 1.14 V), and gives
-1002.8 and 1033.5 mV at tt and 986.89 and 1056.9 mV at ff_hot (commit
-f5030e9 with the first-cut keeper). The start-up kick of note 1.10 stays in
-the cells. The keeper's cells are kept in the history at commit 7094227.
-
-The keeper releases on the core's own state, not on a supply level. Two mirror
-units on PG (I_P/4) pull the detector node DL up against three PTAT sink units
-on NG, so DL falls once one sink unit carries more than 2/3 of one mirror unit.
-In a running core that ratio is 0.77 at ss_cold, 1.02 at tt and 1.24 at
-ff_hot. It collapses when the core runs out of headroom, and it is near zero in
-a core that runs on its resistors, so DL then stays high and HOLD is asserted.
-After DL falls the settle timer of note 3.2 must also run out. The detector
-needs the gate line PG, which is a port of bor_keeper.
-
-The table below gives, for each corner, the ratio of one sink unit's current
-to one mirror unit's in a running core at 1.2 V, and the supply below which
-that ratio falls under 2/3, from a DC sweep of the unit currents from 1.2 V
-down (scratch deck on the schematic, commit 04b10d5, whose core the keeper
-leaves unchanged). The falling trips are from `signoff sim` trip runs on
-commit b929bf0, at ff_hot from a run whose rising edge then failed (see below).
-
-.. table::
-
-   ========= ================ ======================= ===================
-   Corner    Ratio at 1.2 V   Hold ends below (V)     Falling trip (mV)
-   ========= ================ ======================= ===================
-   tt        1.02             0.69                    1002.4
-   ss_cold   0.77             0.86                    993.5
-   ff_hot    1.24             under 0.60              986.1
-   tt, 85 C  (not read)       under 0.60              (not run)
-   ========= ================ ======================= ===================
-
-A DC sweep of the macro at tt on commit be126b4, whose detector was a single
-sink of 5/3 unit, showed HOLD low from 1.2 V down to 0.72 V and asserted from
-0.70 V, so HOLD does not move inside the trip window there. At ff_hot, and
-at tt and 85 C, a DC sweep of the macro on commit b929bf0 kept HOLD low from
-1.1 V down to 0.6 V. At ss_cold that sweep did not finish within 5 minutes. At tt and -40 C the same sweep found no operating point at 1.1 V (see below), so that row is not filled.
-
-The first fixed detector (a VBE + VGS stack) held reset up to 1.139 V at
-ss_cold, above the falling trip, and its threshold lay below 0.36 V at ff_hot,
-so no single stack served both corners.
-
-Two faults were met on the way.
-
-- A single sink of w=0.5u l=12u, meant as 5/3 of a unit, left DL at 0.63 V and
-  HOLD asserted at 1.12 V at ss_cold (operating point on commit be126b4), and
-  the first operating point of the trip bench at ss_cold failed on that
-  commit. The shorter device
-  carries less than its W/L suggests. The detector now uses matched units
-  only.
-- At ss_cold the core rings for about 35 µs after a 1 µs ramp, and each dip
-  of the PTAT current lifts DL and restarts the timer, which then discharges
-  at about 14 mV/µs with the 7 µm × 7 µm capacitor. In the hold bench at
-  ss_cold on commit 635ed17 NRST was still low 50 µs after the ramp (100 %),
-  while the early case held (1.40 %). With a 5 µm × 5 µm capacitor a scratch
-  transient released NRST between 55 and 60 µs, and the hold bench's early
-  case released (100 %). Holding D low once it had fallen damped the ringing,
-  but the operating point of the held rising sweep at 0.9 V then failed at
-  ss_cold (commit 64c712e), and a kick of half the current rang longer. The
-  timer stays at 7 µm × 7 µm, and the release within 50 µs at ss_cold is open
-  (see below). On the 100 µs ramp the hold bench at ss_cold gave 1.40 % on
-  commit dc3ed7d, with NRST released at the end.
-
-With the headroom detector the trip bench reached the rising trip at ss_cold
-for the first time. In the `signoff sim` trip run at ss_cold on commit b929bf0
-the falling trip was 993.5 mV and the rising bracket 1017.0 mV, but the held
-rising sweep stopped at 1.0169 V, where the buffer flips. Gmin stepping,
-source stepping and the transient operating point all failed, the solver
-stopping in npn Q1, and the sweeps on the shifted grids failed at their first
-point. The same run with the first-cut start-up failed at the same flip, and
-so did a run in which the bench held HOLD at VSS through 10 Ω during the held
-sweep, so neither the start-up nor a flip of HOLD causes it. The hold bench at
-ss_cold, which sweeps the rising edge only, found the rising trip at
-1016.8 mV with the same cells (commit 635ed17), while the function bench,
-which also sweeps the rising edge only, stopped at the same flip on commit
-dc3ed7d.
-
-At ff_hot the function bench on commit b929bf0 bracketed the rising trip at
-1055.0 mV, the held sweep crossed at 1057.2 mV, outside the bracket, and the
-shifted grids failed in the solver. The trip bench had given 1066.1 mV on
-commit be126b4. At tt the held sweeps met no fold (1002.4 mV and 1033.0 mV on
-commit b929bf0, no point refused). The held circuit's fold where the buffer
-flips is a matter for the decision node and buffer. Note that the buffered
-kick makes the solver's fallbacks weaker: at ff_hot the trip bench with the
-first-cut start-up and the new keeper gave 996.4 mV and 1068.1 mV, while on
-commit b929bf0 the coarse rising sweep failed in the solver at 1.056 V. A DC
-sweep of the macro at tt and -40 C on that commit found no operating point at
-1.1 V, and was not repeated with the first-cut start-up. This item is open.
-
-The hold bench requires NRST to be released within 50 µs after the 1 µs ramp
-to 1.2 V. At ss_cold the core rings for about 35 µs after the ramp ,
-and the settle timer, discharged by a third of a PTAT sink unit, needs about
-45 µs more there. The hold bench found NRST still low 50 µs after
-the ramp, while its early case held. A faster-settling start-up of the core, or a timer that
-starts only once the core has settled, is needed. This item is open.
