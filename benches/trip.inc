@@ -73,15 +73,17 @@ foreach trip_code $trip_codes
     alter ET$trip_bit gain = $&trip_calc
   end
 
+  * The low end is 0.92 V: at ss_cold the operating point at 0.90 V and the
+  * first steps above it stopped in the npn array with "timestep too small".
   foreach trip_dir $trip_edges
     alter VDIR dc = $trip_dir
-    let trip_calc = ($trip_dir lt 0) * $trip_top + ($trip_dir gt 0) * 0.9
+    let trip_calc = ($trip_dir lt 0) * $trip_top + ($trip_dir gt 0) * 0.92
     set trip_from = "$&trip_calc"
 
     * ------------------------------------------------------------------------
     * Coarse bracket, whole macro, from the end where one state exists
     * ------------------------------------------------------------------------
-    let trip_calc = ($trip_dir lt 0) * 0.9 + ($trip_dir gt 0) * $trip_top
+    let trip_calc = ($trip_dir lt 0) * 0.92 + ($trip_dir gt 0) * $trip_top
     let trip_count = ceil(abs(trip_calc - $trip_from) / 0.002 - 1e-6)
     alter VK0 dc = $trip_from
     alter VK1 dc = $&trip_calc
