@@ -22,7 +22,7 @@ XRES  A B QB Y HB X 0 bor_res
 XMOS  VDD 0 A B Y X N PGA PG NGA NG bor_coremos
 XTRIM VDD 0 T4 T3 T2 T1 T0 HA HB bor_trim
 XHYST HA HB RST VDD bor_hyst
-XKEEP VDD 0 HOLD NRST NG bor_keeper
+XKEEP VDD 0 HOLD NRST PG NG bor_keeper
 XBUF  VDD 0 N PG HOLD NRST RST bor_buffer
 CL    NRST 0 1p
 
