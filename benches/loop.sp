@@ -26,6 +26,11 @@ XKEEP VDD 0 HOLD NRST PG NG bor_keeper
 XBUF  VDD 0 N PG HOLD NRST RST bor_buffer
 CL    NRST 0 1p
 
+* At ss_cold and 1.0 V the operating point falls back to a transient one,
+* which can land on the core that runs on its resistors; a running core is
+* given as the first guess.
+.nodeset v(a)=0.6 v(b)=0.6 v(y)=0.6 v(qb)=0.55 v(pg)={vdd - 0.5} v(ng)=0.45
+
 * injection at each amplifier output
 VI1 PGA PG  dc 0 ac {vinj1}
 II1 0   PG  dc 0 ac {iinj1}
