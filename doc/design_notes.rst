@@ -300,6 +300,28 @@ trim_range with it gave a span of 120.74 mV at ff_hot and 123.19 mV at
 ss_cold (mean steps of 3.895 and 3.974 mV), and a largest step of 4.01 mV at
 ss_cold on the 0.05 mV grid (`signoff sim` on commit cd0374f, with KLU in the search).
 
+The search of note 4.3 resolves each trip well below the old grid, and the
+delay work of notes 1.13 and 3.5 raised the trip and with it the leg current.
+trim_range with the 8.14 µm unit on commit 25be864 then gave a span of
+121.86 mV and steps of 3.892 to 3.96 mV at ff_hot, and a span of 124.41 mV and
+steps of 3.98 to 4.04 mV at ss_cold, so the spread of a step over the codes is
+about 0.06 mV. The unit is now 8.04 µm, which puts the mean step at ff_hot and
+the largest step at ss_cold at equal margins from their limits. trim_range on
+commit 152ded5 gave a span of 120.38 mV (largest step 3.91 mV) at ff_hot and
+122.85 mV (steps of 3.93 to 3.99 mV) at ss_cold. The margins are 0.3 % at
+both ends, so the window is full and any further change of the leg current at
+the trip must be followed by the unit length.
+
+2.3 Hysteresis segment
+----------------------
+
+With the cells of commit 25be864 the trip bench gave 35.62 mV of hysteresis at
+ff_hot, above the limit of 35 mV, 27.07 mV at tt and 20.9 mV at ss_cold. The
+segment carries about 15 mV of it at tt, and the decision node and the buffer
+the rest, up to 17 mV at ff_hot where the node's gain is lowest. The six units
+of the segment were shortened from 5.46 µm to 5.0 µm, and the trip bench on
+commit 20f5ff9 gave 25.6 mV at tt and 33.89 mV at ff_hot.
+
 3 Keeper and buffer
 ===================
 
@@ -572,6 +594,14 @@ first held search still stopped at the fold of the Schmitt inverter in the
 function bench at tt ("timestep too small" in a core npn at the held rising
 sweep), which the default solver had passed in 123 s.
 
+The search of note 4.3 has no fold in its held sweep, but with KLU its servo
+sweep at ss_cold, code 8 of trim_range, fell back to a transient operating
+point at 26 points and left its path, while the default solver ran codes 8
+to 10 without a fallback (scratch copies of the deck on commit 8cc0c12). KLU
+is therefore set in the control block of the hold and function benches just
+before their transients, and in the startup bench, and the DC sweeps keep the
+default solver. The hold run at ff_hot then took 39 s.
+
 4.3 Trip search
 ---------------
 
@@ -722,6 +752,12 @@ keeper.
 - The step count to the bracket was rounded to the nearest integer, which gave
   steps of 5.04 mV, and the path check refused them on the stand-in. The
   counts now round up.
+- At ss_cold, on the cells of commit 25be864, the coarse rising sweep from a
+  fresh operating point at 0.90 V stopped at its second point with "timestep
+  too small" in the npn array, and the hold bench's at 0.92 V. A copy of the
+  trip deck whose sweeps end at 0.92 V gave a falling trip of 998.6 mV and a
+  rising trip of 1019.5 mV there. The coarse sweeps now end at 0.92 V, which
+  lies 14 mV below the lowest falling trip of trim_range (code 0 at ff_hot).
 - The held sweep first ran on to 2 mV past the bracket, and the node gain was
   read on it. In trim_range at tt, code 11, three points just past the trip
   failed Newton where the Schmitt's drive into the hold swings, and source
@@ -799,17 +835,15 @@ ff_hot.
    ff_hot    4.30             1.66
    ========= ================ ================
 
-At ss_cold the bench gives no value on the extracted leaves. On the schematic
-(`signoff sim` with --schematic on commit 9b9e15b) NRST fell 0.66 µs after the
-step, but at that corner the first-cut keeper asserts HOLD below 1.139 V
-(note 3.4), so that figure is the keeper's and not the core's.
-
-At tt the limit of 2 µs is still missed. A scratch run of the same deck with
-the keeper's node T held by 1 µF gave 1.73 µs, so the keeper's timer is
-now the largest single cause. It lies outside the core, and the keeper is
-being replaced (note 3.4). The keeper's timer must not pull NG when the
-supply falls, for example by taking XCT to VSS or by keeping T from going
-below VSS. This item is open.
+At ss_cold the bench gave no value on the extracted leaves, because the
+first-cut keeper asserted HOLD below 1.139 V there. With the keeper of note
+3.4, whose timer capacitor goes to VSS and no longer pulls T below VSS, the
+delay bench gave 1.68 µs at tt, 1.07 µs at ff_hot and 3.73 µs at ss_cold on
+the extracted leaves (`signoff sim` on commit 25be864 at tt and ff_hot and on
+commit 7bc98ce at ss_cold). At ss_cold N stood at 0.46 V 1 µs after the step,
+at 0.33 V 3 µs after it and at 0.09 V 8 µs after it, so N slews about
+0.06 V/µs there and the restorer flips 3.7 µs after the step. This item is
+open at ss_cold.
 
 5.2 Low level of N near the trip
 --------------------------------
@@ -831,6 +865,55 @@ the first-cut keeper held reset there (note 3.4). The search of note 4.3 leaves 
 fold in the fine sweep, and the trim bench at tt and 27 C now gives a value.
 The clean-clone CI run with 100 samples has not been repeated with that
 search, so this item stays open until it has.
+
+5.4 Untrimmed trip spread
+-------------------------
+
+The clean-clone CI run of commit fb96169 gave a falling-trip sigma of
+15.30 mV over 96 samples at tt, against the limit of 15 mV. Six samples of
+the trip_terms bench at tt (`signoff sim` with --schematic on commit cecfb04)
+split each sample's trip into its terms, whose spreads over the samples were
+as given in the table below.
+
+.. table::
+
+   ================ ============
+   Term             Sigma (mV)
+   ================ ============
+   Core offset      7.14
+   Extraction       6.67
+   dVBE             5.82
+   Sink             3.69
+   Ratio            1.73
+   Conveyor         1.27
+   Mirror           0.53
+   ================ ============
+
+The core amplifier's inputs (w=4u l=40u) and its loads (w=20u l=4u, in weak
+inversion) give about 0.44 mV and 0.52 mV of input offset. An attempt on
+commit 8c5d034 (not merged) gave the core amplifier's inputs w=6u l=60u and
+its loads w=40u l=8u. The loop bench on the schematic then gave 21.3° at
+ss_cold and 1.32 V for the core loop, since the load gates put about 4.5 pF on
+the amplifier's internal node, and a larger XCPG with a 48 µm Miller capacitor
+brought only tt and ff_hot back above 45°. The extraction amplifier at four
+times its gate area, with the core amplifier unchanged, kept both loops above
+46.9° but moved the extraction term of the six samples by at most 2 mV, so
+that term comes mostly from the copies and resistors around Y rather than
+from the amplifier's offset. This item is open. The core amplifier needs a
+load that matches without a slow internal node.
+
+5.5 Loop gain at ss_cold and 1.0 V
+----------------------------------
+
+The loop bench at ss_cold and 1.0 V with the keeper of note 3.4 fell back to a
+transient operating point for each of its five analyses, and one landed on the
+core that runs on its resistors (A at 0.12 V). The bench now gives a running
+core as the first guess of its operating point, and the operating point then
+held A at 0.641 V. With it the post-processing found both loop gains below one
+at 1 Hz (`signoff sim` on commit 7bc98ce). At that corner 1.0 V lies 1 mV above
+the falling trip, where the core amplifier runs out of headroom. At 1.32 V the
+same run gave 57.5° for the core loop and 46.4° for the extraction loop. This
+item is open.
 
 6 Layout
 ========
