@@ -70,13 +70,13 @@ XSW4   HA   TRIM4 T4   VDD sg13_lv_pmos w=10u l=0.13u ng=1  as=3p ad=3p ps=20.6u
 * ------------------------------------------------------------------------------
 * in the leg only while NRST is low, about 3 % of the leg at code 16 and
 * 15 mV of the hysteresis at tt; the decision node and the buffer add the
-* rest, up to 17 mV at ff_hot
+* rest, up to 18 mV at ff_hot
 
-XHSEG1   HA    H1    VSS rhigh w=2u l=5.0u b=0
-XHSEG2   H1    H2    VSS rhigh w=2u l=5.0u b=0
-XHSEG3   H2    H3    VSS rhigh w=2u l=5.0u b=0
-XHSEG4   H3    H4    VSS rhigh w=2u l=5.0u b=0
-XHSEG5   H4    H5    VSS rhigh w=2u l=5.0u b=0
-XHSEG6   H5    HB    VSS rhigh w=2u l=5.0u b=0
+XHSEG1   HA    H1    VSS rhigh w=2u l=5.2u b=0
+XHSEG2   H1    H2    VSS rhigh w=2u l=5.2u b=0
+XHSEG3   H2    H3    VSS rhigh w=2u l=5.2u b=0
+XHSEG4   H3    H4    VSS rhigh w=2u l=5.2u b=0
+XHSEG5   H4    H5    VSS rhigh w=2u l=5.2u b=0
+XHSEG6   H5    HB    VSS rhigh w=2u l=5.2u b=0
 
 .ends bor_trim

@@ -318,9 +318,18 @@ the trip must be followed by the unit length.
 With the cells of commit 25be864 the trip bench gave 35.62 mV of hysteresis at
 ff_hot, above the limit of 35 mV, 27.07 mV at tt and 20.9 mV at ss_cold. The
 segment carries about 15 mV of it at tt, and the decision node and the buffer
-the rest, up to 17 mV at ff_hot where the node's gain is lowest. The six units
-of the segment were shortened from 5.46 µm to 5.0 µm, and the trip bench on
-commit 20f5ff9 gave 25.6 mV at tt and 33.89 mV at ff_hot.
+the rest, up to 17 mV at ff_hot where the node's gain is lowest. With the six
+units of the segment shortened from 5.46 µm to 5.0 µm the trip bench on commit
+20f5ff9 gave 25.6 mV at tt and 33.89 mV at ff_hot, but at ss_cold its held
+rising sweep ran past the 10-minute limit in the solver, and the function and
+hold benches there fell back to a transient operating point at more than 20
+points of it. At 5.2 µm the trip bench gave 34.63 mV at ff_hot, while at
+ss_cold the trip and function benches stopped in the coarse rising sweep at
+1.024 V with "timestep too small" in the npn array and the hold bench on the
+1 µs ramp gave 1.42 % (`signoff sim` on commit 3d0c0b7). The rising sweeps at
+ss_cold fail or pass with changes of a few tenths of a millivolt in the trip,
+so their convergence, not the segment, decides there (note 4.5). The segment
+stays at 5.2 µm.
 
 3 Keeper and buffer
 ===================
