@@ -326,7 +326,7 @@ hold benches there fell back to a transient operating point at more than 20
 points of it. At 5.2 µm the trip bench gave 34.63 mV at ff_hot, while at
 ss_cold the trip and function benches stopped in the coarse rising sweep at
 1.024 V with "timestep too small" in the npn array and the hold bench on the
-1 µs ramp gave 1.42 % (`signoff sim` on commit 3d0c0b7). The rising sweeps at
+1 µs ramp gave 1.42 % (`signoff sim` on commit 7e1f3ff). The rising sweeps at
 ss_cold fail or pass with changes of a few tenths of a millivolt in the trip,
 so their convergence, not the segment, decides there (note 4.5). The segment
 stays at 5.2 µm.
