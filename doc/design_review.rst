@@ -162,39 +162,52 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    | F1. The decision node has almost no gain, so the | serious  | Open after three recorded attempts. The trip bench | node_gain and          |
    | output stage sets the trip and the hysteresis    |          | prints the gain at both trips, and the own row     | hysteresis_samples own |
    | (5.5 V/V through the falling trip at tt, 1.5 to  |          | node_gain (at least 50 V/V at every corner) stands | rows, hysteresis row   |
-   | 3 V/V at ff_hot).                                |          | in signoff/pending with 5.32 V/V at tt on the      |                        |
-   |                                                  |          | first- cut node. A first attempt reached 140 and   |                        |
-   |                                                  |          | 123 V/V at tt in held scratch sweeps but lost the  |                        |
-   |                                                  |          | operating point at -40 C (design notes, section    |                        |
-   |                                                  |          | 7.1). A second attempt (commit 8ecd22a) reached    |                        |
-   |                                                  |          | 104 V/V at the falling trip at tt and 81.0 and     |                        |
-   |                                                  |          | 50.9 V/V at ff_hot, but its rising trip at tt was  |                        |
-   |                                                  |          | refused, its operating point needed a shunt and    |                        |
-   |                                                  |          | its delay was 3.29 µs (design notes, section 7.2). |                        |
-   |                                                  |          | A third attempt traced the operating point's need  |                        |
-   |                                                  |          | for a shunt to the convergence of the R2C chain    |                        |
-   |                                                  |          | under Y and found no circuit change for it         |                        |
-   |                                                  |          | (section 7.3). None is in the cells.               |                        |
+   | 3 V/V at ff_hot).                                |          | in signoff/pending with 5.56 V/V at tt and 2.59    |                        |
+   |                                                  |          | V/V at ff_hot on the first-cut node. A first       |                        |
+   |                                                  |          | attempt reached 140 and 123 V/V at tt in held      |                        |
+   |                                                  |          | scratch sweeps but lost the operating point at -40 |                        |
+   |                                                  |          | C (design notes, section 7.1). A second attempt    |                        |
+   |                                                  |          | (commit 8ecd22a) reached 104 V/V at the falling    |                        |
+   |                                                  |          | trip at tt and 81.0 and 50.9 V/V at ff_hot, but    |                        |
+   |                                                  |          | its rising trip at tt was refused, its operating   |                        |
+   |                                                  |          | point needed a shunt and its delay was 3.29 µs     |                        |
+   |                                                  |          | (design notes, section 7.2). A third attempt       |                        |
+   |                                                  |          | traced the operating point's need for a shunt to   |                        |
+   |                                                  |          | the convergence of the R2C chain under Y and found |                        |
+   |                                                  |          | no circuit change for it (section 7.3). None is in |                        |
+   |                                                  |          | the cells.                                         |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F2. The trip search's supply path glitched (one  | serious  | Fixed. Each trip is bracketed on the whole macro   | tests/test_trip.py;    |
-   | point at 1.2 V, hysteresis of 103 to 124 mV in   |          | in 2 mV steps and crossed in 0.05 mV steps with    | trip, trim_range,      |
-   | three samples), and every trip sat on a 3.93 mV  |          | RST held, or to 0.2 mV where up to three points at | trim, function and     |
-   | grid.                                            |          | a fold of the held circuit are refused. The bench  | hold benches           |
-   |                                                  |          | fails if a point leaves the monotone path, if the  |                        |
-   |                                                  |          | held trip lies outside the bracket, or if a        |                        |
-   |                                                  |          | measure finds no point.                            |                        |
+   | point at 1.2 V, hysteresis of 103 to 124 mV in   |          | in 2 mV steps. The fine trip then comes from a     | trip, trim_range,      |
+   | three samples), and every trip sat on a 3.93 mV  |          | sweep with the Schmitt output B held by the bench, | trim, function and     |
+   | grid.                                            |          | first on its pre-trip rail and then moved off it   | hold benches           |
+   |                                                  |          | while a servo on the supply balances the hold, so  |                        |
+   |                                                  |          | that no loop regenerates and the sweep has no      |                        |
+   |                                                  |          | fold. The trip is the turning point of that        |                        |
+   |                                                  |          | balanced curve, whose neighbours lie within 0.1 mV |                        |
+   |                                                  |          | (design notes, section 4.3). The bench fails if a  |                        |
+   |                                                  |          | point leaves its path, if the turning point is     |                        |
+   |                                                  |          | missing or unbalanced, if the fine trip lies more  |                        |
+   |                                                  |          | than 2 mV from the bracket, or if a measure finds  |                        |
+   |                                                  |          | no point. At ss_cold the rising sweeps still stop  |                        |
+   |                                                  |          | in the solver at the macro's fold on some states   |                        |
+   |                                                  |          | of the cells (section 4.5).                        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F3. The keeper's fixed supply detector fails at  | serious  | Open. A keeper that ends the hold when one PTAT    | function, early_hold,  |
-   | both ends of the ranges (hold to 1.139 V at      |          | sink unit carries 2/3 of one mirror unit, below    | hold and trip rows at  |
-   | ss_cold, release in the early case at a slow hot |          | 0.69 V at tt, 0.86 V at ss_cold and 0.60 V at      | ss_cold                |
-   | crossing).                                       |          | ff_hot, gave ok = 1 in the function bench at tt    |                        |
-   |                                                  |          | and held the early case, but at ss_cold the whole  |                        |
-   |                                                  |          | macro's DC sweeps with it fell back to transient   |                        |
-   |                                                  |          | operating points at nearly every point, so one     |                        |
-   |                                                  |          | hold run passed 20 minutes, and it is not in the   |                        |
-   |                                                  |          | cells of this release (design notes, sections 5.2  |                        |
-   |                                                  |          | and 7.4). The first-cut keeper holds reset up to   |                        |
-   |                                                  |          | 1.14 V at ss_cold.                                 |                        |
+   | F3. The keeper's fixed supply detector fails at  | serious  | Fixed in the circuit, not yet judged over the      | function, early_hold,  |
+   | both ends of the ranges (hold to 1.139 V at      |          | mismatch samples. The keeper reads the core's      | hold and trip rows at  |
+   | ss_cold, release in the early case at a slow hot |          | ratio of PTAT sink current to mirror current from  | ss_cold                |
+   | crossing).                                       |          | PG and NG: a headroom detector at 3/5 asserts      |                        |
+   |                                                  |          | HOLD, and a start detector at 1/3 resets a settle  |                        |
+   |                                                  |          | timer charged from a mirror unit through a PMOS    |                        |
+   |                                                  |          | chain into a MIM capacitor (design notes, section  |                        |
+   |                                                  |          | 3.4). HOLD ends at 0.685 V at tt, 0.845 V at       |                        |
+   |                                                  |          | ss_cold and 0.615 V at ff_hot, 150 mV or more      |                        |
+   |                                                  |          | below the falling trip. The hold bench gave 1.42 % |                        |
+   |                                                  |          | at ss_cold on the 1 µs ramp, and the function      |                        |
+   |                                                  |          | bench gave ok = 1 at every corner (at ss_cold on   |                        |
+   |                                                  |          | commit b8bb830), with the early case at 1.41 % at  |                        |
+   |                                                  |          | ss_cold. The release at ss_cold comes 8 µs before  |                        |
+   |                                                  |          | the 50 µs limit.                                   |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F4. The trimmed trip moves up to 27 mV over      | serious  | Open, cause found. The split of the falling trip   | trip_trimmed,          |
    | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | at code 16 into its terms (design notes, section   | release_trimmed        |
@@ -213,14 +226,17 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | -40 C in the clean-clone CI run of commit fb96169  |                        |
    |                                                  |          | came from the first-cut keeper holding reset.      |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Open. 4.30 µs at ff_hot in the clean-clone CI run  | delay row              |
-   | ff_hot) and gave no value at ss_cold.            |          | of commit 9de3e13. On commit 28da61e the delay     |                        |
-   |                                                  |          | bench gave 4.10 µs at tt with the four drawn       |                        |
-   |                                                  |          | leaves extracted and 2.08 µs with every cell on    |                        |
-   |                                                  |          | its schematic, so the wiring of the drawn core MOS |                        |
-   |                                                  |          | leaf slows N and X after the step (design notes,   |                        |
-   |                                                  |          | sections 1.12 and 5.1). The second cascoded node   |                        |
-   |                                                  |          | gave 3.29 µs at tt (section 7.2).                  |                        |
+   | F5. Detection is slow (2.23 µs at tt, 2.44 µs at | serious  | Partly fixed. The PG and PGA wiring of the drawn   | delay row              |
+   | ff_hot) and gave no value at ss_cold.            |          | core MOS leaf was shielded and N kept apart from   |                        |
+   |                                                  |          | NG and Y, the conveyor's gate clamp became a PMOS  |                        |
+   |                                                  |          | into VSS, the conveyor amplifier's tail was        |                        |
+   |                                                  |          | doubled, the restorer got two pull-up units, and   |                        |
+   |                                                  |          | the keeper's timer capacitor now goes to VSS       |                        |
+   |                                                  |          | (design notes, sections 1.13, 3.4, 3.5, 5.1 and    |                        |
+   |                                                  |          | 6.16). The delay bench on the extracted leaves     |                        |
+   |                                                  |          | gave 1.68 µs at tt, 1.07 µs at ff_hot and 3.73 µs  |                        |
+   |                                                  |          | at ss_cold, where N slews at about 0.06 V/µs. Open |                        |
+   |                                                  |          | at ss_cold.                                        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed. The kick on PG is a stack of four long NMOS | startup row            |
    | settled 60 µs after the ramp (39 % drift over    |          | driven from a buffered D (design notes, section    |                        |
@@ -231,19 +247,21 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | 7.4. The start-up stays in the cells with the      |                        |
    |                                                  |          | first-cut keeper.                                  |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Open. The trim unit was lengthened from 8.05 µm to | trim_span, trim_step   |
-   | off centre (span 119.998 mV at ff_hot).          |          | 8.09 µm to leave equal margins at both ends of the |                        |
-   |                                                  |          | window (design notes, section 2.2), but the clean- |                        |
-   |                                                  |          | clone CI run of commit 9de3e13 gave a span of      |                        |
-   |                                                  |          | 119.991 mV at ff_hot and a largest step of 4.00 mV |                        |
-   |                                                  |          | at ss_cold, so the spread of the step over the     |                        |
-   |                                                  |          | corners fills the window.                          |                        |
+   | F7. The trim steps use 2.8 % of a ±1.6 % window  | minor    | Fixed. With the trip resolved well below the old   | trim_span, trim_step   |
+   | off centre (span 119.998 mV at ff_hot).          |          | 0.05 mV grid the steps spread by about 0.06 mV     |                        |
+   |                                                  |          | over the codes, and the unit is now 8.04 µm, which |                        |
+   |                                                  |          | leaves 0.3 % at both ends of the window: a span of |                        |
+   |                                                  |          | 120.38 mV at ff_hot and a largest step of 3.99 mV  |                        |
+   |                                                  |          | at ss_cold in trim_range (design notes, section    |                        |
+   |                                                  |          | 2.2).                                              |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F8. Trip noise is 1.2 to 1.9 mV rms (stretch     | minor    | No repair before the binding rows are met, as the  | noise (stretch)        |
    | row).                                            |          | finding states.                                    |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F9. The trip search was a 265-line program in    | minor    | Fixed. benches/trip.inc holds one loop over codes  | tests/test_trip.py     |
-   | ngspice's control language.                      |          | and edges, with one coarse sweep and one held      |                        |
-   |                                                  |          | sweep for each trip, and a behavioural stand-in    |                        |
-   |                                                  |          | with known trips tests it.                         |                        |
+   | ngspice's control language.                      |          | and edges, with one coarse sweep, one held         |                        |
+   |                                                  |          | balanced sweep and one short sweep for the node    |                        |
+   |                                                  |          | gain for each trip, and a behavioural stand-in     |                        |
+   |                                                  |          | whose B regenerates through RST tests it with      |                        |
+   |                                                  |          | known trips.                                       |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
