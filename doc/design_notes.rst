@@ -767,6 +767,16 @@ keeper.
   trip deck whose sweeps end at 0.92 V gave a falling trip of 998.6 mV and a
   rising trip of 1019.5 mV there. The coarse sweeps now end at 0.92 V, which
   lies 14 mV below the lowest falling trip of trim_range (code 0 at ff_hot).
+- With the keeper of note 3.4 HOLD is no longer asserted at 0.92 V, and in 12
+  of the 100 trip samples at tt of the clean-clone CI run of commit dd154ba the
+  fresh operating point at the start of the coarse rising sweep landed with
+  NRST released, below the falling trip (sample 17: falling trip 967 mV, NRST
+  falling at 958 mV on the way up), so the bench found no bracket. A .nodeset
+  of NRST at VSS in place of VDD gave the same point in a copy of the sample 17
+  deck. A path that runs down from the top to 0.92 V and back up, so that the
+  rising sweep starts from the reset state that the falling sweep leaves, met
+  the whole macro's fold on the way down, where the solver recorded points off
+  the path and the bench refused them. This item is open.
 - The held sweep first ran on to 2 mV past the bracket, and the node gain was
   read on it. In trim_range at tt, code 11, three points just past the trip
   failed Newton where the Schmitt's drive into the hold swings, and source

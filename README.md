@@ -36,7 +36,7 @@ with c = 7 and j = 3/8 in this cut. The block diagram is below.
 | bor_core | core | wiring of the three leaves |
 | bor_trim | leg | five binary rhigh segments with PMOS bypass, hysteresis segment |
 | bor_hyst | hysteresis | PMOS that shorts the hysteresis segment while NRST is high |
-| bor_keeper | keeper | supply detector, settle timer, HOLD to the buffer, backup on NRST |
+| bor_keeper | keeper | headroom detector on the core's PTAT share, settle timer, HOLD to the buffer, backup on NRST |
 | bor_buffer | buffer | level restorer on N, Schmitt inverter held by HOLD, NRST drivers |
 | artbrownout | top | the macro |
 
@@ -52,14 +52,16 @@ configuration in the clean-clone CI run of commit 9de3e13.
 |---|---|---|---|
 | bor_npn | 116.40 µm × 126.26 µm | 14697 µm² | Q2 to Q1 area ratio 8.000 (7.97 to 8.03) |
 | bor_res | 518.56 µm × 46.98 µm | 24362 µm² | R_L/R1 1.3750 (1.3714 to 1.3786) |
-| bor_trim | 116.85 µm × 28.00 µm | 3272 µm² | largest step error at 27 C, 1.349 % at ff_hot (limit 1.6 %) |
-| bor_coremos | 668.88 µm × 72.22 µm | 48307 µm² | P2 to PJ current ratio 2.6675 at ff_hot (2.6533 to 2.68) |
+| bor_trim | 116.68 µm × 27.99 µm | 3266 µm² | largest step error at 27 C, 1.349 % at ff_hot (limit 1.6 %) |
+| bor_coremos | 673.44 µm × 72.22 µm | 48636 µm² | P2 to PJ current ratio 2.6675 at ff_hot (2.6533 to 2.68) |
 
 Trips are measured by benches/trip.inc. A DC sweep of the whole macro in 2 mV
-steps brackets each trip, and a second sweep crosses the bracket in 0.05 mV
-steps with RST held by the bench, so that the leg cannot regenerate. The held
-trip must fall inside the whole macro's bracket, or the bench fails. The trip
-bench also prints the gain from VDD to N at both trips (gain_vv).
+steps brackets each trip. The bench then holds the Schmitt output B, first on
+its pre-trip rail and then a little off it while a servo on the supply balances
+the hold, so that no loop regenerates and the sweep meets no fold. The trip is
+the turning point of that balanced curve, and it must lie within 2 mV of the
+whole macro's bracket, or the bench fails. The trip bench also prints the gain
+from VDD to N at both trips (gain_vv).
 
 The macro has the following ports.
 
