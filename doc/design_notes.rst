@@ -876,14 +876,16 @@ the restorer cannot sit safely between the two. This item is open.
 --------------------------------------
 
 In the clean-clone CI run of commit 9de3e13, 22 of the 100 trip samples at tt
-reached the 10-minute limit of the trip bench, in the sweeps held on RST at the
-fold of the Schmitt inverter (note 4.4), so trip_sigma and hysteresis_samples
-have no figure. The trim bench failed at tt and 27 C with "ngspice failed on
-trimmed" for the same fold (note 4.5), and at ss_cold at every temperature as
-the first-cut keeper held reset there (note 3.4). The search of note 4.3 leaves no
-fold in the fine sweep, and the trim bench at tt and 27 C now gives a value.
-The clean-clone CI run with 100 samples has not been repeated with that
-search, so this item stays open until it has.
+reached the 10-minute limit of the trip bench in the sweeps held on RST at the
+fold of the Schmitt inverter, and the trim bench failed at tt and 27 C for the
+same fold (note 4.5). With the search of note 4.3 the clean-clone CI run of
+commit 66447ce took 2342 s in all and gave trips in 88 of the 100 samples at
+tt (a sigma of 13.81 mV over them) and values in 8 of the 9 trim runs. The 12
+samples without a trip and every run at ss_cold of the trip, function and
+hold benches stopped in the rising sweeps (note 4.5). The clean-clone CI run
+of commit dd154ba was stopped after 45 minutes, when the hold bench's runs
+at ss_cold had taken up to 20 minutes each, so the bench's limit is now 3
+minutes. This item is open.
 
 5.4 Untrimmed trip spread
 -------------------------
