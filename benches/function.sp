@@ -23,8 +23,8 @@ set rise = $trip_rise
 set top = $trip_supply
 save v(nrst) v(vdd)
 
-* KLU for the transients only, about twice as fast; the held trip sweeps
-* converge better with the default solver
+* KLU for the transients only, about 1.7 times as fast; the held trip
+* sweeps converge better with the default solver
 option klu
 
 * ------------------------------------------------------------------------------

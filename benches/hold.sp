@@ -30,8 +30,8 @@ set ramp_time = "$&ramp_time"
 set ramp_stop = "$&ramp_stop"
 save v(nrst) v(vdd)
 
-* KLU for the transients only, about twice as fast; the held trip sweeps
-* converge better with the default solver
+* KLU for the transients only, about 1.7 times as fast; the held trip
+* sweeps converge better with the default solver
 option klu
 
 * ------------------------------------------------------------------------------

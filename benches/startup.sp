@@ -18,7 +18,7 @@ RT2      T2   0  10k
 RT1      T1   0  10k
 RT0      T0   0  10k
 
-* KLU runs the ramp about twice as fast as the default solver
+* KLU runs the ramp about 1.7 times as fast as the default solver
 .option klu
 
 * ramp time in us, read by the sequence

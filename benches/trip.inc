@@ -81,7 +81,8 @@ foreach trip_code $trip_codes
     set trip_from = "$&trip_calc"
 
     * ------------------------------------------------------------------------
-    * Coarse bracket, whole macro, from the end where one state exists
+    * Coarse bracket, whole macro, from the end where one state is expected;
+    * a fresh point at 0.92 V can still land released below the falling trip
     * ------------------------------------------------------------------------
     let trip_calc = ($trip_dir lt 0) * 0.92 + ($trip_dir gt 0) * $trip_top
     let trip_count = ceil(abs(trip_calc - $trip_from) / 0.002 - 1e-6)
