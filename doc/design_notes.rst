@@ -592,13 +592,15 @@ whenever the maximum step was 100 ns, whatever the integration options. A 10 ns
 maximum step with reltol 1e-4, gear integration and trtol 1 ran, and the
 benches used tran 10n.
 
-With the four leaves extracted, a hold run at ff_hot took 257 s, of which the
+With the four leaves extracted, a hold run at ff_hot (a copy of sample 1 on the
+1 µs ramp from the clean-clone CI run of commit 9de3e13) took 257 s, of which the
 two transients took 154 s and the held sweep 100 s, since its operating point
 failed gmin and source stepping and fell back to a transient one. The same
 deck with the KLU solver took 95 s and converged at once, and with a 50 ns
 maximum step on the transients as well it took 37 s, with the same figures
 within 0.002 % of VDD. The startup bench with KLU and a 50 ns maximum step
-gave settled ramps at tt, ss_cold and ff_hot on both ramps. With KLU the
+gave settled ramps at tt, ss_cold and ff_hot on both ramps (`signoff sim` on
+commit cd0374f). With KLU the
 first held search still stopped at the fold of the Schmitt inverter in the
 function bench at tt ("timestep too small" in a core npn at the held rising
 sweep), which the default solver had passed in 123 s.

@@ -162,11 +162,12 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    | F1. The decision node has almost no gain, so the | serious  | Open after three recorded attempts. The trip bench | node_gain and          |
    | output stage sets the trip and the hysteresis    |          | prints the gain at both trips, and the own row     | hysteresis_samples own |
    | (5.5 V/V through the falling trip at tt, 1.5 to  |          | node_gain (at least 50 V/V at every corner) stands | rows, hysteresis row   |
-   | 3 V/V at ff_hot).                                |          | in signoff/pending with 5.56 V/V at tt and 2.59    |                        |
-   |                                                  |          | V/V at ff_hot on the first-cut node. A first       |                        |
-   |                                                  |          | attempt reached 140 and 123 V/V at tt in held      |                        |
-   |                                                  |          | scratch sweeps but lost the operating point at -40 |                        |
-   |                                                  |          | C (design notes, section 7.1). A second attempt    |                        |
+   | 3 V/V at ff_hot).                                |          | in signoff/pending with 5.57 V/V at tt and 2.60    |                        |
+   |                                                  |          | V/V at ff_hot on the first-cut node in the clean-  |                        |
+   |                                                  |          | clone CI run of commit 66447ce. A first attempt    |                        |
+   |                                                  |          | reached 140 and 123 V/V at tt in held scratch      |                        |
+   |                                                  |          | sweeps but lost the operating point at -40 C       |                        |
+   |                                                  |          | (design notes, section 7.1). A second attempt      |                        |
    |                                                  |          | (commit 8ecd22a) reached 104 V/V at the falling    |                        |
    |                                                  |          | trip at tt and 81.0 and 50.9 V/V at ff_hot, but    |                        |
    |                                                  |          | its rising trip at tt was refused, its operating   |                        |
@@ -202,12 +203,17 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | chain into a MIM capacitor (design notes, section  |                        |
    |                                                  |          | 3.4). HOLD ends at 0.685 V at tt, 0.845 V at       |                        |
    |                                                  |          | ss_cold and 0.615 V at ff_hot, 150 mV or more      |                        |
-   |                                                  |          | below the falling trip. The hold bench gave 1.42 % |                        |
-   |                                                  |          | at ss_cold on the 1 µs ramp, and the function      |                        |
-   |                                                  |          | bench gave ok = 1 at every corner (at ss_cold on   |                        |
-   |                                                  |          | commit b8bb830), with the early case at 1.41 % at  |                        |
-   |                                                  |          | ss_cold. The release at ss_cold comes 8 µs before  |                        |
-   |                                                  |          | the 50 µs limit.                                   |                        |
+   |                                                  |          | below the falling trip, in DC sweeps of a scratch  |                        |
+   |                                                  |          | deck on commits 7c454f3 and 88d9574. The hold      |                        |
+   |                                                  |          | bench gave 1.42 % at ss_cold on the 1 µs ramp      |                        |
+   |                                                  |          | (`signoff sim` on commit b8bb830), and the         |                        |
+   |                                                  |          | function bench gave ok = 1 at every corner (at     |                        |
+   |                                                  |          | ss_cold on commit b8bb830), with the early case at |                        |
+   |                                                  |          | 1.41 % at ss_cold. The release at ss_cold comes 8  |                        |
+   |                                                  |          | µs before the 50 µs limit. In the clean-clone CI   |                        |
+   |                                                  |          | run of commit 66447ce every hold run at ss_cold    |                        |
+   |                                                  |          | gave no value, as the rising sweeps there stop in  |                        |
+   |                                                  |          | the solver (section 4.5).                          |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F4. The trimmed trip moves up to 27 mV over      | serious  | Open, cause found. The split of the falling trip   | trip_trimmed,          |
    | temperature (tt, code 20, 1043.4 mV at 85 C).    |          | at code 16 into its terms (design notes, section   | release_trimmed        |
@@ -233,10 +239,10 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | doubled, the restorer got two pull-up units, and   |                        |
    |                                                  |          | the keeper's timer capacitor now goes to VSS       |                        |
    |                                                  |          | (design notes, sections 1.13, 3.4, 3.5, 5.1 and    |                        |
-   |                                                  |          | 6.16). The delay bench on the extracted leaves     |                        |
-   |                                                  |          | gave 1.68 µs at tt, 1.07 µs at ff_hot and 3.73 µs  |                        |
-   |                                                  |          | at ss_cold, where N slews at about 0.06 V/µs. Open |                        |
-   |                                                  |          | at ss_cold.                                        |                        |
+   |                                                  |          | 6.16). The clean-clone CI run of commit 66447ce    |                        |
+   |                                                  |          | gave 1.68 µs at tt, 1.08 µs at ff_hot and 3.73 µs  |                        |
+   |                                                  |          | at ss_cold on the extracted leaves, where N slews  |                        |
+   |                                                  |          | at about 0.06 V/µs. Open at ss_cold.               |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F6. Start-up at ss_cold on the 1 µs ramp is not  | serious  | Fixed. The kick on PG is a stack of four long NMOS | startup row            |
    | settled 60 µs after the ramp (39 % drift over    |          | driven from a buffered D (design notes, section    |                        |
@@ -252,8 +258,8 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | over the codes, and the unit is now 8.04 µm, which |                        |
    |                                                  |          | leaves 0.3 % at both ends of the window: a span of |                        |
    |                                                  |          | 120.38 mV at ff_hot and a largest step of 3.99 mV  |                        |
-   |                                                  |          | at ss_cold in trim_range (design notes, section    |                        |
-   |                                                  |          | 2.2).                                              |                        |
+   |                                                  |          | at ss_cold in the clean-clone CI run of commit     |                        |
+   |                                                  |          | 66447ce (design notes, section 2.2).               |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | F8. Trip noise is 1.2 to 1.9 mV rms (stretch     | minor    | No repair before the binding rows are met, as the  | noise (stretch)        |
    | row).                                            |          | finding states.                                    |                        |

@@ -114,7 +114,8 @@ bor_npn, bor_res, bor_trim and bor_coremos each gave SIGNOFF PASS (DRC, LVS,
 extraction and own row), with the planted layout fault of bor_npn caught.
 
 The decision node of this release is still the first cut's, with a gain from
-VDD to N at the falling trip of about 5.6 V/V at tt and 2.6 V/V at ff_hot, far
+VDD to N at the falling trip of 5.57 V/V at tt and 2.60 V/V at ff_hot in the
+same run, far
 below the 50 V/V of the node_gain row, and three attempts at a cascoded node
 did not reach a state that runs every bench (design notes, sections 7.1 to
 7.3). The keeper now ends the hold on the core's own PTAT share rather than on
