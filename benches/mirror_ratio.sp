@@ -7,7 +7,7 @@ mirror_ratio: PG mirror and NG sink ratios of the drawn core MOS leaf
 * the diode and the ratios depend on the drawn units alone. X at the level of
 * N leaves the conveyor without current.
 
-XDUT  VDD  0    A    B    Y    X    N    PGA  A    NGA  NG   bor_coremos
+XDUT  VDD  0    A    B    Y    X    N    PGA  A    NGA  NG   G3   G3   bor_coremos
 
 VSUP  VDD  0    {vdd}
 IREF  A    0    240n

@@ -10,5 +10,5 @@
 * amplifier outputs join their gate lines here; the loop bench opens them
 XNPN A QB VSS bor_npn
 XRES A B QB Y HB X VSS bor_res
-XMOS VDD VSS A B Y X N PG PG NG NG bor_coremos
+XMOS VDD VSS A B Y X N PG PG NG NG G3 G3 bor_coremos
 .ends bor_core

@@ -2,7 +2,7 @@
 * bor_coremos.spice  core amplifiers, mirrors, decision node, start-up
 * ------------------------------------------------------------------------------
 
-.subckt bor_coremos VDD VSS A B Y X N PGA PG NGA NG
+.subckt bor_coremos VDD VSS A B Y X N PGA PG NGA NG G3A G3
 
 * ------------------------------------------------------------------------------
 * PMOS mirror on PG
@@ -162,9 +162,9 @@ XMN_28 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68
 * Leg conveyor, X held at A
 * ------------------------------------------------------------------------------
 XA3X D3 X T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA3A G3 A T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XA3A G3A A T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XL3D D3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XL3O G3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL3O G3A D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * NMOS with its source on N: a PMOS here would need a gate below the
 * amplifier's output range
 XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -39,7 +39,7 @@ PLAN = [
                 "XCD", "XDI_P", "XDK_P"]),
 ]
 
-PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG"]
+PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG", "G3A", "G3"]
 TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
 LOW_BUSES = ["N", "X", "VSS", "Y", "B", "A", "T1", "D1", "VDD", "PG", "PGA"]
 
