@@ -19,11 +19,11 @@ RT0  T0   0    10k
 * macro, from its leaves
 XNPN  A QB 0 bor_npn
 XRES  A B QB Y HB X 0 bor_res
-XMOS  VDD 0 A B Y X N PGA PG NGA NG G3 G3 bor_coremos
+XMOS  VDD 0 A B Y X N RS PGA PG NGA NG G3 G3 bor_coremos
 XTRIM VDD 0 T4 T3 T2 T1 T0 HA HB bor_trim
 XHYST HA HB RST VDD bor_hyst
 XKEEP VDD 0 HOLD NRST PG NG bor_keeper
-XBUF  VDD 0 N PG HOLD NRST RST bor_buffer
+XBUF  VDD 0 N RS PG HOLD NRST RST bor_buffer
 CL    NRST 0 1p
 
 * At ss_cold and 1.0 V the operating point falls back to a transient one,

@@ -2,20 +2,30 @@
 * bor_buffer.spice   level restorer, Schmitt input and NRST drivers
 * ------------------------------------------------------------------------------
 
-.subckt bor_buffer VDD VSS N PG HOLD NRST RST
+.subckt bor_buffer VDD VSS N RS PG HOLD NRST RST
 
 * ------------------------------------------------------------------------------
 * Level restorer on N
 * ------------------------------------------------------------------------------
-* two mirror units from PG, about 60 nA at tt 27 C; one unit left A to charge
-* its Schmitt gates for about 0.6 us after N fell through the threshold
+* The input's source sits on RS, a replica of the sink drain under N, so the
+* threshold stays above the level where the sink cascode leaves saturation.
 XLD_1  A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XLD_2  A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XIN    A     N     VSS   VSS sg13_lv_nmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
-* holds A high in reset with no core bias, so the chain rests in reset
-XPU    A     NRST  VDD   VDD sg13_lv_pmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN    A     N     RS    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* holds A high in reset with no core bias, so the chain rests in reset; a
+* long stack keeps it to a few nA against the input's reference sink
+XPU_1  A     NRST  pu_1  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_2  pu_1  NRST  pu_2  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_3  pu_2  NRST  pu_3  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_4  pu_3  NRST  pu_4  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_5  pu_4  NRST  pu_5  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_6  pu_5  NRST  pu_6  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_7  pu_6  NRST  pu_7  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPU_8  pu_7  NRST  VDD   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * gate capacitor to VDD, drags A up with a fast supply ramp
 XCA    VDD   A     VDD   VDD sg13_lv_pmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* clamp on N's released level, a PMOS VSG above RS; off at the trip
+XNC    VSS   RS    N     VDD sg13_lv_pmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Schmitt inverter

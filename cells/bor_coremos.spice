@@ -2,7 +2,7 @@
 * bor_coremos.spice  core amplifiers, mirrors, decision node, start-up
 * ------------------------------------------------------------------------------
 
-.subckt bor_coremos VDD VSS A B Y X N PGA PG NGA NG G3A G3
+.subckt bor_coremos VDD VSS A B Y X N RS PGA PG NGA NG G3A G3
 
 * ------------------------------------------------------------------------------
 * PMOS mirror on PG
@@ -38,11 +38,6 @@ XP3_5 Y PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP3_6 Y PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP3_7 Y PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP3_8 Y PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* copy of I_P into N, j = 3/8, sets the trip level
-XPJ_1 N PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPJ_2 N PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPJ_3 N PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * amplifier tail reference
 XPT_1 TB PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -122,60 +117,69 @@ XRZ NG NZ VSS rhigh w=0.5u l=170u
 * slew down through the Miller capacitor; off once Y sits at B
 XYC Y Y B VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink, carries dVBE/R1
-XMS_1 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS_2 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS_3 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS_4 Y NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Sink at Y, carries dVBE/R1. Each sink unit has its own cascode unit, and
+* XMS and XMN share the cascode line VCN, so YD and ND sit at one level.
+XMS_1  YD    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMS_2  YD    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMS_3  YD    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMSC_1 Y     VCN   YD    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMSC_2 Y     VCN   YD    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMSC_3 Y     VCN   YD    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* PTAT sink into N, c = 7
-XMN_1 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_2 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_3 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_4 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_5 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_6 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_7 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_8 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_9 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_10 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_11 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_12 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_13 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_14 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_15 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_16 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_17 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_18 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_19 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_20 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_21 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_22 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_23 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_24 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_25 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_26 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_27 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_28 N NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ------------------------------------------------------------------------------
+* Decision node
+* ------------------------------------------------------------------------------
+
+* PTAT sink into N, c = 5/3
+XMN_1  ND    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMN_2  ND    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMN_3  ND    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMN_4  ND    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMN_5  ND    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XMNC_1 N     VCN   ND    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMNC_2 N     VCN   ND    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMNC_3 N     VCN   ND    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMNC_4 N     VCN   ND    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMNC_5 N     VCN   ND    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* leg copy into N, k = 1/2, PL and PN cascoded from VCP
+XPL    PD    PLG   VDD   VDD sg13_lv_pmos w=1.5u  l=16u  as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPLC   PLG   VCP   PD    VDD sg13_lv_pmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XPN    PE    PLG   VDD   VDD sg13_lv_pmos w=1.5u  l=16u  as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XPNC   N     VCP   PE    VDD sg13_lv_pmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+
+* restorer reference RS, a replica of the cascoded sink's drain
+XRS_1  RS    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XRS_2  RS    NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XRSC_1 VDD   VCN   RS    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XRSC_2 VDD   VCN   RS    VSS sg13_lv_nmos w=1u    l=4u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------------------
+XCNP   VCN   PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XCN    VCN   VCN   VSS   VSS sg13_lv_nmos w=0.15u l=80u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCPN   VCP   NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
+XCP    VCP   VCP   VDD   VDD sg13_lv_pmos w=0.3u  l=20u  as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
 * Leg conveyor, X held at A
 * ------------------------------------------------------------------------------
-XA3X D3 X T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA3A G3A A T3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL3D D3 D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XL3O G3A D3 VDD VDD sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* NMOS with its source on N: a PMOS here would need a gate below the
-* amplifier's output range
-XMC X G3 N VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Above the trip the amplifier drives G3 toward VDD, and the clamp holds it
-* about a VSG above X. It sinks into VSS, not into X: an NMOS diode from G3
-* to X fed the amplifier's full output into the leg and on into N, which
-* held N up for about 0.5 us after a step.
-XGC VSS X G3 VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* weak diode to X, kept only for the operating point: without it the solver
-* lands on the dead core at ff_hot and fails in the R2 chain
-XGD G3 G3 X VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XA3X   D3    X     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XA3A   G3A   A     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XL3D   D3    D3    VDD   VDD sg13_lv_pmos w=2u    l=20u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XL3O   G3A   D3    VDD   VDD sg13_lv_pmos w=2u    l=20u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+
+* XMC carries the whole leg and XMK half of it. The common-gate pair on VCN
+* holds XD and KD at one level, whatever X and PLG do.
+XMC_1  XD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
+XMC_2  XD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
+XMCC_1 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMCC_2 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMK_1  KD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
+XMKC_1 PLG   VCN   KD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+* weak diode to X, kept for the operating point
+XGD    G3    G3    X     VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Start-up

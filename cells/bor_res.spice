@@ -267,7 +267,7 @@ XR2C_80 r2c_79 r2c_80 VSS rhigh w=1u l=38u
 XR2C_81 r2c_80 r2c_81 VSS rhigh w=1u l=38u
 XR2C_82 r2c_81 VSS VSS rhigh w=1u l=38u
 
-* RL, 11 segments
+* RL, 19 segments
 XRL_1 HB rl_1 VSS rhigh w=1u l=38u
 XRL_2 rl_1 rl_2 VSS rhigh w=1u l=38u
 XRL_3 rl_2 rl_3 VSS rhigh w=1u l=38u
@@ -278,6 +278,14 @@ XRL_7 rl_6 rl_7 VSS rhigh w=1u l=38u
 XRL_8 rl_7 rl_8 VSS rhigh w=1u l=38u
 XRL_9 rl_8 rl_9 VSS rhigh w=1u l=38u
 XRL_10 rl_9 rl_10 VSS rhigh w=1u l=38u
-XRL_11 rl_10 X VSS rhigh w=1u l=38u
+XRL_11 rl_10 rl_11 VSS rhigh w=1u l=38u
+XRL_12 rl_11 rl_12 VSS rhigh w=1u l=38u
+XRL_13 rl_12 rl_13 VSS rhigh w=1u l=38u
+XRL_14 rl_13 rl_14 VSS rhigh w=1u l=38u
+XRL_15 rl_14 rl_15 VSS rhigh w=1u l=38u
+XRL_16 rl_15 rl_16 VSS rhigh w=1u l=38u
+XRL_17 rl_16 rl_17 VSS rhigh w=1u l=38u
+XRL_18 rl_17 rl_18 VSS rhigh w=1u l=38u
+XRL_19 rl_18 X VSS rhigh w=1u l=38u
 
 .ends bor_res

@@ -19,7 +19,7 @@ RESISTORS = [               # name, first net, last net, segments
     ("R2A", "A",  "VSS", 82),
     ("R2B", "B",  "VSS", 82),
     ("R2C", "Y",  "VSS", 82),
-    ("RL",  "HB", "X",   11),
+    ("RL",  "HB", "X",   19),
 ]
 DUMMIES = 2                 # at each end of the row
 PITCH   = 1900              # SalBlock 0.5 um apart, above Sal.b

@@ -26,7 +26,7 @@ RESISTORS = [               # name, first node, last node, segments
     ("R2A", "A", "VSS", 82),
     ("R2B", "B", "VSS", 82),
     ("R2C", "Y", "VSS", 82),
-    ("RL", "HB", "X", 11),
+    ("RL", "HB", "X", 19),
 ]
 
 
