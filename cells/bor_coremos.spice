@@ -66,17 +66,12 @@ XT2_2 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2_3 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT2_4 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* conveyor amplifier tail, 240 nA; after a step G3 slews at the pace of N
-* and the amplifier gets its current only from X falling below A, which
-* costs leg current, so this tail sets how fast N can fall
+* conveyor amplifier tail, 120 nA, and 120 nA of slew at G3 through the
+* amplifier's 1:2 output mirrors
 XT3_1 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_2 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_3 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT3_4 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3_5 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3_6 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3_7 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT3_8 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Core amplifier, B non-inverting
@@ -165,18 +160,27 @@ XCP    VCP   VCP   VDD   VDD sg13_lv_pmos w=0.3u  l=20u  as=0.1p   ad=0.1p   ps=
 * ------------------------------------------------------------------------------
 * Leg conveyor, X held at A
 * ------------------------------------------------------------------------------
-XA3X   D3    X     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XA3A   G3A   A     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XL3D   D3    D3    VDD   VDD sg13_lv_pmos w=2u    l=20u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XL3O   G3A   D3    VDD   VDD sg13_lv_pmos w=2u    l=20u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+* Symmetric OTA with a 1:2 output, so that G3 swings to within a saturation
+* voltage of either rail: XMC's gate sits below a 5T stage's tail node at
+* ss_cold and above its load's reach at ff_hot.
+XA3X   D3X   X     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XA3A   D3A   A     T3    VSS sg13_lv_nmos w=2u    l=40u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XL3X   D3X   D3X   VDD   VDD sg13_lv_pmos w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XL3A   D3A   D3A   VDD   VDD sg13_lv_pmos w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XL3S_1 G3A   D3X   VDD   VDD sg13_lv_pmos w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XL3S_2 G3A   D3X   VDD   VDD sg13_lv_pmos w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XL3T   D3T   D3A   VDD   VDD sg13_lv_pmos w=1u    l=10u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XN3D   D3T   D3T   VSS   VSS sg13_lv_nmos w=0.5u  l=10u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XN3O_1 G3A   D3T   VSS   VSS sg13_lv_nmos w=0.5u  l=10u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XN3O_2 G3A   D3T   VSS   VSS sg13_lv_nmos w=0.5u  l=10u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
 * XMC carries the whole leg and XMK half of it. The common-gate pair on VCN
 * holds XD and KD at one level, whatever X and PLG do.
-XMC_1  XD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
-XMC_2  XD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
+XMC_1  XD    G3    VSS   VSS sg13_lv_nmos w=2u    l=30u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMC_2  XD    G3    VSS   VSS sg13_lv_nmos w=2u    l=30u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMCC_1 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 XMCC_2 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-XMK_1  KD    G3    VSS   VSS sg13_lv_nmos w=0.8u  l=75u  as=0.27p  ad=0.27p  ps=2.28u pd=2.28u
+XMK_1  KD    G3    VSS   VSS sg13_lv_nmos w=2u    l=30u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMKC_1 PLG   VCN   KD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 * weak diode to X, kept for the operating point
 XGD    G3    G3    X     VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u

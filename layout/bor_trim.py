@@ -14,8 +14,8 @@ OUTPUT = "build/gds/bor_trim.gds"
 # ------------------------------------------------------------------------------
 
 SEGMENT_WIDTH = "2u"
-TRIM_LENGTH   = "8.04u"     # one unit, bit k has 2^k of them
-HYST_LENGTH   = "5.2u"
+TRIM_LENGTH   = "13.2u"     # one unit, bit k has 2^k of them
+HYST_LENGTH   = "14u"
 HYST_COUNT    = 6
 BITS          = 5
 FINGER        = 10          # um per switch finger, bit k has 2^(4-k)
