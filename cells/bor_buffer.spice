@@ -10,7 +10,7 @@
 * The input's source sits on RS, a replica of the sink drain under N, so the
 * threshold stays above the level where the sink cascode leaves saturation.
 XLD_1  A     PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XIN    A     N     RS    VSS sg13_lv_nmos w=4u    l=2u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XIN    A     N     RS    VSS sg13_lv_nmos w=2u    l=1u   as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 * holds A high in reset with no core bias, so the chain rests in reset; a
 * long stack keeps it to a few nA against the input's reference sink
 XPU_1  A     NRST  pu_1  VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -25,7 +25,7 @@ XPU_8  pu_7  NRST  VDD   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=
 XCA    VDD   A     VDD   VDD sg13_lv_pmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * clamp on N's released level, a PMOS VSG above RS; off at the trip
-XNC    VSS   RS    N     VDD sg13_lv_pmos w=0.3u  l=4u   as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+XNC    VSS   RS    N     VDD sg13_lv_pmos w=1u    l=2u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Schmitt inverter

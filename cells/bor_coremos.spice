@@ -103,10 +103,10 @@ XC2B VDD D2B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Miller capacitor across the sink splits the NG and Y poles. Accumulation,
 * as Y sits above NG at every corner. The series resistor, above 1/gm of
-* the sink, moves the Miller zero into the left half-plane. w=24u holds
-* 45 deg at ss_cold and 1.32 V against the drawn leaf's 159 fF on NG.
+* the sink, moves the Miller zero into the left half-plane. With the sink
+* cascoded the zero must sit lower, so l=500u, about 1.4 Mohm.
 XCC2 NZ Y NZ NZ sg13_lv_pmos w=24u l=20u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRZ NG NZ VSS rhigh w=0.5u l=170u
+XRZ NG NZ VSS rhigh w=0.5u l=500u
 
 * clamps Y to B while the sink is still off at start-up, so Y need not
 * slew down through the Miller capacitor; off once Y sits at B
@@ -156,6 +156,9 @@ XCNP   VCN   PG    VDD   VDD sg13_lv_pmos w=1u    l=20u  as=0.34p  ad=0.34p  ps=
 XCN    VCN   VCN   VSS   VSS sg13_lv_nmos w=0.15u l=80u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCPN   VCP   NG    VSS   VSS sg13_lv_nmos w=0.6u  l=100u as=0.2p   ad=0.2p   ps=1.88u pd=1.88u
 XCP    VCP   VCP   VDD   VDD sg13_lv_pmos w=0.3u  l=20u  as=0.1p   ad=0.1p   ps=1.28u pd=1.28u
+* VCN decoupled to VSS, so that the conveyor cascode's gate does not follow
+* XD and couple the conveyor loop into the sinks. Accumulation, well on VSS.
+XCVN   VSS   VCN   VSS   VSS sg13_lv_pmos w=10u   l=10u  as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
 
 * ------------------------------------------------------------------------------
 * Leg conveyor, X held at A
@@ -182,6 +185,10 @@ XMCC_1 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=
 XMCC_2 X     VCN   XD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 XMK_1  KD    G3    VSS   VSS sg13_lv_nmos w=2u    l=30u  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMKC_1 PLG   VCN   KD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+* Miller capacitor from X to G3 through a zero resistor, as in the
+* extraction loop. Accumulation, as X sits above G3 at every corner.
+XCC3   NZ3   X     NZ3   NZ3 sg13_lv_pmos w=24u   l=24u  as=8.16p  ad=8.16p  ps=48.68u pd=48.68u
+XRZ3   G3    NZ3   VSS rhigh w=0.5u l=100u
 * weak diode to X, kept for the operating point
 XGD    G3    G3    X     VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
