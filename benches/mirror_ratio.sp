@@ -42,9 +42,9 @@ let imn = op1.in_sink
 let mn_ms = imn / ims
 let ms_na = ims * 1e9
 
-* sinks on for the cascode bias of PN, leg on at about 0.5 uA
+* sinks on for the cascode bias of PN, leg on at about 0.5 uA at tt
 alter vng dc = 0.45
-alter vg3 dc = 0.56
+alter vg3 dc = 0.33
 op
 let ipn = op1.in_sink - i(vmn)
 let imc = i(vmx)
