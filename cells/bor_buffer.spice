@@ -24,7 +24,9 @@ XPU_8  pu_7  NRST  VDD   VDD sg13_lv_pmos w=0.15u l=50u  as=0.051p ad=0.051p ps=
 * gate capacitor to VDD, drags A up with a fast supply ramp
 XCA    VDD   A     VDD   VDD sg13_lv_pmos w=1u    l=1u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* clamp on N's released level, a PMOS VSG above RS; off at the trip
+* Clamp on N's released level, a PMOS VSG above RS, about 0.2 V over the
+* threshold so that a step has little swing to discharge. A wider clamp
+* conducts at the trip and costs node gain.
 XNC    VSS   RS    N     VDD sg13_lv_pmos w=1u    l=2u   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
