@@ -5,12 +5,12 @@ trip_terms: falling trip at code 16 split into its terms
 * The trip is found as in the trip bench, then one operating point is taken at
 * that supply with B held high, so the macro stays released. At the trip
 *
-*   VDD = V_A (1 - j R_leg/R2) + (c - j) (R_leg/R1) dVBE + errors
+*   VDD = V_A + (c/k) (R_leg/R1) dVBE + errors
 *
-* with j = 3/8 and c = 7. R_leg is (VDD - X) over the mean of the leg current
+* with k = 1/2 and c = 5/3. R_leg is (VDD - X) over the mean of the leg current
 * at its two ends, so that the loss along the leg is split out exactly. kref
 * is R_leg/R1 at tt and 27 C, and the ratio term is the departure from it.
-* rest_mv holds what no term names, mainly gate leakage at B and N.
+* rest_mv holds what no term names and should stay near zero.
 
 .include macro.inc
 XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
@@ -58,36 +58,27 @@ let va = v(xdut.xcore.a)
 let vb = v(xdut.xcore.b)
 let vqb = v(xdut.xcore.qb)
 let vx = v(xdut.xcore.x)
-let vhb = v(xdut.hb)
 
-* mirror on PG, PSP gives a PMOS drain current as the current out of the drain
-let ip2 = 0
-foreach k 1 2 3 4 5 6 7 8
-  let ip2 = ip2 + @n.xdut.xcore.xmos.xp2_{$k}.nsg13_lv_pmos[ide]
-end
-let ipj = 0
-foreach k 1 2 3
-  let ipj = ipj + @n.xdut.xcore.xmos.xpj_{$k}.nsg13_lv_pmos[ide]
-end
+* conveyor and leg copy, PSP gives a PMOS drain current as the current out
+* of the drain
+let imc = @n.xdut.xcore.xmos.xmc_1.nsg13_lv_nmos[ide] + @n.xdut.xcore.xmos.xmc_2.nsg13_lv_nmos[ide]
+let ipn = @n.xdut.xcore.xmos.xpn.nsg13_lv_pmos[ide]
 
 * sinks on NG
 let ims = 0
-foreach k 1 2 3 4
+foreach k 1 2 3
   let ims = ims + @n.xdut.xcore.xmos.xms_{$k}.nsg13_lv_nmos[ide]
 end
 let imn = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+foreach k 1 2 3 4 5
   let imn = imn + @n.xdut.xcore.xmos.xmn_{$k}.nsg13_lv_nmos[ide]
 end
 
 * leg ends and core resistors
 let ileg_in = -@n.xdut.xtrim.xseg0_1.nr1[ibody] + @n.xdut.xtrim.xsw0.nsg13_lv_pmos[ide]
-let ileg_out = -@n.xdut.xcore.xres.xrl_11.nr1[ibody]
+let ileg_out = -@n.xdut.xcore.xres.xrl_19.nr1[ibody]
 let ir1 = -@n.xdut.xcore.xres.xr1_1.nr1[ibody]
-let ir2 = -@n.xdut.xcore.xres.xr2b_1.nr1[ibody]
 let r1 = (vb - vqb) / ir1
-let r2 = vb / ir2
-let rl = (vhb - vx) / ileg_out
 let rleg = (vdd_op - vx) / ((ileg_in + ileg_out) / 2)
 let ratio = rleg / r1
 let dvbe = va - vqb
@@ -95,33 +86,34 @@ let dvbe = va - vqb
 * ------------------------------------------------------------------------------
 * Terms in mV of supply trip
 * ------------------------------------------------------------------------------
-let kref = 1.5810
-let jw = 3 / 8
-let cw = 7
+let kref = 2.7063
+let kw = 1 / 2
+let cw = 5 / 3
+let mw = cw / kw
 let trip_mv = 1000 * vdd_op
-let vbe_mv = 1000 * va * (1 - jw * rleg / r2)
-let dvbe_mv = 1000 * (cw - jw) * kref * dvbe
-let ratio_mv = 1000 * (cw - jw) * (ratio - kref) * dvbe
-let mirror_mv = -1000 * rleg * (ipj - jw * ip2)
-let sink_mv = 1000 * rleg * (imn - cw * ims)
-let conveyor_mv = 1000 * (vx - va)
-let offset_mv = 1000 * (vb - va) * rleg * ((cw - jw) / r1 - jw / r2)
-let extract_mv = 1000 * cw * rleg * (ims - ir1)
-let leak_mv = 1000 * rleg * ((ileg_in - ileg_out) / 2 + ileg_out - (imn - ipj))
-let rest_mv = trip_mv - vbe_mv - dvbe_mv - ratio_mv - mirror_mv - sink_mv - conveyor_mv - offset_mv - extract_mv - leak_mv
-
 let va_mv = 1000 * va
+let dvbe_mv = 1000 * mw * kref * dvbe
+let ratio_mv = 1000 * mw * (ratio - kref) * dvbe
+let offset_mv = 1000 * mw * ratio * (vb - va)
+let conveyor_mv = 1000 * (vx - va)
+let leg_leak_mv = 1000 * rleg * (ileg_in - ileg_out) / 2
+let x_leak_mv = 1000 * rleg * (ileg_out - imc)
+let copy_mv = 1000 * rleg * (imc - ipn / kw)
+let node_mv = 1000 * rleg * (ipn - imn) / kw
+let sink_mv = 1000 * rleg * (imn - cw * ims) / kw
+let extract_mv = 1000 * mw * rleg * (ims - ir1)
+let rest_mv = trip_mv - va_mv - dvbe_mv - ratio_mv - offset_mv - conveyor_mv - leg_leak_mv - x_leak_mv - copy_mv - node_mv - sink_mv - extract_mv
+
 let dvbe_raw_mv = 1000 * dvbe
 let rleg_kohm = rleg / 1000
-let rl_r1 = rl / r1
 let ileg_na = 1e9 * ileg_out
-let ip2_na = 1e9 * ip2
+let imc_na = 1e9 * imc
+let ipn_na = 1e9 * ipn
 let ims_na = 1e9 * ims
 let ir1_na = 1e9 * ir1
-let leak_na = 1e9 * (ileg_in - ileg_out)
 
-print trip_mv vbe_mv dvbe_mv ratio_mv mirror_mv sink_mv conveyor_mv offset_mv extract_mv leak_mv rest_mv
-print va_mv dvbe_raw_mv ratio rl_r1 rleg_kohm ileg_na ip2_na ims_na ir1_na leak_na
+print trip_mv va_mv dvbe_mv ratio_mv offset_mv conveyor_mv leg_leak_mv x_leak_mv copy_mv node_mv sink_mv extract_mv rest_mv
+print dvbe_raw_mv ratio rleg_kohm ileg_na imc_na ipn_na ims_na ir1_na
 .endc
 
 .end
