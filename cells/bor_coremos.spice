@@ -104,9 +104,9 @@ XC2B VDD D2B VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Miller capacitor across the sink splits the NG and Y poles. Accumulation,
 * as Y sits above NG at every corner. The series resistor, above 1/gm of
 * the sink, moves the Miller zero into the left half-plane. With the sink
-* cascoded the zero must sit lower, so l=700u, about 1.9 Mohm.
+* cascoded the zero must sit lower, so l=500u, about 1.4 Mohm.
 XCC2 NZ Y NZ NZ sg13_lv_pmos w=24u l=20u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRZ NG NZ VSS rhigh w=0.5u l=700u
+XRZ NG NZ VSS rhigh w=0.5u l=500u
 
 * clamps Y to B while the sink is still off at start-up, so Y need not
 * slew down through the Miller capacitor; off once Y sits at B
