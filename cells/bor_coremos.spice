@@ -46,24 +46,16 @@ XPJ_3 N PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * amplifier tail reference
 XPT_1 TB PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPT_2 TB PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* mirror gate decoupling, sets the core loop's dominant pole
-XCPG VDD PG VDD VDD sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * ------------------------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------------------------
 
 XTB_1 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTB_2 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* core amplifier tail, 150 nA
+* core amplifier tail, 60 nA
 XT1_1 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1_2 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT1_3 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT1_4 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT1_5 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * extraction amplifier tail, 120 nA, for slew into the Miller capacitor
 XT2_1 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -86,12 +78,29 @@ XT3_8 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ------------------------------------------------------------------------------
 * Core amplifier, B non-inverting
 * ------------------------------------------------------------------------------
-* long inputs keep VGS up, so the inputs stay saturated at ss and 0.9 V
-XA1B D1 B T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA1A PGA A T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* wide loads keep VSG low for headroom
-XL1D D1 D1 VDD VDD sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-XL1O PGA D1 VDD VDD sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XA1B D1 B T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XA1A O1 A T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* loads gated one follower below D1, so they run at a high VSG and D1 and
+* O1 still sit well above the tail node at 0.9 V
+XL1D_1 D1 GL VDD VDD sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL1O_1 O1 GL VDD VDD sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XF1_1 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF1S_1 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output follower to PG, same current density as XF1 so that O1 rests at D1
+XF2_1 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2_2 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2_3 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2_4 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF2S_1 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF2S_2 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF2S_3 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF2S_4 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* dominant pole on O1
+XCO O1 VDD cap_cmim w=66u l=66u
+XCD1 D1 VDD cap_cmim w=23u l=23u
 
 * ------------------------------------------------------------------------------
 * PTAT extraction, Y held at B
@@ -208,6 +217,15 @@ XSI_1 PGA DK si_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd
 XSI_2 si_1 DK si_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSI_3 si_2 DK si_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSI_4 si_3 DK VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* O1 pulled down with the kick, as the follower cannot pull PG below O1
+XSO_1 O1 DK so_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_2 so_1 DK so_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_3 so_2 DK so_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_4 so_3 DK so_4 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_5 so_4 DK so_5 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_6 so_5 DK so_6 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_7 so_6 DK so_7 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSO_8 so_7 DK VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * holds the conveyor off until the core runs, so a dead core cannot lift N
 XSC G3 D VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
