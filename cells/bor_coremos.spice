@@ -81,14 +81,23 @@ XT3_8 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XA1B D1 B T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XA1A O1 A T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* loads gated one follower below D1, so they run at a high VSG and D1 and
-* O1 still sit well above the tail node at 0.9 V
-XL1D_1 D1 GL VDD VDD sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XL1O_1 O1 GL VDD VDD sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XF1_1 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF1S_1 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Loads are mirror units at the mirror units' current, gated one follower
+* below D1, so that O1 rests at D1 and the loads' VSG costs no headroom.
+XL1D D1 GL VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XL1O O1 GL VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output follower to PG, same current density as XF1 so that O1 rests at D1
+* D1 follower at the output follower's current. With one unit of current
+* the loop D1, GL, XL1D rang at ss_cold and 1.32 V.
+XF1_1 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF1_2 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF1_3 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF1_4 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XF1S_1 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF1S_2 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF1S_3 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF1S_4 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output follower onto PG
 XF2_1 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XF2_2 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XF2_3 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -98,9 +107,9 @@ XF2S_2 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XF2S_3 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XF2S_4 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dominant pole on O1
+* Dominant pole on O1. MIM, as a MOS gate capacitor of this size leaks
+* tens of nA into O1 at 1 V (78 nA for 600 um2 of NMOS at tt).
 XCO O1 VDD cap_cmim w=66u l=66u
-XCD1 D1 VDD cap_cmim w=23u l=23u
 
 * ------------------------------------------------------------------------------
 * PTAT extraction, Y held at B
