@@ -46,16 +46,24 @@ XPJ_3 N PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * amplifier tail reference
 XPT_1 TB PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPT_2 TB PG VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* mirror gate decoupling, sets the core loop's dominant pole
+XCPG VDD PG VDD VDD sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * ------------------------------------------------------------------------------
 * Tail bias
 * ------------------------------------------------------------------------------
 
 XTB_1 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTB_2 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* core amplifier tail, 60 nA
+* core amplifier tail, 150 nA
 XT1_1 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1_2 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1_3 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1_4 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1_5 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * extraction amplifier tail, 120 nA, for slew into the Miller capacitor
 XT2_1 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -78,38 +86,12 @@ XT3_8 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ------------------------------------------------------------------------------
 * Core amplifier, B non-inverting
 * ------------------------------------------------------------------------------
-XA1B D1 B T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XA1A O1 A T1 VSS sg13_lv_nmos w=10u l=34u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-
-* Loads are mirror units at the mirror units' current, gated one follower
-* below D1, so that O1 rests at D1 and the loads' VSG costs no headroom.
-XL1D D1 GL VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL1O O1 GL VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* D1 follower at the output follower's current. With one unit of current
-* the loop D1, GL, XL1D rang at ss_cold and 1.32 V.
-XF1_1 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF1_2 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF1_3 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF1_4 VDD D1 GL VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF1S_1 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF1S_2 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF1S_3 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF1S_4 GL TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* output follower onto PG
-XF2_1 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF2_2 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF2_3 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF2_4 VDD O1 PGA VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XF2S_1 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF2S_2 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF2S_3 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF2S_4 PGA TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Dominant pole on O1. MIM, as a MOS gate capacitor of this size leaks
-* tens of nA into O1 at 1 V (78 nA for 600 um2 of NMOS at tt).
-XCO O1 VDD cap_cmim w=66u l=66u
+* long inputs keep VGS up, so the inputs stay saturated at ss and 0.9 V
+XA1B D1 B T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XA1A PGA A T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wide loads keep VSG low for headroom
+XL1D D1 D1 VDD VDD sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+XL1O PGA D1 VDD VDD sg13_lv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * ------------------------------------------------------------------------------
 * PTAT extraction, Y held at B
@@ -226,15 +208,6 @@ XSI_1 PGA DK si_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd
 XSI_2 si_1 DK si_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSI_3 si_2 DK si_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSI_4 si_3 DK VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* O1 pulled down with the kick, as the follower cannot pull PG below O1
-XSO_1 O1 DK so_1 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_2 so_1 DK so_2 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_3 so_2 DK so_3 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_4 so_3 DK so_4 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_5 so_4 DK so_5 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_6 so_5 DK so_6 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_7 so_6 DK so_7 VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSO_8 so_7 DK VSS VSS sg13_lv_nmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * holds the conveyor off until the core runs, so a dead core cannot lift N
 XSC G3 D VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
