@@ -15,10 +15,6 @@ set trip_edges = ( 1 )
 .include trip.inc
 
 .control
-if $trip_ok = 0
-  echo "function: no rising trip, so no sequence"
-  quit 1
-end
 set rise = $trip_rise
 set top = $trip_supply
 save v(nrst) v(vdd)
@@ -33,12 +29,8 @@ option klu
 * A 1 us ramp ends 20 mV below the rising trip while the core still settles,
 * so a settle timer that runs out early releases NRST here.
 let early_v = $rise - 0.02
-alter VK0 dc = 0
-alter VK1 dc = $&early_v
-alter VK2 dc = $&early_v
-alter VN1 dc = 1
-alter VN2 dc = 1
-alter @VPATH[pwl] = [ 0 0 1u 1 101u 1 ]
+alter VSUP dc = 0
+alter @VSUP[pwl] = [ 0 0 1u $&early_v 101u $&early_v ]
 tran 10n 101u 0 50n
 let early_ratio = v(nrst) / max(v(vdd), 0.05)
 let early_from = -1
@@ -56,12 +48,8 @@ destroy all
 * ------------------------------------------------------------------------------
 * Power-up, brown-out to 0.95 V and recovery
 * ------------------------------------------------------------------------------
-* u runs 0 to 1 on the ramp to the corner supply, 1 to 2 into the dip and
-* back to 1 on recovery
-alter VK0 dc = 0
-alter VK1 dc = $top
-alter VK2 dc = 0.95
-alter @VPATH[pwl] = [ 0 0 10u 1 100u 1 100.1u 2 130u 2 130.1u 1 220u 1 ]
+alter VSUP dc = 0
+alter @VSUP[pwl] = [ 0 0 10u $top 100u $top 100.1u 0.95 130u 0.95 130.1u $top 220u $top ]
 tran 10n 220u 0 50n
 let ramp_ratio = v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1

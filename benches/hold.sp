@@ -19,10 +19,6 @@ set trip_edges = ( 1 )
 .include trip.inc
 
 .control
-if $trip_ok = 0
-  echo "hold: no rising trip, so no ramp"
-  quit 1
-end
 set rise = $trip_rise
 let ramp_time = @VRAMP[dc] * 1u
 let ramp_stop = ramp_time + 50u
@@ -37,12 +33,8 @@ option klu
 * ------------------------------------------------------------------------------
 * Ramp from 0 to 1.2 V, then 50 us at 1.2 V
 * ------------------------------------------------------------------------------
-alter VK0 dc = 0
-alter VK1 dc = 1.2
-alter VK2 dc = 1.2
-alter VN1 dc = 1
-alter VN2 dc = 1
-alter @VPATH[pwl] = [ 0 0 $ramp_time 1 $ramp_stop 1 ]
+alter VSUP dc = 0
+alter @VSUP[pwl] = [ 0 0 $ramp_time 1.2 $ramp_stop 1.2 ]
 tran 10n $ramp_stop 0 50n
 let ramp_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
@@ -74,9 +66,7 @@ destroy all
 * The core still settles when this ramp ends, so a settle timer that runs
 * out early releases NRST here.
 let early_v = $rise - 0.02
-alter VK1 dc = $&early_v
-alter VK2 dc = $&early_v
-alter @VPATH[pwl] = [ 0 0 1u 1 101u 1 ]
+alter @VSUP[pwl] = [ 0 0 1u $&early_v 101u $&early_v ]
 tran 10n 101u 0 50n
 let early_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let early_from = -1

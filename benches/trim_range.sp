@@ -15,10 +15,6 @@ set trip_edges = ( -1 )
 .include trip.inc
 
 .control
-if $trip_ok = 0
-  echo "trim_range: no figures"
-  quit 1
-end
 let trips = vector(32) * 0
 let index = 0
 foreach trip $trip_fall

@@ -1,36 +1,13 @@
 * ------------------------------------------------------------------------------
 * trip.inc          falling and rising trips at each trim code
 * ------------------------------------------------------------------------------
-* In: trip_codes, trip_edges (-1 falls, 1 rises). Out: trip_fall, trip_rise and
-* their gains a code each, trip_supply at {vdd}, trip_ok at 1 if all passed.
 
 * ------------------------------------------------------------------------------
-* Supply path, trim pins and hold
+* Supply, trim pins and hold
 * ------------------------------------------------------------------------------
-* The set point runs from K0 to K1 while u steps from 0 to N1, then on to K2
-* by N2 more steps. A DC sweep steps u by one, and a transient drives it from
-* the PWL of VPATH.
-VPATH    trip_u    0         dc 0 pwl(0 0 1 0)
-VK0      trip_k0   0         {vdd}
-VK1      trip_k1   0         {vdd}
-VK2      trip_k2   0         {vdd}
-VN1      trip_n1   0         1
-VN2      trip_n2   0         1
-VDIR     trip_dir  0         -1
-VSERVO   trip_gain 0         0
-BP1      trip_p1   0         V = min(max(v(trip_u) / v(trip_n1), 0), 1)
-BP2      trip_p2   0         V = min(max((v(trip_u) - v(trip_n1)) / v(trip_n2), 0), 1)
-BP3      trip_p3   0         V = min(max(v(trip_u) - v(trip_n1) - v(trip_n2), 0), 1)
-BP4      trip_p4   0         V = min(max((v(trip_u) - v(trip_n1) - v(trip_n2) - 1) / 28, 0), 1)
-BP5      trip_p5   0         V = min(max((v(trip_u) - v(trip_n1) - v(trip_n2) - 29) / 50, 0), 1)
-BSET     trip_set  0         V = v(trip_k0) + (v(trip_k1) - v(trip_k0)) * v(trip_p1)
-+                                + (v(trip_k2) - v(trip_k1)) * v(trip_p2)
-
-* The servo moves VDD until the hold on B carries no current, at most 50 mV
-* from the set point. Its gain rises over 28 steps of a quarter decade, so VDD
-* settles from the set point without a jump.
-BSUP     VDD       0         V = v(trip_set) + 0.05 * tanh(v(trip_gain) * (pow(10, 7 * v(trip_p4) - 7) - 1e-7)
-+                                * i(VHOLD) / 0.05)
+* VOFF lifts the fine sweep's first pass to the range end; it is 0 otherwise
+VSUP     VDD       trip_off  dc {vdd} pwl(0 {vdd} 1 {vdd})
+VOFF     trip_off  0         0
 
 ET4      trip_t4   0         VDD 0 0
 ET3      trip_t3   0         VDD 0 0
@@ -43,168 +20,172 @@ RT2      trip_t2   T2        10k
 RT1      trip_t1   T1        10k
 RT0      trip_t0   T0        10k
 
-* B, the Schmitt output, held D off its pre-trip rail. D runs from 1 mV to
-* 0.32 V in 50 steps of 1/20 decade and stops short of the switching level of
-* RST. Closer to the rail the leakage at ff_hot outweighs the pull-up.
-BD       trip_d    0         V = 1e-3 * v(trip_p3) * pow(10, 2.5 * v(trip_p5))
-BHOLD    trip_hs   0         V = (1 - v(trip_dir)) / 2 * v(VDD) + v(trip_dir) * v(trip_d)
-VHOLD    trip_hs   trip_hm   0
-RHOLD    trip_hm   xdut.xbuf.b 1e15
+* B, the Schmitt output, held on its pre-trip rail through 10 ohm while
+* trip_on is 1. RST, NRST and the hysteresis switch follow B, so the held
+* macro has no loop that regenerates and its sweeps meet no fold.
+ERAIL    trip_rail 0         VDD 0 1
+BHOLD    trip_rail xdut.xbuf.b I = v(trip_on) * v(trip_rail, xdut.xbuf.b) / 10
+VON      trip_on   0         dc 1 pwl(0 1 1 1)
 
-.nodeset v(NRST)={vdd}
-
-* 1 pA/V on every node keeps the coarse sweep past a fold off a singular matrix
-.option rshunt=1e12
+* Across the Schmitt's input swing the held nodes move hard within a step,
+* and Newton needs more than the default 50 iterations there.
+.option itl2=400
 
 .control
-let trip_calc = @VK0[dc]
+save v(VDD) v(NRST) v(xdut.n) v(xdut.xbuf.a)
+let trip_calc = @VSUP[dc]
 set trip_supply = "$&trip_calc"
 let trip_calc = max(trip_calc, 1.12)
 set trip_top = "$&trip_calc"
-set trip_ok = 1
+if $?trip_level = 0
+  set trip_level = 0.5
+end
 set trip_fall = ( )
 set trip_rise = ( )
 set trip_fall_gain = ( )
 set trip_rise_gain = ( )
 
 foreach trip_code $trip_codes
-  foreach trip_bit 4 3 2 1 0
-    let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
-    alter ET$trip_bit gain = $&trip_calc
-  end
-
-  * The low end is 0.92 V: at ss_cold the operating point at 0.90 V and the
-  * first steps above it stopped in the npn array with "timestep too small".
-  foreach trip_dir $trip_edges
-    alter VDIR dc = $trip_dir
-    let trip_calc = ($trip_dir lt 0) * $trip_top + ($trip_dir gt 0) * 0.92
-    set trip_from = "$&trip_calc"
-
-    * ------------------------------------------------------------------------
-    * Coarse bracket, whole macro, from the end where one state is expected;
-    * a fresh point at 0.92 V can still land released below the falling trip
-    * ------------------------------------------------------------------------
-    let trip_calc = ($trip_dir lt 0) * 0.92 + ($trip_dir gt 0) * $trip_top
-    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.002 - 1e-6)
-    alter VK0 dc = $trip_from
-    alter VK1 dc = $&trip_calc
-    alter VK2 dc = $&trip_calc
-    alter VN1 dc = $&trip_count
-    alter VN2 dc = 1
-    alter @RHOLD[resistance] = 1e15
-    dc VPATH 0 $&trip_count 1
-
-    * every point on its path, one way and no step longer than the grid
-    let trip_set = v(trip_set)
-    let trip_steps = $trip_dir * (trip_set[1, length(trip_set) - 1] - trip_set[0, length(trip_set) - 2])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(length(trip_set)))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.002 - 1e-9)
-    let trip_out = v(NRST) / v(VDD)
-    let trip_bracket = -1
-    meas dc trip_bracket find v(VDD) when trip_out=0.5 cross=1
-    if trip_offpath gt 1e-6 or trip_bracket lt 0 or (trip_out[0] gt 0.5) ne ($trip_dir lt 0)
-      echo "trip: code $trip_code, edge $trip_dir, no coarse bracket on the path"
-      set trip_ok = 0
-      break
+  * Every held sweep runs down from the top, where the operating point
+  * converges: at 0.92 V it fell back to a transient one at tt and ss_cold.
+  * With B held each supply has one solution, so the rising edge's held
+  * curve is the same read downwards.
+  foreach trip_edge $trip_edges
+    foreach trip_bit 4 3 2 1 0
+      let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
+      alter ET$trip_bit gain = $&trip_calc
     end
-    set trip_bracket = "$&trip_bracket"
+    let trip_calc = ($trip_edge lt 0)
+    alter ERAIL gain = $&trip_calc
+    alter VON dc = 1
+    alter VOFF dc = 0
+    set trip_where = "trip: code $trip_code, edge $trip_edge,"
+
+    * ------------------------------------------------------------------------
+    * Coarse held sweep, 2 mV steps from the top to 0.92 V
+    * ------------------------------------------------------------------------
+    * s is the Schmitt input A past its level, negative above the trip
+    let trip_n = floor(($trip_top - 0.92) / 0.002 + 0.5) + 1
+    dc VSUP $trip_top 0.919 -0.002
+    let trip_s = 1
+    let trip_s = v(xdut.xbuf.a) / v(VDD) - $trip_level
+    let trip_low = trip_s ge 0
+    let trip_hit = vecmin(trip_low * vector(length(trip_s)) + (1 - trip_low) * 1e9)
+    if length(v(VDD)) ne trip_n
+      echo "$trip_where the coarse held sweep left its path"
+      quit 1
+    end
+    if vecmax(abs(v(VDD) - $trip_top + 0.002 * vector(trip_n))) gt 1e-7
+      echo "$trip_where the coarse held sweep left its path"
+      quit 1
+    end
+    if trip_low[0] ne 0
+      echo "$trip_where first point of the coarse held sweep below the trip"
+      quit 1
+    end
+    if trip_hit gt trip_n
+      echo "$trip_where no trip in the coarse held sweep"
+      quit 1
+    end
+    let trip_calc = v(VDD)[trip_hit - 1]
+    set trip_above = "$&trip_calc"
     destroy all
 
     * ------------------------------------------------------------------------
-    * Fine trip, B held
+    * Fine held sweep, 0.05 mV steps over 2 mV each side of the coarse step
     * ------------------------------------------------------------------------
-    * B is let off its rail 4 mV short of the bracket. Each point of the
-    * servo's curve is a supply at which the free macro rests with B there, and
-    * the falling trip is its lowest point while NRST is high (the rising trip
-    * its highest while NRST is low), where the two states meet.
-    let trip_calc = $trip_bracket - $trip_dir * 0.004
-    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.005)
-    alter VK1 dc = $&trip_calc
-    alter VK2 dc = $&trip_calc
-    alter VN1 dc = $&trip_count
-    alter VSERVO dc = 1e8
-    alter @RHOLD[resistance] = 10
-    let trip_first = trip_count + 30
-    let trip_last = trip_first + 50
-    dc VPATH 0 $&trip_last 1
-
-    let trip_set = v(trip_set)
-    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.005 - 1e-9)
-    if trip_offpath gt 1e-6
-      echo "trip: code $trip_code, edge $trip_dir, held sweep left its path"
-      set trip_ok = 0
-      break
+    * At ss_cold a fresh operating point next to the trip failed in the npn
+    * array. The first pass therefore runs with VOFF lifting it to the top,
+    * and the second pass, which is read, jumps back from there.
+    let trip_first = $trip_above + 0.002
+    let trip_n = 121
+    let trip_lift = $trip_top - trip_first
+    let trip_back = -trip_lift
+    let trip_last = trip_first - 0.006025
+    dc VSUP $&trip_first $&trip_last -0.00005 VOFF $&trip_lift 0 $&trip_back
+    let trip_v = v(VDD)[trip_n, 2 * trip_n - 1]
+    let trip_node = v(xdut.n)[trip_n, 2 * trip_n - 1]
+    let trip_s = 1
+    let trip_s = v(xdut.xbuf.a)[trip_n, 2 * trip_n - 1] / trip_v - $trip_level
+    let trip_low = trip_s ge 0
+    let trip_turns = 0
+    let trip_turns = mean(abs(trip_low[1, trip_n - 1] - trip_low[0, trip_n - 2])) * (trip_n - 1)
+    if length(v(VDD)) ne 2 * trip_n
+      echo "$trip_where the fine held sweep left its path"
+      quit 1
+    end
+    if vecmax(abs(trip_v - trip_first + 0.00005 * vector(trip_n))) gt 1e-7
+      echo "$trip_where the fine held sweep left its path"
+      quit 1
+    end
+    if trip_low[0] ne 0 or trip_low[trip_n - 1] ne 1 or trip_turns ne 1
+      echo "$trip_where the fine held sweep does not cross its level once"
+      quit 1
     end
 
-    * best balanced point in the pre-trip state, which must have such
-    * neighbours within 0.1 mV
-    let trip_curve = v(VDD)[trip_first, trip_last]
-    let trip_state = ((v(NRST)[trip_first, trip_last] / trip_curve gt 0.5) eq ($trip_dir lt 0)) * (abs(i(VHOLD)[trip_first, trip_last]) lt 1e-9)
-    let trip_score = $trip_dir * trip_curve - 10 * (1 - trip_state)
-    let trip_best = vecmax((trip_score eq vecmax(trip_score)) * vector(length(trip_score)))
-    let trip_turned = trip_best gt 0 and trip_best lt length(trip_score) - 1
-    if trip_turned
-      let trip_calc = max(abs(trip_curve[trip_best - 1] - trip_curve[trip_best]), abs(trip_curve[trip_best + 1] - trip_curve[trip_best]))
-      let trip_turned = trip_state[trip_best - 1] * trip_state[trip_best] * trip_state[trip_best + 1] * (trip_calc lt 1e-4)
-    end
-    if trip_turned eq 0
-      echo "trip: code $trip_code, edge $trip_dir, no turning point on the balanced curve"
-      set trip_ok = 0
-      break
-    end
-    let trip_at = trip_curve[trip_best]
+    * trip, then N read 0.5 mV and 1.5 mV before it for the gain
+    let trip_hit = vecmin(trip_low * vector(trip_n) + (1 - trip_low) * 1e9)
+    let trip_at = trip_v[trip_hit - 1] - 0.00005 * trip_s[trip_hit - 1] / (trip_s[trip_hit - 1] - trip_s[trip_hit])
+    let trip_place = (trip_first - trip_at + $trip_edge * 0.0005) / 0.00005
+    let trip_index = floor(trip_place)
+    let trip_near = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
+    let trip_place = trip_place + $trip_edge * 20
+    let trip_index = floor(trip_place)
+    let trip_far = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
+    let trip_gain = (trip_near - trip_far) / ($trip_edge * 0.001)
     set trip_at = "$&trip_at"
-    if abs($trip_at - $trip_bracket) gt 0.002
-      echo "trip: code $trip_code, edge $trip_dir, fine trip outside the coarse bracket"
-      set trip_ok = 0
-      break
-    end
+    set trip_gain = "$&trip_gain"
     destroy all
 
     * ------------------------------------------------------------------------
-    * Node gain, B on its pre-trip rail
+    * Bracket, free macro on a slow ramp through the held trip
     * ------------------------------------------------------------------------
-    * The path stops 0.25 mV short of the trip, because past it the Schmitt's
-    * drive into the hold swings and the solver can land in another state.
-    let trip_calc = $trip_at - $trip_dir * 0.002
-    let trip_count = ceil(abs(trip_calc - $trip_from) / 0.005)
-    alter VK1 dc = $&trip_calc
-    alter VN1 dc = $&trip_count
-    let trip_calc = $trip_at - $trip_dir * 0.00025
-    alter VK2 dc = $&trip_calc
-    alter VN2 dc = 7
-    alter VSERVO dc = 0
-    let trip_last = trip_count + 7
-    dc VPATH 0 $&trip_last 1
-
-    let trip_set = v(trip_set)
-    let trip_steps = $trip_dir * (trip_set[1, trip_last] - trip_set[0, trip_last - 1])
-    let trip_offpath = vecmax(abs(v(trip_u) - vector(trip_last + 1))) + max(0, -vecmin(trip_steps)) + max(0, vecmax(trip_steps) - 0.005 - 1e-9)
-    let trip_near = $trip_at - $trip_dir * 0.0005
-    let trip_far = $trip_at - $trip_dir * 0.0015
-    let trip_n_near = -1
-    let trip_n_far = -1
-    meas dc trip_n_near find v(xdut.n) when v(VDD)=$&trip_near
-    meas dc trip_n_far find v(xdut.n) when v(VDD)=$&trip_far
-    if trip_offpath gt 1e-6 or trip_n_near lt 0 or trip_n_far lt 0
-      echo "trip: code $trip_code, edge $trip_dir, no node gain on the held path"
-      set trip_ok = 0
-      break
+    * DC solutions of the free macro inside its window include the unstable
+    * middle branch, which a sweep can follow for several mV, so the bracket
+    * is a transient. It starts held at the top, reaches 2 mV before the
+    * trip at 10 us, lets B go at 12 us, ramps 0.2 mV/us to 2 mV past the
+    * trip and stays there 30 us. Near the trip the first cut's node takes
+    * about 10 us to move, so the flip is allowed until the end.
+    let trip_start = $trip_at - $trip_edge * 0.002
+    let trip_end = $trip_at + $trip_edge * 0.002
+    alter VSUP dc = $trip_top
+    alter VOFF dc = 0
+    alter @VSUP[pwl] = [ 0 $trip_top 10u $&trip_start 15u $&trip_start 35u $&trip_end 65u $&trip_end ]
+    alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
+    tran 10n 65u 0 200n
+    let trip_out = v(NRST) / v(VDD)
+    let trip_settled = -1
+    let trip_flip = -1
+    meas tran trip_settled find trip_out at=14.9u
+    meas tran trip_flip when trip_out=0.5 cross=1 td=15u
+    if trip_settled lt 0 or (trip_settled gt 0.5) ne ($trip_edge lt 0)
+      echo "$trip_where the free macro left its state 2 mV before the held trip"
+      quit 1
     end
-    let trip_gain = (trip_n_near - trip_n_far) / (trip_near - trip_far)
-    if $trip_dir lt 0
+    if trip_flip lt 0
+      echo "$trip_where the free macro did not trip 2 mV past the held trip"
+      quit 1
+    end
+    destroy all
+
+    * The next edge's first operating point failed after this transient, at
+    * tt and ss_cold, unless the circuit is reset.
+    reset
+
+    if $trip_edge lt 0
       set trip_fall = ( $trip_fall $trip_at )
-      set trip_fall_gain = ( $trip_fall_gain "$&trip_gain" )
+      set trip_fall_gain = ( $trip_fall_gain $trip_gain )
     else
       set trip_rise = ( $trip_rise $trip_at )
-      set trip_rise_gain = ( $trip_rise_gain "$&trip_gain" )
+      set trip_rise_gain = ( $trip_rise_gain $trip_gain )
     end
-    destroy all
-  end
-
-  if $trip_ok = 0
-    break
   end
 end
-alter @RHOLD[resistance] = 1e15
+
+* leave the supply at the corner and B free for the bench that follows
+alter VON dc = 0
+alter VOFF dc = 0
+alter VSUP dc = $trip_supply
+alter @VON[pwl] = [ 0 0 1 0 ]
+alter @VSUP[pwl] = [ 0 $trip_supply 1 $trip_supply ]
 .endc

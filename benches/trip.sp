@@ -15,10 +15,6 @@ set trip_edges = ( -1 1 )
 .include trip.inc
 
 .control
-if $trip_ok = 0
-  echo "trip: no figures"
-  quit 1
-end
 let fall_mv = $trip_fall * 1000
 let rise_mv = $trip_rise * 1000
 let hyst_mv = rise_mv - fall_mv

@@ -32,10 +32,6 @@ end
 .include trip.inc
 
 .control
-if $trip_ok = 0
-  echo "trip_terms: no falling trip"
-  quit 1
-end
 if fall_given > 0
   set trip_fall = "$&fall_given"
   alter ET4 gain = 1
@@ -44,12 +40,9 @@ end
 * ------------------------------------------------------------------------------
 * Operating point at the trip, B held high
 * ------------------------------------------------------------------------------
-alter VK0 dc = $trip_fall
-alter VK1 dc = $trip_fall
-alter VK2 dc = $trip_fall
-alter VPATH dc = 0
-alter VDIR dc = -1
-alter @RHOLD[resistance] = 10
+alter VSUP dc = $trip_fall
+alter ERAIL gain = 1
+alter VON dc = 1
 op
 
 * node voltages

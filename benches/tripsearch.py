@@ -96,9 +96,6 @@ CNRST    NRST 0  1p
 
 REPORT = """\
 .control
-if $trip_ok = 0
-  quit 1
-end
 foreach trip $trip_fall
   let trip_fall_mv = $trip * 1000
   print trip_fall_mv

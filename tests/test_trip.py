@@ -2,6 +2,7 @@
 # test_trip.py      trip measurement on a macro with known trips
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import shutil
 import subprocess
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "trip_standin.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
-NOMINAL = dict(fall=1.0, hyst=0.025, gain=100, skew=0, step=0.004, bend=0, polarity=1, width=0.06)
+NOMINAL = dict(fall=1.0, hyst=0.025, gain=100, skew=0, step=0.004, bend=0, polarity=1, width=0.06,
+               spread=0.005, slip=0)
 
 
 def run_bench(folder, bench, standin=None, **changes):
@@ -76,14 +78,71 @@ def test_smaller_gain_is_reported_in_either_state(tmp_path, skew):
 def test_no_trip_in_range_fails(tmp_path):
     code, figures, log = run_bench(tmp_path, "trip.sp", fall=0.8)
     assert code != 0
-    assert "no coarse bracket" in log
+    assert "no trip in the coarse held sweep" in log
+    assert "fall_mv" not in figures
+
+
+def test_first_point_below_the_trip_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", fall=1.25)
+    assert code != 0
+    assert "first point of the coarse held sweep below the trip" in log
     assert "fall_mv" not in figures
 
 
 def test_inverted_output_fails(tmp_path):
     code, figures, log = run_bench(tmp_path, "trip.sp", polarity=-1)
     assert code != 0
+    assert "left its state" in log
     assert "fall_mv" not in figures
+
+
+@pytest.mark.parametrize("slip, reason", [
+    (0.003, "left its state 2 mV before the held trip"),
+    (-0.003, "did not trip 2 mV past the held trip"),
+])
+def test_free_macro_off_the_held_trip_fails(tmp_path, slip, reason):
+    code, figures, log = run_bench(tmp_path, "trip.sp", slip=slip)
+    assert code != 0
+    assert reason in log
+    assert "fall_mv" not in figures
+
+
+def test_free_macro_within_the_bracket_passes(tmp_path):
+    code, figures, log = run_bench(tmp_path, "trip.sp", slip=0.001)
+    assert code == 0, log
+    assert figures["fall_mv"] == pytest.approx(1000.0, abs=0.02)
+    assert figures["rise_mv"] == pytest.approx(1025.0, abs=0.02)
+
+
+EDGE_AT_LEVEL = """level on the Schmitt input
+.include macro.inc
+XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
+.control
+set trip_codes = ( 16 )
+set trip_edges = ( -1 1 )
+set trip_level = {level}
+.endc
+.include trip.inc
+.control
+let fall_mv = $trip_fall * 1000
+let rise_mv = $trip_rise * 1000
+print fall_mv rise_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("level", [0.3, 0.7])
+def test_level_on_the_schmitt_input(tmp_path, level):
+    # A / VDD = (1 - tanh((N - 0.5) / spread)) / 2 and N = 0.5 + gain (VDD - trip)
+    gain, spread = 50, 0.005
+    shift = 1000 * spread * math.atanh(1 - 2 * level) / gain
+    deck = EDGE_AT_LEVEL.replace("{level}", str(level))
+    code, figures, log = run_bench(tmp_path, deck, gain=gain)
+    assert code == 0, log
+    assert figures["fall_mv"] == pytest.approx(1000.0 + shift, abs=0.005)
+    assert figures["rise_mv"] == pytest.approx(1025.0 + shift, abs=0.005)
+    assert abs(shift) < 0.05
 
 
 RISING_ONLY = """rising edge only
@@ -95,9 +154,6 @@ set trip_edges = ( 1 )
 .endc
 .include trip.inc
 .control
-if $trip_ok = 0
-  quit 1
-end
 let rise_mv = $trip_rise * 1000
 let gain_rise_vv = $trip_rise_gain
 let falls = $#trip_fall
@@ -119,14 +175,6 @@ def test_hold_that_misses_b_fails(tmp_path):
     standin = STANDIN.read_text().replace("XBUF ", "XBUFFER ")
     code, figures, log = run_bench(tmp_path, "trip.sp", standin=standin)
     assert code != 0
-    assert "no turning point" in log
-    assert "fall_mv" not in figures
-
-
-def test_turning_point_beyond_the_held_range_fails(tmp_path):
-    code, figures, log = run_bench(tmp_path, "trip.sp", width=2.0)
-    assert code != 0
-    assert "no turning point" in log
     assert "fall_mv" not in figures
 
 
