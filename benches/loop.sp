@@ -1,12 +1,11 @@
-* loop: core and PTAT extraction loop gains by current and voltage injection
+* loop: core, PTAT extraction and leg conveyor loop gains by current and voltage injection
 * ------------------------------------------------------------------------------
-* loop.sp           core and extraction loop phase margin
+* loop.sp           core, extraction and conveyor loop phase margins
 * ------------------------------------------------------------------------------
 * The macro is built from its leaves so that each amplifier output can be
-* opened from its gate line. loopgain.py combines the two injections of each
-* loop and prints pm_deg, the smaller of the two phase margins.
+* opened from its gate line.
 
-.param vinj1=0 iinj1=0 vinj2=0 iinj2=0
+.param vinj1=0 iinj1=0 vinj2=0 iinj2=0 vinj3=0 iinj3=0
 
 * supply and trim code 16
 VDD  VDD  0    {vdd}
@@ -19,7 +18,7 @@ RT0  T0   0    10k
 * macro, from its leaves
 XNPN  A QB 0 bor_npn
 XRES  A B QB Y HB X 0 bor_res
-XMOS  VDD 0 A B Y X N PGA PG NGA NG G3 G3 bor_coremos
+XMOS  VDD 0 A B Y X N PGA PG NGA NG G3A G3 bor_coremos
 XTRIM VDD 0 T4 T3 T2 T1 T0 HA HB bor_trim
 XHYST HA HB RST VDD bor_hyst
 XKEEP VDD 0 HOLD NRST PG NG bor_keeper
@@ -36,6 +35,8 @@ VI1 PGA PG  dc 0 ac {vinj1}
 II1 0   PG  dc 0 ac {iinj1}
 VI2 NGA NG  dc 0 ac {vinj2}
 II2 0   NG  dc 0 ac {iinj2}
+VI3 G3A G3  dc 0 ac {vinj3}
+II3 0   G3  dc 0 ac {iinj3}
 
 .control
 * core loop, voltage then current injection
@@ -60,9 +61,21 @@ alterparam iinj2=1
 reset
 ac dec 20 1 100meg
 wrdata loop_extraction_i.txt v(ng) i(vi2)
+alterparam iinj2=0
+
+* conveyor loop
+alterparam vinj3=1
+reset
+ac dec 20 1 100meg
+wrdata loop_conveyor_v.txt v(g3) i(vi3)
+alterparam vinj3=0
+alterparam iinj3=1
+reset
+ac dec 20 1 100meg
+wrdata loop_conveyor_i.txt v(g3) i(vi3)
 
 * operating point that the loops were taken at
 op
-print v(a) v(b) v(y) v(ng) v(pg) v(xmos.d)
+print v(a) v(b) v(y) v(x) v(ng) v(pg) v(g3) v(xmos.d)
 .endc
 .end

@@ -3,7 +3,8 @@
 # loopgain.py    loop gain and phase margin from two injections
 # ------------------------------------------------------------------------------
 """Combines a voltage and a current injection at one loop opening into the
-loop gain (Tian's method) and prints each loop's phase margin and pm_deg.
+loop gain (Tian's method) and prints each loop's phase margin, pm_deg and
+the core loop's gain at the lowest frequency.
 
 The deck puts a series source VI from the driving side to the driven node x
 and a current source from ground into x, and writes v(x) and i(VI) once with
@@ -17,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-LOOPS = ("core", "extraction")
+LOOPS = ("core", "extraction", "conveyor")
 
 
 def read_wrdata(path):
@@ -60,20 +61,35 @@ def phase_margin(frequency, gain):
     return 180.0 + math.degrees(at_unity - 2 * math.pi * round((phase[0]) / (2 * math.pi)))
 
 
-def margin_of(folder, name):
+def loop_of(folder, name):
     frequency, (voltage, _) = read_wrdata(folder / f"loop_{name}_v.txt")
     other, (_, current) = read_wrdata(folder / f"loop_{name}_i.txt")
     if len(other) != len(frequency) or not np.allclose(other, frequency):
         raise ValueError(f"the two {name} runs have different frequencies")
-    return phase_margin(frequency, loop_gain(voltage, current))
+    return frequency, loop_gain(voltage, current)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    margins = {name: margin_of(folder, name) for name in LOOPS}
-    for name, value in margins.items():
-        print(f"pm_{name}_deg = {value:.3f}")
-    print(f"pm_deg = {min(margins.values()):.3f}")
+    loops = {name: loop_of(folder, name) for name in LOOPS}
+
+    # A core short of headroom has a loop gain below one. Its gain is still
+    # printed, and each margin that has no unity crossing is left out, so
+    # that its rows fail as unmeasured.
+    frequency, core = loops["core"]
+    print(f"gain_core_db = {20 * math.log10(abs(core[0])):.3f}")
+    margins = {}
+    for name, (frequency, gain) in loops.items():
+        try:
+            margins[name] = phase_margin(frequency, gain)
+        except ValueError as error:
+            print(f"loopgain: no {name} margin: {error}")
+            continue
+        print(f"pm_{name}_deg = {margins[name]:.3f}")
+    if len(margins) == len(LOOPS):
+        print(f"pm_deg = {min(margins.values()):.3f}")
+    else:
+        print("loopgain: no pm_deg, as a loop has no margin")
 
 
 if __name__ == "__main__":

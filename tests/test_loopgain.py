@@ -3,13 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
 import loopgain  # noqa: E402
 
 FREQUENCY = np.logspace(0, 8, 801)
@@ -67,16 +70,59 @@ def test_a_loop_below_unity_has_no_margin():
         loopgain.phase_margin(FREQUENCY, -two_pole_loop() / 1000)
 
 
-def test_main_prints_the_smaller_margin(tmp_path, monkeypatch, capsys):
-    for name, gain in (("core", 25.0), ("extraction", 400.0)):
+def write_loops(folder, gains):
+    for name, gain in gains.items():
         voltage, current = injections(two_pole_loop(gain=gain), 2.0)
-        write_wrdata(tmp_path / f"loop_{name}_v.txt", [voltage, current])
-        write_wrdata(tmp_path / f"loop_{name}_i.txt", [voltage, current])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        write_wrdata(folder / f"loop_{name}_v.txt", [voltage, current])
+        write_wrdata(folder / f"loop_{name}_i.txt", [voltage, current])
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     loopgain.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["pm_deg"]) == pytest.approx(float(printed["pm_extraction_deg"]))
-    assert float(printed["pm_core_deg"]) > float(printed["pm_extraction_deg"]) + 20
+    lines = capsys.readouterr().out.splitlines()
+    return dict(line.split(" = ") for line in lines if " = " in line), lines
+
+
+@pytest.mark.parametrize("gains, smallest", [
+    ({"core": 25.0, "extraction": 400.0, "conveyor": 100.0}, "extraction"),
+    ({"core": 400.0, "extraction": 25.0, "conveyor": 100.0}, "core"),
+    ({"core": 100.0, "extraction": 25.0, "conveyor": 400.0}, "conveyor"),
+])
+def test_main_prints_the_smallest_margin(tmp_path, monkeypatch, capsys, gains, smallest):
+    write_loops(tmp_path, gains)
+    printed, _ = run_main(tmp_path, monkeypatch, capsys)
+    for name, gain in gains.items():
+        expected = expected_margin(two_pole_loop(gain=gain))
+        assert float(printed[f"pm_{name}_deg"]) == pytest.approx(expected, abs=0.5)
+    assert float(printed["pm_deg"]) == pytest.approx(float(printed[f"pm_{smallest}_deg"]))
+    assert float(printed["gain_core_db"]) == pytest.approx(20 * math.log10(gains["core"]), abs=0.01)
+
+
+def test_core_below_unity_gives_its_gain_and_no_margin(tmp_path, monkeypatch, capsys):
+    write_loops(tmp_path, {"core": 0.1, "extraction": 400.0, "conveyor": 100.0})
+    printed, lines = run_main(tmp_path, monkeypatch, capsys)
+    assert float(printed["gain_core_db"]) == pytest.approx(-20.0, abs=0.01)
+    assert "pm_core_deg" not in printed and "pm_deg" not in printed
+    assert "pm_extraction_deg" in printed and "pm_conveyor_deg" in printed
+    assert any("no core margin" in line for line in lines)
+
+
+def test_missing_conveyor_run_fails(tmp_path, monkeypatch):
+    write_loops(tmp_path, {"core": 100.0, "extraction": 400.0})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        loopgain.main()
+
+
+def test_command_exits_one_on_a_garbled_run(tmp_path):
+    write_loops(tmp_path, {"core": 100.0, "extraction": 400.0, "conveyor": 100.0})
+    (tmp_path / "loop_conveyor_i.txt").write_text("1 2 3\nnot a number\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(BENCHES / "loopgain.py")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1
+    assert "pm_deg" not in result.stdout
 
 
 def test_garbled_or_missing_data_fails(tmp_path):
@@ -87,4 +133,4 @@ def test_garbled_or_missing_data_fails(tmp_path):
     with pytest.raises(ValueError):
         loopgain.read_wrdata(tmp_path / "short.txt")
     with pytest.raises(OSError):
-        loopgain.margin_of(tmp_path, "core")
+        loopgain.loop_of(tmp_path, "core")
