@@ -46,15 +46,18 @@ set trip_fall_gain = ( )
 set trip_rise_gain = ( )
 
 foreach trip_code $trip_codes
-  * Every held sweep runs down from the top, where the operating point
-  * converges: at 0.92 V it fell back to a transient one at tt and ss_cold.
-  * With B held each supply has one solution, so the rising edge's held
-  * curve is the same read downwards.
+  * A falling sweep starts at the top with B high, a rising one at 0.92 V with
+  * B low. At ss_cold an operating point at 0.90 V stopped in the npn array,
+  * and at ff_hot one at the top with B low fell back to a transient one.
   foreach trip_edge $trip_edges
     foreach trip_bit 4 3 2 1 0
       let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
       alter ET$trip_bit gain = $&trip_calc
     end
+    let trip_calc = ($trip_edge lt 0) * $trip_top + ($trip_edge gt 0) * 0.92
+    set trip_from = "$&trip_calc"
+    let trip_calc = ($trip_edge lt 0) * 0.92 + ($trip_edge gt 0) * $trip_top
+    set trip_to = "$&trip_calc"
     let trip_calc = ($trip_edge lt 0)
     alter ERAIL gain = $&trip_calc
     alter VON dc = 1
@@ -62,25 +65,27 @@ foreach trip_code $trip_codes
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
 
     * ------------------------------------------------------------------------
-    * Coarse held sweep, 2 mV steps from the top to 0.92 V
+    * Coarse held sweep, 2 mV steps over the whole range
     * ------------------------------------------------------------------------
-    * s is the Schmitt input A past its level, negative above the trip
-    let trip_n = floor(($trip_top - 0.92) / 0.002 + 0.5) + 1
-    dc VSUP $trip_top 0.919 -0.002
+    * s is the Schmitt input A past its level, negative before the trip
+    let trip_step = $trip_edge * 0.002
+    let trip_n = floor(abs($trip_to - $trip_from) / 0.002 + 0.5) + 1
+    let trip_calc = $trip_to + trip_step / 2
+    dc VSUP $trip_from $&trip_calc $&trip_step
     let trip_s = 1
-    let trip_s = v(xdut.xbuf.a) / v(VDD) - $trip_level
-    let trip_low = trip_s ge 0
-    let trip_hit = vecmin(trip_low * vector(length(trip_s)) + (1 - trip_low) * 1e9)
+    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a) / v(VDD))
+    let trip_post = trip_s ge 0
+    let trip_hit = vecmin(trip_post * vector(length(trip_s)) + (1 - trip_post) * 1e9)
     if length(v(VDD)) ne trip_n
       echo "$trip_where the coarse held sweep left its path"
       quit 1
     end
-    if vecmax(abs(v(VDD) - $trip_top + 0.002 * vector(trip_n))) gt 1e-7
+    if vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_n))) gt 1e-7
       echo "$trip_where the coarse held sweep left its path"
       quit 1
     end
-    if trip_low[0] ne 0
-      echo "$trip_where first point of the coarse held sweep below the trip"
+    if trip_post[0] ne 0
+      echo "$trip_where first point of the coarse held sweep past the trip"
       quit 1
     end
     if trip_hit gt trip_n
@@ -88,48 +93,49 @@ foreach trip_code $trip_codes
       quit 1
     end
     let trip_calc = v(VDD)[trip_hit - 1]
-    set trip_above = "$&trip_calc"
+    set trip_before = "$&trip_calc"
     destroy all
 
     * ------------------------------------------------------------------------
     * Fine held sweep, 0.05 mV steps over 2 mV each side of the coarse step
     * ------------------------------------------------------------------------
     * At ss_cold a fresh operating point next to the trip failed in the npn
-    * array. The first pass therefore runs with VOFF lifting it to the top,
-    * and the second pass, which is read, jumps back from there.
-    let trip_first = $trip_above + 0.002
+    * array. The first pass therefore runs with VOFF lifting it to the range
+    * end, and the second pass, which is read, jumps back from there.
+    let trip_first = $trip_before - $trip_edge * 0.002
+    let trip_step = $trip_edge * 0.00005
     let trip_n = 121
-    let trip_lift = $trip_top - trip_first
+    let trip_last = trip_first + trip_step * (trip_n - 0.5)
+    let trip_lift = $trip_from - trip_first
     let trip_back = -trip_lift
-    let trip_last = trip_first - 0.006025
-    dc VSUP $&trip_first $&trip_last -0.00005 VOFF $&trip_lift 0 $&trip_back
+    dc VSUP $&trip_first $&trip_last $&trip_step VOFF $&trip_lift 0 $&trip_back
     let trip_v = v(VDD)[trip_n, 2 * trip_n - 1]
     let trip_node = v(xdut.n)[trip_n, 2 * trip_n - 1]
     let trip_s = 1
-    let trip_s = v(xdut.xbuf.a)[trip_n, 2 * trip_n - 1] / trip_v - $trip_level
-    let trip_low = trip_s ge 0
+    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a)[trip_n, 2 * trip_n - 1] / trip_v)
+    let trip_post = trip_s ge 0
     let trip_turns = 0
-    let trip_turns = mean(abs(trip_low[1, trip_n - 1] - trip_low[0, trip_n - 2])) * (trip_n - 1)
+    let trip_turns = mean(abs(trip_post[1, trip_n - 1] - trip_post[0, trip_n - 2])) * (trip_n - 1)
     if length(v(VDD)) ne 2 * trip_n
       echo "$trip_where the fine held sweep left its path"
       quit 1
     end
-    if vecmax(abs(trip_v - trip_first + 0.00005 * vector(trip_n))) gt 1e-7
+    if vecmax(abs(trip_v - trip_first - trip_step * vector(trip_n))) gt 1e-7
       echo "$trip_where the fine held sweep left its path"
       quit 1
     end
-    if trip_low[0] ne 0 or trip_low[trip_n - 1] ne 1 or trip_turns ne 1
+    if trip_post[0] ne 0 or trip_post[trip_n - 1] ne 1 or trip_turns ne 1
       echo "$trip_where the fine held sweep does not cross its level once"
       quit 1
     end
 
     * trip, then N read 0.5 mV and 1.5 mV before it for the gain
-    let trip_hit = vecmin(trip_low * vector(trip_n) + (1 - trip_low) * 1e9)
-    let trip_at = trip_v[trip_hit - 1] - 0.00005 * trip_s[trip_hit - 1] / (trip_s[trip_hit - 1] - trip_s[trip_hit])
-    let trip_place = (trip_first - trip_at + $trip_edge * 0.0005) / 0.00005
+    let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
+    let trip_at = trip_v[trip_hit - 1] - trip_step * trip_s[trip_hit - 1] / (trip_s[trip_hit] - trip_s[trip_hit - 1])
+    let trip_place = (trip_at - $trip_edge * 0.0005 - trip_first) / trip_step
     let trip_index = floor(trip_place)
     let trip_near = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
-    let trip_place = trip_place + $trip_edge * 20
+    let trip_place = trip_place - 20
     let trip_index = floor(trip_place)
     let trip_far = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
     let trip_gain = (trip_near - trip_far) / ($trip_edge * 0.001)
@@ -142,15 +148,15 @@ foreach trip_code $trip_codes
     * ------------------------------------------------------------------------
     * DC solutions of the free macro inside its window include the unstable
     * middle branch, which a sweep can follow for several mV, so the bracket
-    * is a transient. It starts held at the top, reaches 2 mV before the
-    * trip at 10 us, lets B go at 12 us, ramps 0.2 mV/us to 2 mV past the
+    * is a transient. It starts held at the range end, reaches 2 mV before
+    * the trip at 10 us, lets B go at 12 us, ramps 0.2 mV/us to 2 mV past the
     * trip and stays there 30 us. Near the trip the first cut's node takes
     * about 10 us to move, so the flip is allowed until the end.
     let trip_start = $trip_at - $trip_edge * 0.002
     let trip_end = $trip_at + $trip_edge * 0.002
-    alter VSUP dc = $trip_top
+    alter VSUP dc = $trip_from
     alter VOFF dc = 0
-    alter @VSUP[pwl] = [ 0 $trip_top 10u $&trip_start 15u $&trip_start 35u $&trip_end 65u $&trip_end ]
+    alter @VSUP[pwl] = [ 0 $trip_from 10u $&trip_start 15u $&trip_start 35u $&trip_end 65u $&trip_end ]
     alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
     tran 10n 65u 0 200n
     let trip_out = v(NRST) / v(VDD)
@@ -158,7 +164,7 @@ foreach trip_code $trip_codes
     let trip_flip = -1
     meas tran trip_settled find trip_out at=14.9u
     meas tran trip_flip when trip_out=0.5 cross=1 td=15u
-    if trip_settled lt 0 or (trip_settled gt 0.5) ne ($trip_edge lt 0)
+    if trip_settled lt -0.5 or (trip_settled gt 0.5) ne ($trip_edge lt 0)
       echo "$trip_where the free macro left its state 2 mV before the held trip"
       quit 1
     end
@@ -182,7 +188,14 @@ foreach trip_code $trip_codes
   end
 end
 
-* leave the supply at the corner and B free for the bench that follows
+* leave the last code, the corner's supply and B free for the bench that
+* follows
+foreach trip_code $trip_codes
+  foreach trip_bit 4 3 2 1 0
+    let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
+    alter ET$trip_bit gain = $&trip_calc
+  end
+end
 alter VON dc = 0
 alter VOFF dc = 0
 alter VSUP dc = $trip_supply

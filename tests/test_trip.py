@@ -82,10 +82,10 @@ def test_no_trip_in_range_fails(tmp_path):
     assert "fall_mv" not in figures
 
 
-def test_first_point_below_the_trip_fails(tmp_path):
+def test_first_point_past_the_trip_fails(tmp_path):
     code, figures, log = run_bench(tmp_path, "trip.sp", fall=1.25)
     assert code != 0
-    assert "first point of the coarse held sweep below the trip" in log
+    assert "first point of the coarse held sweep past the trip" in log
     assert "fall_mv" not in figures
 
 
