@@ -5,9 +5,7 @@
 * ------------------------------------------------------------------------------
 * Supply, trim pins and hold
 * ------------------------------------------------------------------------------
-* VOFF lifts the fine sweep's first pass to the range end; it is 0 otherwise
-VSUP     VDD       trip_off  dc {vdd} pwl(0 {vdd} 1 {vdd})
-VOFF     trip_off  0         0
+VSUP     VDD       0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 ET4      trip_t4   0         VDD 0 0
 ET3      trip_t3   0         VDD 0 0
@@ -28,7 +26,8 @@ BHOLD    trip_rail xdut.xbuf.b I = v(trip_on) * v(trip_rail, xdut.xbuf.b) / 10
 VON      trip_on   0         dc 1 pwl(0 1 1 1)
 
 * Across the Schmitt's input swing the held nodes move hard within a step,
-* and Newton needs more than the default 50 iterations there.
+* and Newton needs more than the default 50 iterations there. No rshunt:
+* 1 pA/V on every node moved the trip at tt by 1.1 mV.
 .option itl2=400
 
 .control
@@ -61,25 +60,24 @@ foreach trip_code $trip_codes
     let trip_calc = ($trip_edge lt 0)
     alter ERAIL gain = $&trip_calc
     alter VON dc = 1
-    alter VOFF dc = 0
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
 
     * ------------------------------------------------------------------------
     * Coarse held sweep, 2 mV steps over the whole range
     * ------------------------------------------------------------------------
-    * s is the Schmitt input A past its level, negative before the trip
+    * s is the Schmitt input A past its level, negative before the trip. A
+    * point across A's swing can stop the sweep in the solver (cascoded node,
+    * tt, 0.994 V). Then the step after the last point is taken as the coarse
+    * crossing, and the fine sweep must confirm it.
     let trip_step = $trip_edge * 0.002
-    let trip_n = floor(abs($trip_to - $trip_from) / 0.002 + 0.5) + 1
     let trip_calc = $trip_to + trip_step / 2
     dc VSUP $trip_from $&trip_calc $&trip_step
+    let trip_n = length(v(VDD))
+    let trip_full = floor(abs($trip_to - $trip_from) / 0.002 + 0.5) + 1
     let trip_s = 1
     let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a) / v(VDD))
     let trip_post = trip_s ge 0
-    let trip_hit = vecmin(trip_post * vector(length(trip_s)) + (1 - trip_post) * 1e9)
-    if length(v(VDD)) ne trip_n
-      echo "$trip_where the coarse held sweep left its path"
-      quit 1
-    end
+    let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
     if vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_n))) gt 1e-7
       echo "$trip_where the coarse held sweep left its path"
       quit 1
@@ -88,40 +86,44 @@ foreach trip_code $trip_codes
       echo "$trip_where first point of the coarse held sweep past the trip"
       quit 1
     end
-    if trip_hit gt trip_n
+    if trip_hit gt trip_n and trip_n eq trip_full
       echo "$trip_where no trip in the coarse held sweep"
       quit 1
     end
-    let trip_calc = v(VDD)[trip_hit - 1]
-    set trip_before = "$&trip_calc"
+    let trip_calc = max(min(trip_hit, trip_n) - 2, 0)
+    let trip_first = v(VDD)[trip_calc]
+    let trip_calc = v(xdut.n)[trip_calc]
+    set trip_first = "$&trip_first"
+    set trip_path = "$&trip_calc"
     destroy all
 
     * ------------------------------------------------------------------------
-    * Fine held sweep, 0.05 mV steps over 2 mV each side of the coarse step
+    * Fine held sweep, 0.05 mV steps from one coarse step before the crossing
     * ------------------------------------------------------------------------
-    * At ss_cold a fresh operating point next to the trip failed in the npn
-    * array. The first pass therefore runs with VOFF lifting it to the range
-    * end, and the second pass, which is read, jumps back from there.
-    let trip_first = $trip_before - $trip_edge * 0.002
+    * A fresh operating point there converged where jumps onto it from the
+    * range end stopped in the solver (tt, 0.948 V and 1.030 V, B low). It
+    * must land on the coarse sweep's path, or the core has another state.
     let trip_step = $trip_edge * 0.00005
-    let trip_n = 121
-    let trip_last = trip_first + trip_step * (trip_n - 0.5)
-    let trip_lift = $trip_from - trip_first
-    let trip_back = -trip_lift
-    dc VSUP $&trip_first $&trip_last $&trip_step VOFF $&trip_lift 0 $&trip_back
-    let trip_v = v(VDD)[trip_n, 2 * trip_n - 1]
-    let trip_node = v(xdut.n)[trip_n, 2 * trip_n - 1]
+    let trip_n = 91
+    let trip_last = $trip_first + trip_step * (trip_n - 0.5)
+    dc VSUP $trip_first $&trip_last $&trip_step
+    let trip_v = v(VDD)
+    let trip_node = v(xdut.n)
     let trip_s = 1
-    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a)[trip_n, 2 * trip_n - 1] / trip_v)
+    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a) / trip_v)
     let trip_post = trip_s ge 0
     let trip_turns = 0
     let trip_turns = mean(abs(trip_post[1, trip_n - 1] - trip_post[0, trip_n - 2])) * (trip_n - 1)
-    if length(v(VDD)) ne 2 * trip_n
+    if length(trip_v) ne trip_n
       echo "$trip_where the fine held sweep left its path"
       quit 1
     end
-    if vecmax(abs(trip_v - trip_first - trip_step * vector(trip_n))) gt 1e-7
+    if vecmax(abs(trip_v - $trip_first - trip_step * vector(trip_n))) gt 1e-7
       echo "$trip_where the fine held sweep left its path"
+      quit 1
+    end
+    if abs(trip_node[0] - $trip_path) gt 1e-3
+      echo "$trip_where the fine held sweep starts off the coarse sweep's path"
       quit 1
     end
     if trip_post[0] ne 0 or trip_post[trip_n - 1] ne 1 or trip_turns ne 1
@@ -132,7 +134,7 @@ foreach trip_code $trip_codes
     * trip, then N read 0.5 mV and 1.5 mV before it for the gain
     let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
     let trip_at = trip_v[trip_hit - 1] - trip_step * trip_s[trip_hit - 1] / (trip_s[trip_hit] - trip_s[trip_hit - 1])
-    let trip_place = (trip_at - $trip_edge * 0.0005 - trip_first) / trip_step
+    let trip_place = (trip_at - $trip_edge * 0.0005 - $trip_first) / trip_step
     let trip_index = floor(trip_place)
     let trip_near = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
     let trip_place = trip_place - 20
@@ -141,6 +143,7 @@ foreach trip_code $trip_codes
     let trip_gain = (trip_near - trip_far) / ($trip_edge * 0.001)
     set trip_at = "$&trip_at"
     set trip_gain = "$&trip_gain"
+    echo "$trip_where held trip $trip_at V, node gain $trip_gain V/V"
     destroy all
 
     * ------------------------------------------------------------------------
@@ -155,7 +158,6 @@ foreach trip_code $trip_codes
     let trip_start = $trip_at - $trip_edge * 0.002
     let trip_end = $trip_at + $trip_edge * 0.002
     alter VSUP dc = $trip_from
-    alter VOFF dc = 0
     alter @VSUP[pwl] = [ 0 $trip_from 10u $&trip_start 15u $&trip_start 35u $&trip_end 65u $&trip_end ]
     alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
     tran 10n 65u 0 200n
@@ -197,7 +199,6 @@ foreach trip_code $trip_codes
   end
 end
 alter VON dc = 0
-alter VOFF dc = 0
 alter VSUP dc = $trip_supply
 alter @VON[pwl] = [ 0 0 1 0 ]
 alter @VSUP[pwl] = [ 0 $trip_supply 1 $trip_supply ]
