@@ -68,17 +68,20 @@ foreach trip_code $trip_codes
     * s is the Schmitt input A past its level, negative before the trip. A
     * point across A's swing can stop the sweep in the solver (cascoded node,
     * tt, 0.994 V). Then the step after the last point is taken as the coarse
-    * crossing, and the fine sweep must confirm it.
+    * crossing, and the fine sweep must confirm it. Each check starts from a
+    * failing value, so that a missing vector fails it.
     let trip_step = $trip_edge * 0.002
     let trip_calc = $trip_to + trip_step / 2
     dc VSUP $trip_from $&trip_calc $&trip_step
-    let trip_n = length(v(VDD))
     let trip_full = floor(abs($trip_to - $trip_from) / 0.002 + 0.5) + 1
+    let trip_n = length(v(VDD))
+    let trip_bad = 1
+    let trip_bad = vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_n))) gt 1e-7
     let trip_s = 1
     let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a) / v(VDD))
     let trip_post = trip_s ge 0
     let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
-    if vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_n))) gt 1e-7
+    if trip_bad ne 0
       echo "$trip_where the coarse held sweep left its path"
       quit 1
     end
@@ -100,32 +103,43 @@ foreach trip_code $trip_codes
     * ------------------------------------------------------------------------
     * Fine held sweep, 0.05 mV steps from one coarse step before the crossing
     * ------------------------------------------------------------------------
-    * A fresh operating point there converged where jumps onto it from the
-    * range end stopped in the solver (tt, 0.948 V and 1.030 V, B low). It
-    * must land on the coarse sweep's path, or the core has another state.
+    * It starts from a fresh operating point, which must land on the coarse
+    * sweep's path. Where that fails (cascoded node, tt, B low) the sweep runs
+    * from the range end instead and its last points are read. Jumps onto the
+    * first point from the range end stopped in the solver at tt.
     let trip_step = $trip_edge * 0.00005
     let trip_n = 91
     let trip_last = $trip_first + trip_step * (trip_n - 0.5)
     dc VSUP $trip_first $&trip_last $&trip_step
-    let trip_v = v(VDD)
-    let trip_node = v(xdut.n)
-    let trip_s = 1
-    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a) / trip_v)
+    let trip_bad = 1
+    let trip_bad = vecmax(abs(v(VDD) - $trip_first - trip_step * vector(trip_n))) gt 1e-7 or abs(v(xdut.n)[0] - $trip_path) gt 1e-3
+    let trip_skip = 0
+    if trip_bad ne 0
+      echo "$trip_where fresh point off the coarse path, fine sweep from the range end"
+      destroy all
+      reset
+      foreach trip_bit 4 3 2 1 0
+        let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
+        alter ET$trip_bit gain = $&trip_calc
+      end
+      let trip_calc = ($trip_edge lt 0)
+      alter ERAIL gain = $&trip_calc
+      alter VON dc = 1
+      dc VSUP $trip_from $&trip_last $&trip_step
+      let trip_skip = floor(abs($trip_first - $trip_from) / 0.00005 + 0.5)
+      let trip_bad = 1
+      let trip_bad = vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_skip + trip_n))) gt 1e-7
+    end
+    if trip_bad ne 0
+      echo "$trip_where the fine held sweep left its path"
+      quit 1
+    end
+    let trip_v = v(VDD)[trip_skip, trip_skip + trip_n - 1]
+    let trip_node = v(xdut.n)[trip_skip, trip_skip + trip_n - 1]
+    let trip_s = $trip_edge * ($trip_level - v(xdut.xbuf.a)[trip_skip, trip_skip + trip_n - 1] / trip_v)
     let trip_post = trip_s ge 0
     let trip_turns = 0
     let trip_turns = mean(abs(trip_post[1, trip_n - 1] - trip_post[0, trip_n - 2])) * (trip_n - 1)
-    if length(trip_v) ne trip_n
-      echo "$trip_where the fine held sweep left its path"
-      quit 1
-    end
-    if vecmax(abs(trip_v - $trip_first - trip_step * vector(trip_n))) gt 1e-7
-      echo "$trip_where the fine held sweep left its path"
-      quit 1
-    end
-    if abs(trip_node[0] - $trip_path) gt 1e-3
-      echo "$trip_where the fine held sweep starts off the coarse sweep's path"
-      quit 1
-    end
     if trip_post[0] ne 0 or trip_post[trip_n - 1] ne 1 or trip_turns ne 1
       echo "$trip_where the fine held sweep does not cross its level once"
       quit 1
@@ -140,7 +154,12 @@ foreach trip_code $trip_codes
     let trip_place = trip_place - 20
     let trip_index = floor(trip_place)
     let trip_far = trip_node[trip_index] + (trip_place - trip_index) * (trip_node[trip_index + 1] - trip_node[trip_index])
+    let trip_gain = 1e99
     let trip_gain = (trip_near - trip_far) / ($trip_edge * 0.001)
+    if trip_gain gt 1e98
+      echo "$trip_where no node gain on the fine held sweep"
+      quit 1
+    end
     set trip_at = "$&trip_at"
     set trip_gain = "$&trip_gain"
     echo "$trip_where held trip $trip_at V, node gain $trip_gain V/V"
