@@ -35,7 +35,9 @@ option klu
 * ------------------------------------------------------------------------------
 alter VSUP dc = 0
 alter @VSUP[pwl] = [ 0 0 $ramp_time 1.2 $ramp_stop 1.2 ]
-tran 10n $ramp_stop 0 50n
+* 20 ns at most: with 50 ns the 1 us ramp at ss_cold stopped with "timestep
+* too small" at node A of the core 2.7 us in
+tran 10n $ramp_stop 0 20n
 let ramp_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1
