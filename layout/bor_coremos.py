@@ -21,26 +21,33 @@ OUTPUT    = "build/gds/bor_coremos.gds"
 # the grid and given a dummy at both ends of every column.
 
 PLAN = [
-    ("column", ["XCPG", "XPT_1", "XPT_2"]),
-    ("column", ["XL1D"]),                                       # core amplifier
-    ("column", ["XL1O"]),
+    ("column", ["XCPG", "XPT_1", "XPT_2", "XCNP"]),
+    ("column", ["XL1D_1", "XL1O_1", "XL1O_2", "XL1D_2"]),       # core amplifier
     ("column", ["XA1B", "XA1A"]),
     ("column", ["XSI_1", "XSI_2", "XSI_3", "XSI_4"]),           # kick, beside PGA
     ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
     ("column", ["XA2B", "XA2Y", "XN2D", "XN2O"]),               # extraction amplifier
     ("column", ["XL2B", "XL2Y", "XL2S", "XL2T", "XC2Y", "XC2B"]),
     ("column", ["XCC2"]),                                       # own well on NZ
-    ("array",  ["XP1", "XP2", "XP3", "XPJ"], 3),                # PG mirror
-    ("column", ["XL3D", "XL3O", "XGC"]),                        # conveyor, between
-    ("column", ["XA3X", "XA3A", "XMC", "XGD"]),                 # the ends of N
-    ("array",  ["XMS", "XMN"], 4),                              # PTAT sinks on NG
+    ("array",  ["XP1", "XP2", "XP3"], 3),                       # PG mirror
+    ("column", ["XL3X", "XL3A", "XL3S_1", "XL3S_2", "XL3T"]),   # conveyor amplifier
+    ("column", ["XA3X", "XA3A", "XN3D", "XN3O_1", "XN3O_2", "XGD"]),
+    ("column", ["XCC3"]),                                       # own well on NZ3
+    ("array",  ["XMC", "XMK"], 1),                              # leg copy
+    ("array",  ["XMCC", "XMKC"], 1),
+    ("column", ["XPL", "XPN", "XPLC", "XPNC", "XCP"]),
+    ("array",  ["XMS", "XMN", "XRS"], 4),                       # PTAT sinks on NG
+    ("array",  ["XMSC", "XMNC", "XRSC"], 4),                    # their cascodes
+    ("column", ["XCPN", "XCN"]),
+    ("column", ["XCVN"]),                                       # own well on VSS
     ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
     ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
                 "XCD", "XDI_P", "XDK_P"]),
 ]
 
-PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "PGA", "PG", "NGA", "NG", "G3A", "G3"]
-TOP_BUSES = ["NZ", "NG"]    # the resistor drops onto these, so they lie above every other bus
+
+PORTS = ["VDD", "VSS", "A", "B", "Y", "X", "N", "RS", "PGA", "PG", "NGA", "NG", "G3A", "G3"]
+TOP_BUSES = ["NZ3", "G3", "NZ", "NG"]    # the resistors drop onto these, so they lie above every other bus
 LOW_BUSES = ["N", "X", "VSS", "Y", "B", "A", "T1", "D1", "VDD", "PG", "PGA"]
 
 # Bus order from the bottom. A supply step must not reach the sink into N
@@ -71,6 +78,7 @@ TRACK_WIDTH = 300
 BUS_SPACE   = 1500
 BUS_PITCH   = 1200          # wider than the tracks, to keep the coupling between long buses low
 VIA         = 190
+RESISTOR_PITCH = 4000       # one row above the buses for each resistor
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -307,17 +315,18 @@ for key, place in track_x.items():
         cut(VIA2, place, bus_y[net])
 
 # ------------------------------------------------------------------------------
-# Zero resistor above the buses
+# Zero resistors above the buses
 # ------------------------------------------------------------------------------
-# The segment lies along x, and each head drops on Metal2 to its bus. It is
-# centred over the tracks of its nets, since every um of the NG bus loads the
-# extraction loop, and moved until neither drop comes near a track.
+# Each segment lies along x in its own row, and each head drops on Metal2 to
+# its bus. It is centred over the tracks of its nets, since every um of the
+# NG and G3 buses loads a loop, and moved until neither drop comes near a
+# track.
 
-for name in resistors:
+for row, name in enumerate(resistors):
     first, second, _ = devices[name]["nets"]
     segment = ly.create_cell("rhigh", "SG13_dev", {"w": devices[name]["w"], "l": devices[name]["l"], "b": "0"})
     heads = sorted((shape.bbox() for shape in segment.shapes(layer(METAL1)).each()), key=lambda head: head.bottom)
-    height = max(bus_y.values()) + BUS_SPACE
+    height = max(bus_y.values()) + BUS_SPACE + row * RESISTOR_PITCH
     length = nm(devices[name]["l"])
     target = sum(spans[first] + spans[second]) / len(spans[first] + spans[second]) + length / 2
     for start in sorted(range(length + 2000, east, 500), key=lambda start: abs(start - target)):
