@@ -15,13 +15,14 @@ XBUF   VDD   VSS  N RST  standin_buffer
 BNRST  NRST  VSS  V = V(VDD) * (0.5 + {polarity} * (0.5 - V(RST) / V(VDD)))
 .ends artbrownout
 
-* A, the restorer output, crosses VDD/2 where N crosses 0.5 V. B is driven
+* A, the restorer output, crosses VDD/2 where N crosses 0.5 V, from 1 Mohm. B is driven
 * through 100 kohm high while N is above 0.5 V plus gain * slip, so the free
 * trips sit slip volts of VDD above the held ones, and RST is the inverse of B. RST feeds
 * back into N, so B regenerates like the Schmitt output of the macro, and a
 * bench hold on B wins.
 .subckt standin_buffer VDD VSS N RST
-BA     A     VSS  V = V(VDD) * 0.5 * (1 - tanh((V(N) - 0.5) / {spread}))
+RA     A     VSS  1meg
+BA     VSS   A    I = V(VDD) * 0.5 * (1 - tanh((V(N) - 0.5) / {spread})) / 1meg
 BB     VSS   B    I = 1e-5 * (V(VDD) * 0.5 * (1 + tanh((V(N) - 0.5 - {gain} * {slip}) / 1e-4)) - V(B))
 BRST   RST   VSS  V = V(VDD) * 0.5 * (1 + tanh((0.5 * V(VDD) - V(B)) / {width}))
 .ends standin_buffer
