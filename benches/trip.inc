@@ -133,15 +133,17 @@ foreach trip_code $trip_codes
       end
 
       if $trip_pass = 3
-        * Bracket: the free macro on a slow ramp from 2 mV before the held trip to
-        * 2 mV past it, B let go at 12 us. A DC sweep of the free macro can
-        * follow the unstable middle branch of its window for several mV.
+        * Bracket: the free macro on a slow ramp from 2 mV before the held
+        * trip to 2 mV past it, B let go at 12 us, 5 us more to flip. A DC
+        * sweep of the free macro can follow the unstable middle branch of its
+        * window for several mV, and a longer hold met "timestep too small" in
+        * the npn array at ss_cold after the flip.
         let trip_start = $trip_at - $trip_edge * 0.002
         let trip_end = $trip_at + $trip_edge * 0.002
         alter VSUP dc = $trip_from
-        alter @VSUP[pwl] = [ 0 $trip_from 10u $&trip_start 15u $&trip_start 35u $&trip_end 50u $&trip_end ]
+        alter @VSUP[pwl] = [ 0 $trip_from 10u $&trip_start 15u $&trip_start 35u $&trip_end 40u $&trip_end ]
         alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
-        tran 10n 50u 0 20n
+        tran 10n 40u 0 20n
         let trip_out = v(NRST) / v(VDD)
         let trip_settled = -1
         let trip_flip = -1

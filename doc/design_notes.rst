@@ -1391,3 +1391,109 @@ without the shunt.
 No circuit change was found for it in this attempt, so the bounded swing of the
 conveyor's first stage and the trip bench were not run, and the node repair
 stays open with the figures of note 7.2.
+
+8 Mirror decision node
+======================
+
+The decision node of this release is the mirror node of the artbrownout
+architecture, section 1. XMC (two units of w=2u l=30u) carries the whole leg
+from X to VSS under the conveyor amplifier, XMK (one unit) copies half of it
+into the PMOS diode PL, and PN sources that half into N. XMN (five units of
+w=0.6u l=100u) sinks 5/3 of the extracted PTAT current from N, so c/k is 10/3.
+PN, XMN, XMS and the leg pair are cascoded, and the restorer's input has its
+source on RS, a replica of the cascoded sink's drain, with a clamp on N's
+released level. The leg is 1.22 MΩ at code 16 (19 body segments of rhigh
+w=1u l=38u), and I_L at the trip is about 0.39 µA at tt.
+
+8.1 Conveyor output range
+-------------------------
+
+With a five-transistor conveyor amplifier, G3 reached the end of the
+amplifier's output range at every XMC size tried in held DC sweeps of scratch
+decks on the schematic. At a W/L of 0.067 X sat 10 mV below A at tt, at 0.024
+it sat 3.3 mV below A at ss_cold, and at 0.017 with 80 µm inputs the tail fell
+into triode at ff_hot (T3 at 0.05 V) with X 13 mV above A. Earlier, XMC at
+w=0.8u l=75u under its cascode left X 82 mV above A at ff_hot and 1.2 V. The
+conveyor amplifier is now a symmetric OTA with a 1:2 output and a 120 nA tail,
+and XMC is w=2u l=30u, which holds X at V_A at every corner (commit 3b0d5e1).
+
+8.2 Conveyor loop
+-----------------
+
+The conveyor loop had a phase margin of -72.8° uncompensated and 16.6° with a
+16u × 16u Miller capacitor from X to G3, in a scratch copy of the loop bench
+that opened G3. A 24u × 24u PMOS in accumulation with the zero resistor XRZ3,
+and a decoupled VCN, gave 55.7° at tt and 1.0 V (commit 808dd75). The loop
+bench now opens the conveyor loop at G3A and G3.
+
+8.3 Extraction loop with the cascoded sink
+------------------------------------------
+
+Cascoding the sink at Y added a pole, and the extraction loop fell to 40.2° at
+tt and 33.6° at ss_cold. A larger Miller capacitor gained 1°. A longer zero
+resistor XRZ gave 45.2° at 340 µm, 49.2° at 500 µm and 53.9° at 700 µm, but at
+700 µm the operating point of the delay bench failed at tt, so XRZ is 500 µm
+(commit a37df4c).
+
+8.4 Released level of N
+-----------------------
+
+The delay at tt was 2.04 µs with N released at 0.80 V on the schematic. A
+smaller restorer input (w=2u l=1u) and a wider clamp (w=1u l=2u) brought it to
+1.66 µs (`signoff sim` of the delay bench on the schematic, commit a37df4c),
+at the cost of node gain at tt (129 to 89 V/V in held sweeps).
+
+8.5 Core amplifier offset
+-------------------------
+
+With the first cut's core amplifier loads (w=20u l=4u at 75 nA against PG
+units of w=1u l=20u at 30 nA), B sat 2.5 mV below A at tt and the split of the
+trip bench's terms (trip_terms, commit 9ffc0be) gave -22.5 mV of trip at tt,
+-16.5 mV at ss_cold and -30.8 mV at ff_hot from that offset. The code-16
+falling trip was then 997.0 mV at tt in a held sweep, and it moved +8 mV to
+-40 C and -7 mV to 85 C. The loads are now two PG units a side at the PG
+units' own current (tail of four TB units, 120 nA), and the inputs are 340 µm²
+(w=4u l=85u). The trip bench on the extracted leaves (commit 90663da) then
+gave a falling trip of 1017.6 mV at tt and 27 C, 1015.3 mV at 85 C, 1022.0 mV
+at ss_cold and 1007.5 mV at ff_hot.
+
+8.6 Core headroom at 0.90 V
+---------------------------
+
+The five-transistor core amplifier cannot hold the core at 0.90 V at ss and
+-40 C. A PG unit needs a VSG near 0.6 V there, so PGA sits near 0.3 V while the
+tail node sits at V_A less the inputs' VGS, about 0.35 V. The loop bench at
+ss_cold and 0.90 V gave a core loop gain of 20.4 dB at the lowest frequency on
+the schematic of commit 90663da, against the 40 dB of the core_gain row.
+
+Three arrangements were tried in scratch decks of the macro without its output
+chain. The first (the first cut's amplifier) gave no loop gain at ss_cold and
+1.0 V. The second shifted the loads and the output down by NMOS source
+followers (XF1, XF2 on TB units) with a MIM capacitor on the first stage's
+output. From a settled operating point it gave 39.7 dB at ss_cold and 0.90 V,
+46.8° of core margin there and B - A under 0.15 mV at every corner tried, but
+its plain operating point failed at tt and 1.32 V and at ss_cold and 1.32 V,
+and landed on a wrong core at ss_cold and 1.0 V, so the loop and startup
+benches gave no value (commit d941af1). A MOS capacitor in place of the MIM one
+leaked about 5 nA at 0.6 V of gate voltage and moved B - A to 87 mV. The third
+(the followers' sinks on NG instead of TB) failed its operating point in the
+same way. The row stays open with the figure above.
+
+8.7 Trip method
+---------------
+
+A held sweep with only B held still stopped in the solver where the
+restorer's output swings, on the cascoded node at tt (2 mV coarse step at
+0.994 V), and a fresh point at 1.016 V with B low failed. The trip bench now
+holds the restorer output A at VDD/2 through 100 kΩ as well as B on its rail,
+so that nothing after N has gain left in the held macro. The trip is where A
+passes VDD/2 in a 0.05 mV sweep, which is where the current that holds A
+changes sign. On the stand-in, the choice of level moves the trip by under
+0.05 mV at a node gain of 50 V/V (tests/test_trip.py).
+
+The bracket, a transient of the free macro through the held trip, stopped
+with "timestep too small" in Q1 just after the flip at tt and 85 C, and in the
+trim segment node T1 at ss_cold, with a maximum step of 200 ns. At 20 ns it
+ran through at tt and 85 C. The transient's operating point failed at tt and
+-40 C when it started from the fine sweep's last point in the other state, so
+every pass of the bench now starts from a reset circuit.
