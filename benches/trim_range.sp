@@ -10,6 +10,10 @@ CNRST    NRST 0  1p
 .control
 set trip_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 set trip_edges = ( -1 )
+* The trip bench brackets code 16 with the free macro at every corner. Here
+* the 32 held trips go without their brackets, which would cost 32
+* transients a run.
+set trip_bracket = 0
 .endc
 
 .include trip.inc

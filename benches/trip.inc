@@ -38,6 +38,12 @@ set trip_top = "$&trip_calc"
 if $?trip_level = 0
   set trip_level = 0.5
 end
+set trip_passes = ( 1 2 3 )
+if $?trip_bracket
+  if $trip_bracket = 0
+    set trip_passes = ( 1 2 )
+  end
+end
 alter EMID gain = $trip_level
 set trip_fall = ( )
 set trip_rise = ( )
@@ -55,7 +61,7 @@ foreach trip_code $trip_codes
     set trip_to = "$&trip_calc"
     let trip_rail = ($trip_edge lt 0)
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
-    foreach trip_pass 1 2 3
+    foreach trip_pass $trip_passes
       reset
       foreach trip_bit 4 3 2 1 0
         let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
