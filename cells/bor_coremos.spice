@@ -53,11 +53,12 @@ XCPG VDD PG VDD VDD sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XTB_1 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XTB_2 TB TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* core amplifier tail, 120 nA, two mirror units' current a side
+* core amplifier tail, 150 nA
 XT1_1 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1_2 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1_3 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT1_4 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1_5 T1 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * extraction amplifier tail, 120 nA, for slew into the Miller capacitor
 XT2_1 T2 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -75,15 +76,12 @@ XT3_4 T3 TB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ------------------------------------------------------------------------------
 * Core amplifier, B non-inverting
 * ------------------------------------------------------------------------------
-* 340 um2 inputs for offset; long, so VGS stays up at ss and 0.9 V
-XA1B D1 B T1 VSS sg13_lv_nmos w=4u l=85u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA1A PGA A T1 VSS sg13_lv_nmos w=4u l=85u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Loads are PG mirror units at their own current, so PGA rests at PG's level
-* and the amplifier adds no systematic offset.
-XL1D_1 D1  D1 VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL1D_2 D1  D1 VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL1O_1 PGA D1 VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL1O_2 PGA D1 VDD VDD sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long inputs keep VGS up, so the inputs stay saturated at ss and 0.9 V
+XA1B D1 B T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XA1A PGA A T1 VSS sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* loads at the PG units' current density, so PGA rests at PG's level
+XL1D D1 D1 VDD VDD sg13_lv_pmos w=2.5u l=20u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XL1O PGA D1 VDD VDD sg13_lv_pmos w=2.5u l=20u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ------------------------------------------------------------------------------
 * PTAT extraction, Y held at B

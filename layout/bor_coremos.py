@@ -22,7 +22,8 @@ OUTPUT    = "build/gds/bor_coremos.gds"
 
 PLAN = [
     ("column", ["XCPG", "XPT_1", "XPT_2", "XCNP"]),
-    ("column", ["XL1D_1", "XL1O_1", "XL1O_2", "XL1D_2"]),       # core amplifier
+    ("column", ["XL1D"]),
+    ("column", ["XL1O"]),       # core amplifier
     ("column", ["XA1B", "XA1A"]),
     ("column", ["XSI_1", "XSI_2", "XSI_3", "XSI_4"]),           # kick, beside PGA
     ("array",  ["XTB", "XT1", "XT2", "XT3"], 3),                # tails on TB
