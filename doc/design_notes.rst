@@ -1497,3 +1497,57 @@ trim segment node T1 at ss_cold, with a maximum step of 200 ns. At 20 ns it
 ran through at tt and 85 C. The transient's operating point failed at tt and
 -40 C when it started from the fine sweep's last point in the other state, so
 every pass of the bench now starts from a reset circuit.
+
+8.8 Transients stopped in the solver
+------------------------------------
+
+Several transients of the mirror node stop with "timestep too small" in the
+core's npn array. The function bench at tt stops 2 µs after the supply steps
+down to 0.95 V (102.0 µs on the schematic, 102.5 µs on the extracted leaves),
+as the macro trips (`signoff sim` on commit 930cbf5 with the core amplifier of
+commit 498176a). With the first change of the core amplifier (340 µm² inputs,
+loads of two PG units a side and a 120 nA tail), the iq bench's power-up on
+the extracted leaves stopped at 45 µs at tt, just after NRST was released
+while B still sat 10 mV below A, PLG fell from 0.57 V to 0.27 V as the PL
+cascode's bias followed NG down, and N rose to 1.1 V past its clamp. On the
+schematic the same bench released at 40.5 µs and gave 2.99 µA. With loads of
+w=2.5u l=20u at the old tail and inputs, the iq bench ran through on the
+extracted leaves (3.03 µA) and the core offset term of the trip split fell
+from -22.5 mV to -0.80 mV at tt (trip_terms on the schematic). The cause of the
+stops in the function bench is not found.
+
+The startup bench on the extracted leaves (commit 930cbf5) gave ok = 0 on the
+1 µs ramp at ss_cold and ff_hot, with the extracted PTAT current still
+drifting 2.2 % and 5.6 % at the end, and on the 100 µs ramp at ss_cold
+(5.9 %), where the first cut's start-up settled. The 100 µs ramp at tt and
+ff_hot settled.
+
+8.9 Detection delay of the mirror node
+--------------------------------------
+
+The delay bench on the extracted leaves (commit 90663da) gave 2.20 µs at tt,
+2.66 µs at ss_cold and 1.89 µs at ff_hot, against 1.66 µs at tt on the
+schematic of commit a37df4c. One µs after the step N still sits within
+30 mV of its released level. After the step the conveyor amplifier must move
+G3 by about 50 mV through the 24u × 24u Miller capacitor to X, which its
+output current slews in about 1 µs. A conveyor tail of eight units in place of
+four cut the delay at ss_cold to 2.41 µs but took the conveyor loop's margin
+at ff_hot and 1.32 V to 40.1°, so it was not kept.
+
+8.10 Fresh operating points of the held sweeps
+----------------------------------------------
+
+Each pass of the trip bench starts from a fresh operating point, and at some
+points that point fails with "timestep too small" in the npn array after gmin
+and source stepping, although the same held macro converged a few mV away. In
+the clean-clone CI run of commit 5d8811d this stopped the fine sweep of the
+rising trip at ss_cold (the run took 450 s, against 86 s at tt, 76 s at ff_hot
+and 58 s to 69 s for the samples at tt), the fine sweep of 2 of the 100
+samples at tt, and the fine sweeps of the trim range bench at code 2 at tt,
+code 4 at ss_cold and code 3 at ff_hot, where the run ended without a message
+in the transient that stands in for a failed operating point. In the same run the free macro's
+rising bracket at ss_cold did not flip by 2 mV past the held trip and 5 µs
+after its ramp in most hold runs, and the cause was not looked into. A held
+sweep that never leaves continuation (one sweep from the range end at the fine
+step, or a slow held ramp) would avoid the fresh points at the cost of run
+time. It was not tried.

@@ -271,3 +271,102 @@ rows or runs that cover it. Figures are from `signoff sim` runs unless stated.
    |                                                  |          | whose B regenerates through RST tests it with      |                        |
    |                                                  |          | known trips.                                       |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+
+4 Review of the corners and the drawn leaves
+=============================================
+
+The corners and the drawn leaves of the first cut were reviewed from its
+clean-clone CI run, the netlists of every cell and plain DC sweeps of the
+whole macro at ss_cold (findings G1 to G8), and the revised decision node of
+the architecture was reviewed with the specification (findings H1 to H4).
+Table 3 gives each finding with its fix and the rows or runs that cover it.
+Figures are from `signoff sim` runs unless stated.
+
+.. table:: Table 3. Findings on the corners and the revised decision node
+
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | Case                                             | Severity | Fix or reason for none                             | Covered by             |
+   +==================================================+==========+====================================================+========================+
+   | G1. The trimmed trip drifted about +23 mV to 85  | serious  | Fixed where measured. No copy of I_P enters N (w = | trip_trimmed,          |
+   | C and -24 mV to -40 C at every corner (trim      |          | 0), the copies run at matched drain voltages under | release_trimmed,       |
+   | bench, 1045.7 mV at tt and 85 C).                |          | cascodes, and the core amplifier's loads sit at    | trip_drift goals       |
+   |                                                  |          | the PG units' current density (design notes 8.5).  |                        |
+   |                                                  |          | In the clean-clone CI run of commit 5d8811d the    |                        |
+   |                                                  |          | trimmed falling trip lay between 1012.15 and       |                        |
+   |                                                  |          | 1022.28 mV at tt and 27 and 85 C, at ss_cold and   |                        |
+   |                                                  |          | 27 and 85 C and at ff_hot at all three             |                        |
+   |                                                  |          | temperatures, and the code-16 trip at tt moved     |                        |
+   |                                                  |          | -1.93 mV from 27 to 85 C. The runs at -40 C at tt  |                        |
+   |                                                  |          | and ss_cold gave no value (design notes 8.10).     |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G2. The decision node had 2.6 to 6.5 V/V of gain | serious  | Fixed at tt. The mirror node of the architecture   | node_gain,             |
+   | and the conveyor left regulation above the trip. |          | (design notes 8) gave 73.6 V/V at tt and 62.1 V/V  | hysteresis_samples     |
+   |                                                  |          | or more over 98 mismatch samples at tt, but 38.7   |                        |
+   |                                                  |          | V/V at the rising trip at ff_hot and no value at   |                        |
+   |                                                  |          | ss_cold in the clean-clone CI run of commit        |                        |
+   |                                                  |          | 5d8811d, so the row stays open.                    |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G3. The core amplifier carried 1.65 to 3.25 mV   | serious  | Offset fixed: the loads sit at the PG units'       | core_gain, stability   |
+   | of systematic offset and ran out of headroom     |          | current density, and the offset term of the trip   |                        |
+   | near the trip at ss_cold.                        |          | split fell from -22.5 mV to -0.80 mV at tt (design |                        |
+   |                                                  |          | notes 8.5, 8.8). Headroom open after three         |                        |
+   |                                                  |          | recorded attempts: -2.7 dB of core loop gain at    |                        |
+   |                                                  |          | ss_cold and 0.90 V in the clean-clone CI run of    |                        |
+   |                                                  |          | commit 5d8811d (design notes 8.6).                 |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G4. Every ss_cold row that needs a trip had no   | serious  | Partly fixed. The trip is read from sweeps of an   | every ss_cold row;     |
+   | value, because the trip bench's supply path      |          | independent supply with B on its rail and the      | trip, function and     |
+   | stalled at the fold.                             |          | restorer output A at VDD/2, so no sweep meets a    | hold benches           |
+   |                                                  |          | fold (design notes 8.7). Fresh operating points of |                        |
+   |                                                  |          | the held sweeps still fail at some points, and the |                        |
+   |                                                  |          | ss_cold trip, hold and loop runs of the clean-     |                        |
+   |                                                  |          | clone CI run of commit 5d8811d gave no value       |                        |
+   |                                                  |          | (design notes 8.10).                               |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G5. The untrimmed spread was at its limit        | serious  | Partly fixed. The sinks and copies at N are w=0.6u | trip_sigma,            |
+   | because the plan's device areas were not used.   |          | l=100u and cascoded, the leg copies w=2u l=30u.    | hysteresis_samples     |
+   |                                                  |          | trip_sigma was 10.80 mV over 98 of 100 samples at  |                        |
+   |                                                  |          | tt in the clean-clone CI run of commit 5d8811d.    |                        |
+   |                                                  |          | The core amplifier's 340 um2 inputs stopped a      |                        |
+   |                                                  |          | power-up transient in the solver and were not kept |                        |
+   |                                                  |          | (design notes 8.8).                                |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G6. The conveyor loop had no stability check.    | serious  | Fixed. The loop bench opens the conveyor loop at   | stability_conveyor     |
+   |                                                  |          | G3A and G3 and prints its margin, compensated by a |                        |
+   |                                                  |          | Miller capacitor from X to G3 (design notes 8.2).  |                        |
+   |                                                  |          | 50.7 deg at tt and 46.7 deg at ff_hot at 1.0 V in  |                        |
+   |                                                  |          | the clean-clone CI run of commit 5d8811d; no value |                        |
+   |                                                  |          | at ss_cold, where the loop bench's operating point |                        |
+   |                                                  |          | lands on a core without gain.                      |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G7. CI took 39 minutes and its slowest bench was | minor    | Not fixed. Each bench's limit was set from its     | CI time                |
+   | capped by a 3-minute time-out.                   |          | slowest run, and the trim range bench runs its 32  |                        |
+   |                                                  |          | held trips without brackets, but the clean-clone   |                        |
+   |                                                  |          | CI run of commit 5d8811d took over 70 minutes      |                        |
+   |                                                  |          | (README).                                          |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G8. The delay was 3.73 us at ss_cold on the      | serious  | Open. 2.637 us at ss_cold, 2.178 us at tt and      | delay                  |
+   | extracted leaves.                                |          | 1.862 us at ff_hot on the extracted leaves in the  |                        |
+   |                                                  |          | clean-clone CI run of commit 5d8811d (design notes |                        |
+   |                                                  |          | 8.9).                                              |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | H1. N switched where a cascoded sink cannot run. | serious  | Fixed. The restorer's input has its source on RS,  | node_gain,             |
+   |                                                  |          | a replica of the cascoded sink's drain, and N's    | trip_trimmed at ff_hot |
+   |                                                  |          | released level is clamped by a PMOS from N to VSS  |                        |
+   |                                                  |          | with its gate on RS.                               |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | H2. The leg copies ran at drain voltages that    | serious  | Fixed. XMC and XMK sit under a common-gate pair on | trip_trimmed,          |
+   | drift apart.                                     |          | VCN, PN's cascode is biased from a replica of PL,  | trip_drift goals       |
+   |                                                  |          | and XMS and XMN share one cascode line. The copy,  |                        |
+   |                                                  |          | node and sink terms of the trip split are each     |                        |
+   |                                                  |          | under 1 mV at every corner (trip_terms, commit     |                        |
+   |                                                  |          | 9ffc0be).                                          |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | H3. The delay at ss and -40 C reached about 2.3  | serious  | k is 1/2 and N is clamped, but the delay is open   | delay, iq              |
+   | us at k = 1/4.                                   |          | (G8).                                              |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | H4. Plain sweeps through the fold are not a safe | serious  | Fixed in the method: B and A are held for both     | every ss_cold row, CI  |
+   | trip method.                                     |          | trips and the free macro only brackets (design     | time                   |
+   |                                                  |          | notes 8.7).                                        |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+
