@@ -52,9 +52,8 @@ set trip_rise_gain = ( )
 
 foreach trip_code $trip_codes
   foreach trip_edge $trip_edges
-    * Falling from the top with B high, rising from 0.92 V with B low. Each
-    * pass starts from a reset circuit: an operating point that started from
-    * the last pass's other state failed at tt and -40 C.
+    * Falling from the top with B high, rising from 0.92 V with B low, each
+    * pass from a reset circuit
     let trip_calc = ($trip_edge lt 0) * $trip_top + ($trip_edge gt 0) * 0.92
     set trip_from = "$&trip_calc"
     let trip_calc = ($trip_edge lt 0) * 0.92 + ($trip_edge gt 0) * $trip_top

@@ -1455,7 +1455,11 @@ falling trip was then 997.0 mV at tt in a held sweep, and it moved +8 mV to
 units' own current (tail of four TB units, 120 nA), and the inputs are 340 µm²
 (w=4u l=85u). The trip bench on the extracted leaves (commit 90663da) then
 gave a falling trip of 1017.6 mV at tt and 27 C, 1015.3 mV at 85 C, 1022.0 mV
-at ss_cold and 1007.5 mV at ff_hot.
+at ss_cold and 1007.5 mV at ff_hot. That change stopped the iq bench's
+power-up in the solver (note 8.8), and the cells now keep the first cut's
+inputs and tail with loads of w=2.5u l=20u at the same density (commit
+498176a). With them the clean-clone CI run of commit 5d8811d gave a code-16
+falling trip of 1019.95 mV at tt and 27 C and 1018.02 mV at 85 C.
 
 8.6 Core headroom at 0.90 V
 ---------------------------
@@ -1495,8 +1499,11 @@ The bracket, a transient of the free macro through the held trip, stopped
 with "timestep too small" in Q1 just after the flip at tt and 85 C, and in the
 trim segment node T1 at ss_cold, with a maximum step of 200 ns. At 20 ns it
 ran through at tt and 85 C. The transient's operating point failed at tt and
--40 C when it started from the fine sweep's last point in the other state, so
-every pass of the bench now starts from a reset circuit.
+-40 C. Every pass of the bench now starts from a reset circuit, and the
+operating point at that point still failed afterwards, also when the
+transient started 2 mV from the trip instead of at the range end (scratch
+copies of that run's deck), so the reset is not the fix and the fault stays
+open (note 8.10).
 
 8.8 Transients stopped in the solver
 ------------------------------------
