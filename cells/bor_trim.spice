@@ -68,8 +68,7 @@ XSW4   HA   TRIM4 T4   VDD sg13_lv_pmos w=10u l=0.13u ng=1  as=3p ad=3p ps=20.6u
 * ------------------------------------------------------------------------------
 * Hysteresis segment
 * ------------------------------------------------------------------------------
-* in the leg only while NRST is low, about 5 % of the leg at code 16; the
-* decision node and the buffer add under 2 mV
+* in the leg only while NRST is low, about 5 % of the leg at code 16
 
 XHSEG1   HA    H1    VSS rhigh w=2u l=14u b=0
 XHSEG2   H1    H2    VSS rhigh w=2u l=14u b=0

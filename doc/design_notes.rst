@@ -1430,7 +1430,9 @@ bench now opens the conveyor loop at G3A and G3.
 ------------------------------------------
 
 Cascoding the sink at Y added a pole, and the extraction loop fell to 40.2° at
-tt and 33.6° at ss_cold. A larger Miller capacitor gained 1°. A longer zero
+tt and 33.6° at ss_cold in a scratch copy of the loop bench on the schematic
+(the runs between commits 2957846 and a37df4c, which also gave the figures
+below). A larger Miller capacitor gained 1°. A longer zero
 resistor XRZ gave 45.2° at 340 µm, 49.2° at 500 µm and 53.9° at 700 µm, but at
 700 µm the operating point of the delay bench failed at tt, so XRZ is 500 µm
 (commit a37df4c).
