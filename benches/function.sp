@@ -10,6 +10,8 @@ CNRST    NRST 0  1p
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( 1 )
+* the trip bench brackets the held trip with the free macro
+set trip_bracket = 0
 .endc
 
 .include trip.inc
@@ -18,10 +20,6 @@ set trip_edges = ( 1 )
 set rise = $trip_rise
 set top = $trip_supply
 save v(nrst) v(vdd)
-
-* KLU for the transients only, about 1.7 times as fast; the held trip
-* sweeps converge better with the default solver
-option klu
 
 * ------------------------------------------------------------------------------
 * Early case
@@ -50,7 +48,9 @@ destroy all
 * ------------------------------------------------------------------------------
 alter VSUP dc = 0
 alter @VSUP[pwl] = [ 0 0 10u $top 100u $top 100.1u 0.95 130u 0.95 130.1u $top 220u $top ]
-tran 10n 220u 0 50n
+* 20 ns at most: with 50 ns the run at tt stopped with "timestep too small"
+* in the npn array 2.5 us after the step to 0.95 V
+tran 10n 220u 0 20n
 let ramp_ratio = v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1

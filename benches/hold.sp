@@ -14,6 +14,8 @@ RRAMP    RAMP 0  1meg
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( 1 )
+* the trip bench brackets the held trip with the free macro
+set trip_bracket = 0
 .endc
 
 .include trip.inc
@@ -25,10 +27,6 @@ let ramp_stop = ramp_time + 50u
 set ramp_time = "$&ramp_time"
 set ramp_stop = "$&ramp_stop"
 save v(nrst) v(vdd)
-
-* KLU for the transients only, about 1.7 times as fast; the held trip
-* sweeps converge better with the default solver
-option klu
 
 * ------------------------------------------------------------------------------
 * Ramp from 0 to 1.2 V, then 50 us at 1.2 V

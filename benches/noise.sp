@@ -28,6 +28,9 @@ dc VSUP 1.1 0.95 -0.0005
 let vn = v(xdut.n)
 meas dc vmid when vn=0.25 fall=1
 alter VSUP dc = $&vmid
+
+* KLU, the configuration's solver, has no noise analysis
+option sparse
 op
 let n_mid = v(xdut.n)
 print n_mid

@@ -52,119 +52,146 @@ set trip_rise_gain = ( )
 
 foreach trip_code $trip_codes
   foreach trip_edge $trip_edges
-    * Falling from the top with B high, rising from 0.92 V with B low, each
-    * pass from a reset circuit
-    let trip_calc = ($trip_edge lt 0) * $trip_top + ($trip_edge gt 0) * 0.92
+    * Falling from the top to 0.92 V with B high, rising from 0.96 V to
+    * 1.12 V with B low, each pass from a reset circuit
+    let trip_calc = ($trip_edge lt 0) * $trip_top + ($trip_edge gt 0) * 0.96
     set trip_from = "$&trip_calc"
-    let trip_calc = ($trip_edge lt 0) * 0.92 + ($trip_edge gt 0) * $trip_top
+    let trip_calc = ($trip_edge lt 0) * 0.92 + ($trip_edge gt 0) * 1.12
     set trip_to = "$&trip_calc"
     let trip_rail = ($trip_edge lt 0)
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
     foreach trip_pass $trip_passes
-      reset
-      foreach trip_bit 4 3 2 1 0
-        let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
-        alter ET$trip_bit gain = $&trip_calc
+      * A fresh operating point of the whole macro fails now and then with
+      * "timestep too small" in the npn array, at points where the held macro
+      * converges a few mV away. A pass whose analysis stops is run again
+      * from a start moved away from the trip, three times at most.
+      set trip_done = 0
+      foreach trip_try 0 1 2
+        if $trip_done = 0
+          reset
+          foreach trip_bit 4 3 2 1 0
+            let trip_calc = floor($trip_code / 2 ^ $trip_bit) % 2
+            alter ET$trip_bit gain = $&trip_calc
+          end
+          alter ERAIL gain = $&trip_rail
+          alter EMID gain = $trip_level
+          alter VON dc = 1
+          let trip_calc = $trip_from - $trip_edge * $trip_try * 0.004
+          set trip_start = "$&trip_calc"
+
+          if $trip_pass = 1
+            * coarse held sweep, 2 mV steps; s < 0 before the trip
+            let trip_step = $trip_edge * 0.002
+            let trip_n = floor(abs($trip_to - $trip_start) / 0.002 + 0.5) + 1
+            let trip_calc = $trip_to + trip_step / 2
+            dc VSUP $trip_start $&trip_calc $&trip_step
+            let trip_bad = 1
+            let trip_bad = length(v(VDD)) ne trip_n or vecmax(abs(v(VDD) - $trip_start - trip_step * vector(trip_n))) gt 1e-7
+            if trip_bad ne 0
+              echo "$trip_where the coarse held sweep left its path (try $trip_try)"
+            else
+              set trip_done = 1
+              let trip_s = $trip_edge * ($trip_level * v(VDD) - v(xdut.xbuf.a))
+              let trip_post = trip_s ge 0
+              let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
+              if trip_post[0] ne 0
+                echo "$trip_where first point of the coarse held sweep past the trip"
+                quit 1
+              end
+              if trip_hit gt trip_n
+                echo "$trip_where no trip in the coarse held sweep"
+                quit 1
+              end
+              let trip_calc = max(trip_hit - 2, 0)
+              let trip_first = v(VDD)[trip_calc]
+              set trip_first = "$&trip_first"
+            end
+            destroy all
+          end
+
+          if $trip_pass = 2
+            * fine held sweep, 0.05 mV steps from two coarse steps before the crossing
+            let trip_step = $trip_edge * 0.00005
+            let trip_n = 91 + 14 * $trip_try
+            let trip_calc = $trip_first - trip_step * 14 * $trip_try
+            set trip_start = "$&trip_calc"
+            let trip_calc = $trip_start + trip_step * (trip_n - 0.5)
+            dc VSUP $trip_start $&trip_calc $&trip_step
+            let trip_bad = 1
+            let trip_bad = length(v(VDD)) ne trip_n or vecmax(abs(v(VDD) - $trip_start - trip_step * vector(trip_n))) gt 1e-7
+            if trip_bad ne 0
+              echo "$trip_where the fine held sweep left its path (try $trip_try)"
+            else
+              set trip_done = 1
+              let trip_s = $trip_edge * ($trip_level * v(VDD) - v(xdut.xbuf.a))
+              let trip_post = trip_s ge 0
+              let trip_turns = 0
+              let trip_turns = mean(abs(trip_post[1, trip_n - 1] - trip_post[0, trip_n - 2])) * (trip_n - 1)
+              if trip_post[0] ne 0 or trip_post[trip_n - 1] ne 1 or trip_turns ne 1
+                echo "$trip_where the fine held sweep does not cross once from the pre-trip side"
+                quit 1
+              end
+
+              * trip between two points, N's gain from 1.5 mV to 0.5 mV before it
+              let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
+              if trip_hit lt 31
+                echo "$trip_where the fine held sweep starts too late for the gain"
+                quit 1
+              end
+              let trip_at = v(VDD)[trip_hit - 1] - trip_step * trip_s[trip_hit - 1] / (trip_s[trip_hit] - trip_s[trip_hit - 1])
+              let trip_place = (trip_at - $trip_start) / trip_step
+              let trip_near = v(xdut.n)[floor(trip_place) - 10]
+              let trip_far = v(xdut.n)[floor(trip_place) - 30]
+              let trip_gain = (trip_near - trip_far) / (v(VDD)[floor(trip_place) - 10] - v(VDD)[floor(trip_place) - 30])
+              set trip_at = "$&trip_at"
+              set trip_gain = "$&trip_gain"
+              echo "$trip_where held trip $trip_at V, node gain $trip_gain V/V"
+            end
+            destroy all
+          end
+
+          if $trip_pass = 3
+            * Bracket: the free macro on a slow ramp from 2 mV before the held
+            * trip to 2 mV past it, B let go at 12 us, 40 us more to flip. At
+            * ss_cold the free macro took 27 us to flip 2 mV past the held trip,
+            * while N and A rang. A DC sweep of the free macro can follow the
+            * unstable middle branch of its window for several mV.
+            let trip_near = $trip_at - $trip_edge * 0.002
+            let trip_end = $trip_at + $trip_edge * 0.002
+            alter VSUP dc = $trip_start
+            alter @VSUP[pwl] = [ 0 $trip_start 10u $&trip_near 15u $&trip_near 35u $&trip_end 75u $&trip_end ]
+            alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
+            tran 10n 75u 0 20n
+            let trip_bad = 1
+            let trip_bad = vecmax(time) lt 74.9u
+            if trip_bad ne 0
+              echo "$trip_where the bracket transient stopped (try $trip_try)"
+            else
+              set trip_done = 1
+              let trip_out = v(NRST) / v(VDD)
+              let trip_settled = -1
+              let trip_flip = -1
+              meas tran trip_settled find trip_out at=14.9u
+              meas tran trip_flip when trip_out=0.5 cross=1 td=15u
+              if trip_settled lt -0.5 or (trip_settled gt 0.5) ne ($trip_edge lt 0)
+                echo "$trip_where the free macro left its state 2 mV before the held trip"
+                quit 1
+              end
+              if trip_flip lt 0
+                echo "$trip_where the free macro did not trip 2 mV past the held trip"
+                quit 1
+              end
+            end
+            destroy all
+            alter @VON[pwl] = [ 0 1 1 1 ]
+            alter @VSUP[pwl] = [ 0 $trip_supply 1 $trip_supply ]
+          end
+        end
       end
-      alter ERAIL gain = $&trip_rail
-      alter EMID gain = $trip_level
-      alter VON dc = 1
 
-      if $trip_pass = 1
-        * coarse held sweep, 2 mV steps; s < 0 before the trip
-        let trip_step = $trip_edge * 0.002
-        let trip_n = floor(abs($trip_to - $trip_from) / 0.002 + 0.5) + 1
-        let trip_calc = $trip_to + trip_step / 2
-        dc VSUP $trip_from $&trip_calc $&trip_step
-        let trip_bad = 1
-        let trip_bad = length(v(VDD)) ne trip_n or vecmax(abs(v(VDD) - $trip_from - trip_step * vector(trip_n))) gt 1e-7
-        if trip_bad ne 0
-          echo "$trip_where the coarse held sweep left its path"
-          quit 1
-        end
-        let trip_s = $trip_edge * ($trip_level * v(VDD) - v(xdut.xbuf.a))
-        let trip_post = trip_s ge 0
-        let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
-        if trip_post[0] ne 0
-          echo "$trip_where first point of the coarse held sweep past the trip"
-          quit 1
-        end
-        if trip_hit gt trip_n
-          echo "$trip_where no trip in the coarse held sweep"
-          quit 1
-        end
-        let trip_calc = max(trip_hit - 2, 0)
-        let trip_first = v(VDD)[trip_calc]
-        set trip_first = "$&trip_first"
-        destroy all
-      end
-
-      if $trip_pass = 2
-        * fine held sweep, 0.05 mV steps from two coarse steps before the crossing
-        let trip_step = $trip_edge * 0.00005
-        let trip_n = 121
-        let trip_calc = $trip_first + trip_step * (trip_n - 0.5)
-        dc VSUP $trip_first $&trip_calc $&trip_step
-        let trip_bad = 1
-        let trip_bad = length(v(VDD)) ne trip_n or vecmax(abs(v(VDD) - $trip_first - trip_step * vector(trip_n))) gt 1e-7
-        if trip_bad ne 0
-          echo "$trip_where the fine held sweep left its path"
-          quit 1
-        end
-        let trip_s = $trip_edge * ($trip_level * v(VDD) - v(xdut.xbuf.a))
-        let trip_post = trip_s ge 0
-        let trip_turns = 0
-        let trip_turns = mean(abs(trip_post[1, trip_n - 1] - trip_post[0, trip_n - 2])) * (trip_n - 1)
-        if trip_post[0] ne 0 or trip_post[trip_n - 1] ne 1 or trip_turns ne 1
-          echo "$trip_where the fine held sweep does not cross once from the pre-trip side"
-          quit 1
-        end
-
-        * trip between two points, N's gain from 1.5 mV to 0.5 mV before it
-        let trip_hit = vecmin(trip_post * vector(trip_n) + (1 - trip_post) * 1e9)
-        if trip_hit lt 31
-          echo "$trip_where the fine held sweep starts too late for the gain"
-          quit 1
-        end
-        let trip_at = v(VDD)[trip_hit - 1] - trip_step * trip_s[trip_hit - 1] / (trip_s[trip_hit] - trip_s[trip_hit - 1])
-        let trip_place = (trip_at - $trip_first) / trip_step
-        let trip_near = v(xdut.n)[floor(trip_place) - 10]
-        let trip_far = v(xdut.n)[floor(trip_place) - 30]
-        let trip_gain = (trip_near - trip_far) / (v(VDD)[floor(trip_place) - 10] - v(VDD)[floor(trip_place) - 30])
-        set trip_at = "$&trip_at"
-        set trip_gain = "$&trip_gain"
-        echo "$trip_where held trip $trip_at V, node gain $trip_gain V/V"
-        destroy all
-      end
-
-      if $trip_pass = 3
-        * Bracket: the free macro on a slow ramp from 2 mV before the held
-        * trip to 2 mV past it, B let go at 12 us, 5 us more to flip. A DC
-        * sweep of the free macro can follow the unstable middle branch of its
-        * window for several mV, and a longer hold met "timestep too small" in
-        * the npn array at ss_cold after the flip.
-        let trip_start = $trip_at - $trip_edge * 0.002
-        let trip_end = $trip_at + $trip_edge * 0.002
-        alter VSUP dc = $trip_from
-        alter @VSUP[pwl] = [ 0 $trip_from 10u $&trip_start 15u $&trip_start 35u $&trip_end 40u $&trip_end ]
-        alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
-        tran 10n 40u 0 20n
-        let trip_out = v(NRST) / v(VDD)
-        let trip_settled = -1
-        let trip_flip = -1
-        meas tran trip_settled find trip_out at=14.9u
-        meas tran trip_flip when trip_out=0.5 cross=1 td=15u
-        if trip_settled lt -0.5 or (trip_settled gt 0.5) ne ($trip_edge lt 0)
-          echo "$trip_where the free macro left its state 2 mV before the held trip"
-          quit 1
-        end
-        if trip_flip lt 0
-          echo "$trip_where the free macro did not trip 2 mV past the held trip"
-          quit 1
-        end
-        destroy all
-        alter @VON[pwl] = [ 0 1 1 1 ]
-        alter @VSUP[pwl] = [ 0 $trip_supply 1 $trip_supply ]
+      if $trip_done = 0
+        echo "$trip_where pass $trip_pass stopped in the solver three times"
+        quit 1
       end
     end
 

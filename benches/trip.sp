@@ -10,6 +10,8 @@ CNRST    NRST 0  1p
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( -1 1 )
+* the bracket bench checks the held trips against the free macro
+set trip_bracket = 0
 .endc
 
 .include trip.inc

@@ -90,7 +90,7 @@ def test_first_point_past_the_trip_fails(tmp_path):
 
 
 def test_inverted_output_fails(tmp_path):
-    code, figures, log = run_bench(tmp_path, "trip.sp", polarity=-1)
+    code, figures, log = run_bench(tmp_path, "bracket.sp", polarity=-1)
     assert code != 0
     assert "left its state" in log
     assert "fall_mv" not in figures
@@ -101,15 +101,16 @@ def test_inverted_output_fails(tmp_path):
     (-0.003, "did not trip 2 mV past the held trip"),
 ])
 def test_free_macro_off_the_held_trip_fails(tmp_path, slip, reason):
-    code, figures, log = run_bench(tmp_path, "trip.sp", slip=slip)
+    code, figures, log = run_bench(tmp_path, "bracket.sp", slip=slip)
     assert code != 0
     assert reason in log
-    assert "fall_mv" not in figures
+    assert "fall_mv" not in figures and "bracket_ok" not in figures
 
 
 def test_free_macro_within_the_bracket_passes(tmp_path):
-    code, figures, log = run_bench(tmp_path, "trip.sp", slip=0.001)
+    code, figures, log = run_bench(tmp_path, "bracket.sp", slip=0.001)
     assert code == 0, log
+    assert figures["bracket_ok"] == 1
     assert figures["fall_mv"] == pytest.approx(1000.0, abs=0.02)
     assert figures["rise_mv"] == pytest.approx(1025.0, abs=0.02)
 
