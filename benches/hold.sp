@@ -33,9 +33,10 @@ save v(nrst) v(vdd)
 * ------------------------------------------------------------------------------
 alter VSUP dc = 0
 alter @VSUP[pwl] = [ 0 0 $ramp_time 1.2 $ramp_stop 1.2 ]
-* 20 ns at most: with 50 ns the 1 us ramp at ss_cold stopped with "timestep
-* too small" at node A of the core 2.7 us in
-tran 10n $ramp_stop 0 20n
+* 20 ns at most on the 1 us ramp: with 50 ns it stopped at ss_cold with
+* "timestep too small" at node A of the core 2.7 us in
+let ramp_tmax = 20n + 80n * (@VRAMP[dc] ge 10)
+tran 10n $ramp_stop 0 $&ramp_tmax
 let ramp_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1
@@ -64,28 +65,33 @@ destroy all
 * Ramp in 1 us to 20 mV below the rising trip, held 100 us
 * ------------------------------------------------------------------------------
 * The core still settles when this ramp ends, so a settle timer that runs
-* out early releases NRST here.
-let early_v = $rise - 0.02
-alter @VSUP[pwl] = [ 0 0 1u $&early_v 101u $&early_v ]
-tran 10n 101u 0 50n
-let early_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
-let early_from = -1
-let early_max = -1
-meas tran early_from when v(vdd)=0.35 rise=1
-meas tran early_max max early_ratio from=$&early_from to=101u
-if early_from lt 0 or early_max lt 0
-  echo "hold: a measure on the early ramp found no point"
-  quit 1
+* out early releases NRST here. It runs with the 1 us ramp only, as a sample
+* keeps its seed over both ramps.
+let early_pct = 0
+if @VRAMP[dc] lt 10
+  let early_v = $rise - 0.02
+  alter @VSUP[pwl] = [ 0 0 1u $&early_v 101u $&early_v ]
+  tran 10n 101u 0 50n
+  let early_ratio = 100 * v(nrst) / max(v(vdd), 0.05)
+  let early_from = -1
+  let early_max = -1
+  meas tran early_from when v(vdd)=0.35 rise=1
+  meas tran early_max max early_ratio from=$&early_from to=101u
+  if early_from lt 0 or early_max lt 0
+    echo "hold: a measure on the early ramp found no point"
+    quit 1
+  end
+  let early_pct = early_max
+  print early_pct
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 let ramp_pct = $ramp_pct
-let early_pct = early_max
 let nrst_pct = max(ramp_pct, early_pct)
 let rise_mv = $rise * 1000
-print ramp_pct early_pct nrst_pct rise_mv
+print ramp_pct nrst_pct rise_mv
 .endc
 
 .end

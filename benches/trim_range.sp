@@ -14,6 +14,8 @@ set trip_edges = ( -1 )
 * the 32 held trips go without their brackets, which would cost 32
 * transients a run.
 set trip_bracket = 0
+* after code 0, each code's fine sweep starts 8 mV above the last code's trip
+set trip_follow = 0.008
 .endc
 
 .include trip.inc

@@ -56,11 +56,23 @@ foreach trip_code $trip_codes
     * 1.12 V with B low, each pass from a reset circuit
     let trip_calc = ($trip_edge lt 0) * $trip_top + ($trip_edge gt 0) * 0.96
     set trip_from = "$&trip_calc"
+
+    * With trip_follow set, a falling trip after the first is read by the
+    * fine sweep alone, started that far above the last code's trip, for
+    * codes in rising order
+    set trip_edge_passes = ( $trip_passes )
+    set trip_fine_n = 91
+    if $?trip_follow and $?trip_last_fall and $trip_edge lt 0
+      let trip_calc = $trip_last_fall + $trip_follow
+      set trip_first = "$&trip_calc"
+      set trip_edge_passes = ( 2 )
+      set trip_fine_n = 141
+    end
     let trip_calc = ($trip_edge lt 0) * 0.92 + ($trip_edge gt 0) * 1.12
     set trip_to = "$&trip_calc"
     let trip_rail = ($trip_edge lt 0)
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
-    foreach trip_pass $trip_passes
+    foreach trip_pass $trip_edge_passes
       * A fresh operating point of the whole macro fails now and then with
       * "timestep too small" in the npn array, at points where the held macro
       * converges a few mV away. A pass whose analysis stops is run again
@@ -82,8 +94,8 @@ foreach trip_code $trip_codes
           if $trip_pass = 1
             * coarse held sweep, 2 mV steps; s < 0 before the trip
             let trip_step = $trip_edge * 0.002
-            let trip_n = floor(abs($trip_to - $trip_start) / 0.002 + 0.5) + 1
-            let trip_calc = $trip_to + trip_step / 2
+            let trip_n = floor(abs($trip_to - $trip_start) / 0.002 + 1e-6) + 1
+            let trip_calc = $trip_start + trip_step * (trip_n - 0.5)
             dc VSUP $trip_start $&trip_calc $&trip_step
             let trip_bad = 1
             let trip_bad = length(v(VDD)) ne trip_n or vecmax(abs(v(VDD) - $trip_start - trip_step * vector(trip_n))) gt 1e-7
@@ -112,7 +124,7 @@ foreach trip_code $trip_codes
           if $trip_pass = 2
             * fine held sweep, 0.05 mV steps from two coarse steps before the crossing
             let trip_step = $trip_edge * 0.00005
-            let trip_n = 91 + 14 * $trip_try
+            let trip_n = $trip_fine_n + 14 * $trip_try
             let trip_calc = $trip_first - trip_step * 14 * $trip_try
             set trip_start = "$&trip_calc"
             let trip_calc = $trip_start + trip_step * (trip_n - 0.5)
@@ -197,6 +209,7 @@ foreach trip_code $trip_codes
 
     if $trip_edge lt 0
       set trip_fall = ( $trip_fall $trip_at )
+      set trip_last_fall = $trip_at
       set trip_fall_gain = ( $trip_fall_gain $trip_gain )
     else
       set trip_rise = ( $trip_rise $trip_at )

@@ -117,12 +117,12 @@ def build_deck(header, netlists, include, code, rising, temperature=None):
             raise SearchError(f"expected one .temp line in the header, found {len(temps)}")
         lines[temps[0]] = f".temp {temperature:g}"
     edges = "-1 1" if rising else "-1"
-    # the probes of the search go without the free macro's bracket
-    bracket = "" if rising else "set trip_bracket = 0\n"
+    # the bracket bench checks the held trips against the free macro
     control = (".control\n"
                f"set trip_codes = ( {int(code)} )\n"
                f"set trip_edges = ( {edges} )\n"
-               + bracket + ".endc\n")
+               "set trip_bracket = 0\n"
+               ".endc\n")
     return ("trim search deck\n" + "\n".join(lines) + "\n"
             + "".join(f".include {netlist}\n" for netlist in netlists) + BENCH + control
             + f".include {include}\n" + REPORT + ".end\n")

@@ -227,3 +227,34 @@ def test_trim_finds_the_nearest_code(tmp_path, fall, expected):
     assert figures["code"] == expected
     assert figures["fall_mv"] == pytest.approx(trimmed, abs=0.05)
     assert figures["rise_mv"] == pytest.approx(trimmed + 25.0, abs=0.05)
+
+
+
+FOLLOW_CLOSE = """falling trips with a close follow
+.include macro.inc
+XDUT     VDD  0  T4 T3 T2 T1 T0 NRST  artbrownout
+.control
+set trip_codes = ( 15 16 17 )
+set trip_edges = ( -1 )
+set trip_bracket = 0
+set trip_follow = {follow}
+.endc
+.include trip.inc
+.control
+let fall_mv = $trip_fall * 1000
+print fall_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("follow, passes", [(0.01, True), (0.003, False)])
+def test_followed_start_against_the_step(tmp_path, follow, passes):
+    # each code's fine sweep starts follow volts above the last trip, and the step is 4 mV
+    code, figures, log = run_bench(tmp_path, FOLLOW_CLOSE.replace("{follow}", str(follow)))
+    if passes:
+        assert code == 0, log
+        assert "fall_mv" in figures
+    else:
+        assert code != 0
+        assert "code 16, edge -1, the fine held sweep does not cross once from the pre-trip side" in log

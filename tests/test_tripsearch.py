@@ -128,7 +128,7 @@ def test_deck_overrides_temperature_and_sets_code():
     assert "set trip_codes = ( 21 )" in deck
     assert "set trip_edges = ( -1 )" in deck and "set trip_bracket = 0" in deck
     kept = tripsearch.build_deck(header, ["cells.spice"], "trip.inc", 3, True)
-    assert ".temp 85\n" in kept and "set trip_edges = ( -1 1 )" in kept and "trip_bracket" not in kept
+    assert ".temp 85\n" in kept and "set trip_edges = ( -1 1 )" in kept and "set trip_bracket = 0" in kept
 
 
 def test_deck_without_temperature_line_fails():
