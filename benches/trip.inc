@@ -173,7 +173,9 @@ foreach trip_code $trip_codes
             alter VSUP dc = $trip_start
             alter @VSUP[pwl] = [ 0 $trip_start 10u $&trip_near 15u $&trip_near 35u $&trip_end 75u $&trip_end ]
             alter @VON[pwl] = [ 0 1 12u 1 13u 0 ]
-            tran 10n 75u 0 20n
+            * 10 ns at most: with 20 ns the rising flip at ff_hot stopped
+            * with "timestep too small" in the npn array
+            tran 10n 75u 0 10n
             let trip_bad = 1
             let trip_bad = vecmax(time) lt 74.9u
             if trip_bad ne 0

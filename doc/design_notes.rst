@@ -1547,16 +1547,72 @@ at ff_hot and 1.32 V to 40.1°, so it was not kept.
 ----------------------------------------------
 
 Each pass of the trip bench starts from a fresh operating point, and at some
-points that point fails with "timestep too small" in the npn array after gmin
+points that point failed with "timestep too small" in the npn array after gmin
 and source stepping, although the same held macro converged a few mV away. In
 the clean-clone CI run of commit 5d8811d this stopped the fine sweep of the
-rising trip at ss_cold (the run took 450 s, against 86 s at tt, 76 s at ff_hot
-and 58 s to 69 s for the samples at tt), the fine sweep of 2 of the 100
-samples at tt, and the fine sweeps of the trim range bench at code 2 at tt,
-code 4 at ss_cold and code 3 at ff_hot, where the run ended without a message
-in the transient that stands in for a failed operating point. In the same run the free macro's
-rising bracket at ss_cold did not flip by 2 mV past the held trip and 5 µs
-after its ramp in most hold runs, and the cause was not looked into. A held
-sweep that never leaves continuation (one sweep from the range end at the fine
-step, or a slow held ramp) would avoid the fresh points at the cost of run
-time. It was not tried.
+rising trip at ss_cold (the run took 450 s, against 86 s at tt), the fine sweep
+of 2 of the 100 samples at tt, the fine sweeps of the trim range bench at one
+code at each corner, and every run at tt and -40 C, whose first operating point
+at 1.2 V fell back to a transient one that ran past the 20-minute limit.
+
+Scratch copies of the ss_cold trip deck (commit ef163bb) gave the following.
+Fresh operating points of the held macro at code 16 and 1.0, 1.03, 1.04, 1.043
+and 1.0445 V failed at 1.03 and 1.04 V with the default solver and converged at
+all five with KLU, in 16 s for the five together. With KLU the fine sweep of
+the falling trip still stopped at 1.02445 V, and a 0.02 mV sweep from 1.042 V
+stopped at 1.0423 V, where N sits at 0.23 V and nothing in the held macro
+changes fast. Raising the iteration limit of a DC point (itl2) from 50 to 500
+let that sweep run through, while itl1, abstol, vntol, gmin and rshunt did not
+help, and a larger gmin moved N by 30 mV. The configuration now runs every
+bench with KLU and itl2=500, except the noise bench, whose analysis KLU lacks.
+With them the trip bench gave values at ss_cold (1024.44 and 1043.10 mV, node
+gain 135 V/V) and at tt and -40 C (1022.12 and 1040.74 mV) (`signoff sim` on
+commit d2112f4).
+
+A nested DC sweep (a fine offset source inside a coarse one) redoes the full
+operating point at every outer step, so it gives no continuation. A pass whose
+analysis stops is now run again from a start moved 4 mV (coarse) or 0.7 mV
+(fine) further from the trip, three times at most, before the bench fails.
+
+8.11 Free macro at the rising trip when cold
+--------------------------------------------
+
+With the held trips found at ss_cold, the free macro's rising bracket did not
+flip within 10 µs of reaching 2 mV past the held trip, at ss_cold and at tt and
+-40 C. A scratch transient at ss_cold that holds the supply at 2 mV past the
+held trip shows N and the restorer output A ringing for about 25 µs, with
+A dipping to 0.58 V and back and RS following, before the macro flips 27 µs
+after the ramp ends. With the supply ramped on at 0.2 mV/µs the flip came at
+5.4 mV past the held trip. The restorer input's source sits on RS, which rises
+with its drain current, so near the trip the stage's gain and speed fall while
+N's current is only a fraction of a nA. The bracket now holds 2 mV past the
+trip for 40 µs, and it runs in its own bench (bracket, at the three corners),
+because its transients took 86 s of the trip bench's 127 s at tt and the 100
+mismatch samples do not need it. The ringing is not yet understood.
+
+8.12 Bench run times
+--------------------
+
+A trip run at tt took about 40 s with two operating points an edge (a 2 mV
+coarse sweep and a 91-point fine sweep), against 67 s when a 10 mV and a 1 mV
+coarse sweep replaced the 2 mV one, because each operating point costs 8 s to
+10 s of gmin stepping while a fine point costs about 0.1 s. The trim range
+bench reads every code after code 0 by one fine sweep of 141 points, started
+8 mV above the last code's trip. The hold bench runs the early case with the
+1 µs ramp only, since a sample keeps its seed over both ramps, and steps the
+100 µs ramp at up to 100 ns. A hold run still takes 50 s to 90 s, nearly all
+of it in the power-up transients.
+
+8.13 Hold on the 1 µs ramp at ss_cold
+-------------------------------------
+
+The hold bench at ss_cold on the 1 µs ramp (`signoff sim` on commit b7eaca3,
+no mismatch) kept NRST at up to 9.80 % of VDD up to the rising trip, but NRST
+was still low 50 µs after the ramp to 1.2 V, and on the early ramp (to 20 mV
+below the rising trip, held 100 µs) NRST rose to VDD, 1.5 mV below the falling
+trip. On the 100 µs ramp and at ff_hot on both ramps the bench passed (0.009 %,
+0.12 % and 0.002 %). In scratch held sweeps of the trip deck at ss_cold the
+start-up node D of the core rests at 0.42 V to 0.58 V when the operating
+point is taken at 1.1 V, against 5 mV when the sweep comes up from 0.92 V,
+with the same A, B, NG and PG. The start-up detector therefore has two states
+with a running core there, and in one of them the kick on PGA is partly on.
