@@ -14,7 +14,7 @@ all: typical
 
 # macro at typical, every bench once, no mismatch samples
 typical: layout
-	signoff sim $(CONFIG) function trip delay iq loop noise --corner tt --samples 0 --out build/signoff/typical
+	signoff sim $(CONFIG) function trip bracket delay iq loop noise --corner tt --samples 0 --out build/signoff/typical
 
 test: layout pytest signoff
 

@@ -7,50 +7,50 @@
 * ------------------------------------------------------------------------------
 * Trim segments
 * ------------------------------------------------------------------------------
-* segment k is 2^k units of 2u x 13.2u, about 9.5 kohm each at tt
+* segment k is 2^k units of 2u x 13.61u, about 9.8 kohm each at tt
 * The LSB segment sits at the VDD end, so the gate leakage of its wide switch
 * does not flow through the other segments and bend the steps.
 
 * segment 0
-XSEG0_1   VDD   T1    VSS rhigh w=2u l=13.2u b=0
+XSEG0_1   VDD   T1    VSS rhigh w=2u l=13.61u b=0
 
 * segment 1
-XSEG1_1   T1    S1_1  VSS rhigh w=2u l=13.2u b=0
-XSEG1_2   S1_1  T2    VSS rhigh w=2u l=13.2u b=0
+XSEG1_1   T1    S1_1  VSS rhigh w=2u l=13.61u b=0
+XSEG1_2   S1_1  T2    VSS rhigh w=2u l=13.61u b=0
 
 * segment 2
-XSEG2_1   T2    S2_1  VSS rhigh w=2u l=13.2u b=0
-XSEG2_2   S2_1  S2_2  VSS rhigh w=2u l=13.2u b=0
-XSEG2_3   S2_2  S2_3  VSS rhigh w=2u l=13.2u b=0
-XSEG2_4   S2_3  T3    VSS rhigh w=2u l=13.2u b=0
+XSEG2_1   T2    S2_1  VSS rhigh w=2u l=13.61u b=0
+XSEG2_2   S2_1  S2_2  VSS rhigh w=2u l=13.61u b=0
+XSEG2_3   S2_2  S2_3  VSS rhigh w=2u l=13.61u b=0
+XSEG2_4   S2_3  T3    VSS rhigh w=2u l=13.61u b=0
 
 * segment 3
-XSEG3_1   T3    S3_1  VSS rhigh w=2u l=13.2u b=0
-XSEG3_2   S3_1  S3_2  VSS rhigh w=2u l=13.2u b=0
-XSEG3_3   S3_2  S3_3  VSS rhigh w=2u l=13.2u b=0
-XSEG3_4   S3_3  S3_4  VSS rhigh w=2u l=13.2u b=0
-XSEG3_5   S3_4  S3_5  VSS rhigh w=2u l=13.2u b=0
-XSEG3_6   S3_5  S3_6  VSS rhigh w=2u l=13.2u b=0
-XSEG3_7   S3_6  S3_7  VSS rhigh w=2u l=13.2u b=0
-XSEG3_8   S3_7  T4    VSS rhigh w=2u l=13.2u b=0
+XSEG3_1   T3    S3_1  VSS rhigh w=2u l=13.61u b=0
+XSEG3_2   S3_1  S3_2  VSS rhigh w=2u l=13.61u b=0
+XSEG3_3   S3_2  S3_3  VSS rhigh w=2u l=13.61u b=0
+XSEG3_4   S3_3  S3_4  VSS rhigh w=2u l=13.61u b=0
+XSEG3_5   S3_4  S3_5  VSS rhigh w=2u l=13.61u b=0
+XSEG3_6   S3_5  S3_6  VSS rhigh w=2u l=13.61u b=0
+XSEG3_7   S3_6  S3_7  VSS rhigh w=2u l=13.61u b=0
+XSEG3_8   S3_7  T4    VSS rhigh w=2u l=13.61u b=0
 
 * segment 4
-XSEG4_1   T4    S4_1  VSS rhigh w=2u l=13.2u b=0
-XSEG4_2   S4_1  S4_2  VSS rhigh w=2u l=13.2u b=0
-XSEG4_3   S4_2  S4_3  VSS rhigh w=2u l=13.2u b=0
-XSEG4_4   S4_3  S4_4  VSS rhigh w=2u l=13.2u b=0
-XSEG4_5   S4_4  S4_5  VSS rhigh w=2u l=13.2u b=0
-XSEG4_6   S4_5  S4_6  VSS rhigh w=2u l=13.2u b=0
-XSEG4_7   S4_6  S4_7  VSS rhigh w=2u l=13.2u b=0
-XSEG4_8   S4_7  S4_8  VSS rhigh w=2u l=13.2u b=0
-XSEG4_9   S4_8  S4_9  VSS rhigh w=2u l=13.2u b=0
-XSEG4_10  S4_9  S4_10 VSS rhigh w=2u l=13.2u b=0
-XSEG4_11  S4_10 S4_11 VSS rhigh w=2u l=13.2u b=0
-XSEG4_12  S4_11 S4_12 VSS rhigh w=2u l=13.2u b=0
-XSEG4_13  S4_12 S4_13 VSS rhigh w=2u l=13.2u b=0
-XSEG4_14  S4_13 S4_14 VSS rhigh w=2u l=13.2u b=0
-XSEG4_15  S4_14 S4_15 VSS rhigh w=2u l=13.2u b=0
-XSEG4_16  S4_15 HA    VSS rhigh w=2u l=13.2u b=0
+XSEG4_1   T4    S4_1  VSS rhigh w=2u l=13.61u b=0
+XSEG4_2   S4_1  S4_2  VSS rhigh w=2u l=13.61u b=0
+XSEG4_3   S4_2  S4_3  VSS rhigh w=2u l=13.61u b=0
+XSEG4_4   S4_3  S4_4  VSS rhigh w=2u l=13.61u b=0
+XSEG4_5   S4_4  S4_5  VSS rhigh w=2u l=13.61u b=0
+XSEG4_6   S4_5  S4_6  VSS rhigh w=2u l=13.61u b=0
+XSEG4_7   S4_6  S4_7  VSS rhigh w=2u l=13.61u b=0
+XSEG4_8   S4_7  S4_8  VSS rhigh w=2u l=13.61u b=0
+XSEG4_9   S4_8  S4_9  VSS rhigh w=2u l=13.61u b=0
+XSEG4_10  S4_9  S4_10 VSS rhigh w=2u l=13.61u b=0
+XSEG4_11  S4_10 S4_11 VSS rhigh w=2u l=13.61u b=0
+XSEG4_12  S4_11 S4_12 VSS rhigh w=2u l=13.61u b=0
+XSEG4_13  S4_12 S4_13 VSS rhigh w=2u l=13.61u b=0
+XSEG4_14  S4_13 S4_14 VSS rhigh w=2u l=13.61u b=0
+XSEG4_15  S4_14 S4_15 VSS rhigh w=2u l=13.61u b=0
+XSEG4_16  S4_15 HA    VSS rhigh w=2u l=13.61u b=0
 
 * ------------------------------------------------------------------------------
 * Bypass switches

@@ -14,7 +14,7 @@ OUTPUT = "build/gds/bor_trim.gds"
 # ------------------------------------------------------------------------------
 
 SEGMENT_WIDTH = "2u"
-TRIM_LENGTH   = "13.2u"     # one unit, bit k has 2^k of them
+TRIM_LENGTH   = "13.61u"     # one unit, bit k has 2^k of them
 HYST_LENGTH   = "14u"
 HYST_COUNT    = 6
 BITS          = 5
