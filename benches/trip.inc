@@ -31,6 +31,11 @@ VON      trip_on   0         dc 1 pwl(0 1 1 1)
 
 .control
 save v(VDD) v(NRST) v(xdut.n) v(xdut.xbuf.a)
+
+* No transient fallback for a failed operating point. At ss and 0.97 V the
+* fallback landed where every later point of the sweep needed one too, and
+* a pass that fails at once is run again from a moved start.
+optran 0 0 0 0 0 0
 let trip_calc = @VSUP[dc]
 set trip_supply = "$&trip_calc"
 let trip_calc = max(trip_calc, 1.12)
@@ -73,10 +78,12 @@ foreach trip_code $trip_codes
     let trip_rail = ($trip_edge lt 0)
     set trip_where = "trip: code $trip_code, edge $trip_edge,"
     foreach trip_pass $trip_edge_passes
-      * A fresh operating point of the whole macro fails now and then with
-      * "timestep too small" in the npn array, at points where the held macro
-      * converges a few mV away. A pass whose analysis stops is run again
-      * from a start moved away from the trip, three times at most.
+      * A fresh operating point of the whole macro fails now and then at
+      * points where the held macro converges a few mV away. A pass whose
+      * analysis stops is run again from a start moved away from the trip,
+      * three times at most. signoff voids a deck whose log holds any ngspice
+      * error, so only the trim search, which reads ngspice's exit code, gets
+      * a figure from a later try.
       set trip_done = 0
       foreach trip_try 0 1 2
         if $trip_done = 0
