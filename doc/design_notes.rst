@@ -1573,6 +1573,20 @@ A nested DC sweep (a fine offset source inside a coarse one) redoes the full
 operating point at every outer step, so it gives no continuation. A pass whose
 analysis stops is now run again from a start moved 4 mV (coarse) or 0.7 mV
 (fine) further from the trip, three times at most, before the bench fails.
+signoff voids a deck run whose log holds any ngspice error, so a later try
+gives a figure only in the trim search, which reads ngspice's exit code.
+
+Where a fresh operating point failed, ngspice's transient fallback sometimes
+landed on a state from which every later point of the sweep needed the
+fallback again. The trim range bench at ss and 27 C spent more than 15
+minutes on the fine sweep of code 2 this way (`signoff sim` on commit
+b7eaca3). The trip include therefore switches the fallback off (optran with
+zero steps), so that such a pass fails at once. With the fallback switched off
+the same sweep failed twice and gave 970.30 mV on its third start, against
+970.30 mV from a sweep that came down from 1.08 V. At ss_cold a fresh point
+1.042 V on the rising side failed with the fallback on or off, with KLU or
+the default solver, and with more source or gmin steps (scratch copies of the
+trip deck on commit 2896be3), while the point 0.7 mV lower converged.
 
 8.11 Free macro at the rising trip when cold
 --------------------------------------------
@@ -1588,7 +1602,17 @@ with its drain current, so near the trip the stage's gain and speed fall while
 N's current is only a fraction of a nA. The bracket now holds 2 mV past the
 trip for 40 µs, and it runs in its own bench (bracket, at the three corners),
 because its transients took 86 s of the trip bench's 127 s at tt and the 100
-mismatch samples do not need it. The ringing is not yet understood.
+mismatch samples do not need it. The bracket passed at the three corners with
+10 ns steps (`signoff sim` on commit 6a8fdae), where 20 ns stopped at the
+rising flip at ff_hot.
+
+The most likely cause of the ringing is the clamp XNC, whose gate sits on RS.
+As N rises past the restorer's threshold, XIN's current lifts RS by up to
+0.2 V, which lifts the clamp's level and lets N rise further, so the clamp
+closes a positive loop around N that the held bench does not open. That loop
+would also explain why the held sweeps at ss_cold fail at points right at the
+rising trip. A clamp gated from a replica of RS that carries no restorer
+current would open it. This was not tried.
 
 8.12 Bench run times
 --------------------
