@@ -34,13 +34,14 @@ PLAN = [
     ("column", ["XL3X", "XL3A", "XL3S_1", "XL3S_2", "XL3T"]),   # conveyor amplifier
     ("column", ["XA3X", "XA3A", "XN3D", "XN3O_1", "XN3O_2", "XGD"]),
     ("column", ["XCC3"]),                                       # own well on NZ3
+    ("column", ["XCF3"]),                                       # own well on G3
     ("array",  ["XMC", "XMK"], 1),                              # leg copy
     ("array",  ["XMCC", "XMKC"], 1),
     ("column", ["XPL", "XPN", "XPLC", "XPNC", "XCP"]),
     ("array",  ["XMS", "XMN", "XRS"], 4),                       # PTAT sinks on NG
     ("array",  ["XMSC", "XMNC", "XRSC"], 4),                    # their cascodes
     ("column", ["XCPN", "XCN"]),
-    ("column", ["XCVN"]),                                       # own well on VSS
+    ("column", ["XCVN", "XCFP"]),                               # own well on VSS
     ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
     ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
                 "XCD", "XDI_P", "XDK_P"]),
