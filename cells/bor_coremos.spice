@@ -190,12 +190,13 @@ XMKC_1 PLG   VCN   KD    VSS sg13_lv_nmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=
 XCC3   NZ3   X     NZ3   NZ3 sg13_lv_pmos w=24u   l=24u  as=8.16p  ad=8.16p  ps=48.68u pd=48.68u
 XRZ3   G3    NZ3   VSS rhigh w=0.5u l=100u
 * Supply feed-forward. A step of VDD changes the leg current at once, and
-* these capacitors move G3 and PLG by about their DC share of the step
-* (0.2 and 0.64 of it at tt), so that the copy into N follows before the
-* conveyor and the PL diode settle. Accumulation, G3's well on G3 and
-* PLG's on VSS.
+* these capacitors move G3 and PLG by about their DC share of the step, so
+* that the copy into N follows before the conveyor and the PL diode settle.
+* G3's is a PMOS in accumulation with its well on G3. PLG's is a PMOS in
+* inversion with its well on PLG, because NMOS gates leak nanoamperes at
+* ff_hot, which PL adds to the leg copy.
 XCF3   G3    VDD   G3    G3  sg13_lv_pmos w=8u    l=8u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-XCFP   VSS   PLG   VSS   VSS sg13_lv_pmos w=6u    l=6u   as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XCFP   PLG   VSS   PLG   PLG sg13_lv_pmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * weak diode to X, kept for the operating point
 XGD    G3    G3    X     VSS sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -38,10 +38,11 @@ PLAN = [
     ("array",  ["XMC", "XMK"], 1),                              # leg copy
     ("array",  ["XMCC", "XMKC"], 1),
     ("column", ["XPL", "XPN", "XPLC", "XPNC", "XCP"]),
+    ("column", ["XCFP"]),                                       # own well on PLG
     ("array",  ["XMS", "XMN", "XRS"], 4),                       # PTAT sinks on NG
     ("array",  ["XMSC", "XMNC", "XRSC"], 4),                    # their cascodes
     ("column", ["XCPN", "XCN"]),
-    ("column", ["XCVN", "XCFP"]),                               # own well on VSS
+    ("column", ["XCVN"]),                                       # own well on VSS
     ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
     ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
                 "XCD", "XDI_P", "XDK_P"]),
