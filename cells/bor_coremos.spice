@@ -193,8 +193,8 @@ XRZ3   G3    NZ3   VSS rhigh w=0.5u l=100u
 * these capacitors move G3 and PLG by about their DC share of the step, so
 * that the copy into N follows before the conveyor and the PL diode settle.
 * G3's is a PMOS in accumulation with its well on G3. PLG's is a PMOS in
-* inversion with its well on PLG, because NMOS gates leak nanoamperes at
-* ff_hot, which PL adds to the leg copy.
+* inversion with its well on PLG. Its gate leaks about 0.3 nA at ff_hot,
+* which PL adds to the leg copy; an NMOS there leaks three times as much.
 XCF3   G3    VDD   G3    G3  sg13_lv_pmos w=8u    l=8u   as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 XCFP   PLG   VSS   PLG   PLG sg13_lv_pmos w=4u    l=4u   as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 * weak diode to X, kept for the operating point
