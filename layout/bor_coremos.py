@@ -34,9 +34,11 @@ PLAN = [
     ("column", ["XL3X", "XL3A", "XL3S_1", "XL3S_2", "XL3T"]),   # conveyor amplifier
     ("column", ["XA3X", "XA3A", "XN3D", "XN3O_1", "XN3O_2", "XGD"]),
     ("column", ["XCC3"]),                                       # own well on NZ3
+    ("column", ["XCF3"]),                                       # own well on G3
     ("array",  ["XMC", "XMK"], 1),                              # leg copy
     ("array",  ["XMCC", "XMKC"], 1),
     ("column", ["XPL", "XPN", "XPLC", "XPNC", "XCP"]),
+    ("column", ["XCFP"]),                                       # own well on PLG
     ("array",  ["XMS", "XMN", "XRS"], 4),                       # PTAT sinks on NG
     ("array",  ["XMSC", "XMNC", "XRSC"], 4),                    # their cascodes
     ("column", ["XCPN", "XCN"]),
