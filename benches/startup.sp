@@ -39,8 +39,10 @@ save v(vdd) v(xdut.xcore.xmos.d) i(vprobe)
 * ------------------------------------------------------------------------------
 * Ramp and settle
 * ------------------------------------------------------------------------------
-* at a 100 ns maximum step a core npn stopped the ramp with "timestep too small"
-tran 10n $settle_stop 0 50n
+* A core npn stopped the ramp with "timestep too small" at a 100 ns maximum
+* step, and at 50 ns on the extracted leaves at ss_cold, 2.7 us into the
+* kick. 20 ns ran through.
+tran 10n $settle_stop 0 20n
 let iptat = -i(vprobe)
 
 let i_end = -1
