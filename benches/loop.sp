@@ -25,10 +25,12 @@ XKEEP VDD 0 HOLD NRST PG NG bor_keeper
 XBUF  VDD 0 N RS PG HOLD NRST RST bor_buffer
 CL    NRST 0 1p
 
-* At ss_cold and 1.0 V the operating point falls back to a transient one,
-* which can land on the core that runs on its resistors; a running core is
-* given as the first guess.
-.nodeset v(a)=0.6 v(b)=0.6 v(y)=0.6 v(qb)=0.55 v(pg)={vdd - 0.5} v(ng)=0.45
+
+* A running core has the start-up kick off, so the detector is given its
+* released state as the first guess. A guess for the core nodes held the
+* operating point at tt and 1.32 V.
+.nodeset v(xmos.d)=0 v(xmos.sd)=0 v(xmos.di)={vdd} v(xmos.dk)=0
++ v(a)=0.52 v(b)=0.52 v(y)=0.52 v(pg)={vdd - 0.43} v(ng)=0.37
 
 * injection at each amplifier output
 VI1 PGA PG  dc 0 ac {vinj1}

@@ -208,8 +208,9 @@ XSU8 su_7 VSS VDD VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd
 * The sink alone is not enough. NG lags the core through the Miller
 * capacitor and sat near the detector's threshold with a collapsed core at
 * ss_cold, so D rose too slowly to kick again. XSA in series releases D only
-* while A is up as well, and a core that falls back is kicked at once.
-XSA   D  A  SD  VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* while B is up as well. Gated from A it did the same, but the operating
+* point at tt and 1.32 V then failed.
+XSA   D  B  SD  VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSD_1 SD NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSD_2 SD NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gate capacitor to VDD lifts D with a fast supply ramp
