@@ -25,12 +25,9 @@ XKEEP VDD 0 HOLD NRST PG NG bor_keeper
 XBUF  VDD 0 N RS PG HOLD NRST RST bor_buffer
 CL    NRST 0 1p
 
-
 * A running core has the start-up kick off, so the detector is given its
-* released state as the first guess. A guess for the core nodes held the
-* operating point at tt and 1.32 V.
+* released state as the first guess.
 .nodeset v(xmos.d)=0 v(xmos.sd)=0 v(xmos.di)={vdd} v(xmos.dk)=0
-+ v(a)=0.52 v(b)=0.52 v(y)=0.52 v(pg)={vdd - 0.43} v(ng)=0.37
 
 * injection at each amplifier output
 VI1 PGA PG  dc 0 ac {vinj1}
