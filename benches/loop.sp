@@ -27,7 +27,7 @@ CL    NRST 0 1p
 
 * A running core has the start-up kick off, so the detector is given its
 * released state as the first guess.
-.nodeset v(xmos.d)=0 v(xmos.sd)=0 v(xmos.di)={vdd} v(xmos.dk)=0
+.nodeset v(xmos.d)=0 v(xmos.di)={vdd} v(xmos.dk)=0
 
 * injection at each amplifier output
 VI1 PGA PG  dc 0 ac {vinj1}

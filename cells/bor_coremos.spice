@@ -213,14 +213,8 @@ XSU5 su_4 VSS su_5 VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u p
 XSU6 su_5 VSS su_6 VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSU7 su_6 VSS su_7 VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSU8 su_7 VSS VDD VDD sg13_lv_pmos w=0.15u l=50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* The sink alone is not enough. NG lags the core through the Miller
-* capacitor and sat near the detector's threshold with a collapsed core at
-* ss_cold, so D rose too slowly to kick again. XSA in series releases D only
-* while B is up as well. Gated from A it did the same, but the operating
-* point at tt and 1.32 V then failed.
-XSA   D  B  SD  VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSD_1 SD NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSD_2 SD NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSD_1 D NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSD_2 D NG VSS VSS sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gate capacitor to VDD lifts D with a fast supply ramp
 XCD VDD D VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * D buffered, so that the kick's long gates do not load D against its

@@ -1640,3 +1640,62 @@ start-up node D of the core rests at 0.42 V to 0.58 V when the operating
 point is taken at 1.1 V, against 5 mV when the sweep comes up from 0.92 V,
 with the same A, B, NG and PG. The start-up detector therefore has two states
 with a running core there, and in one of them the kick on PGA is partly on.
+
+8.14 Supply feed-forward for the detection delay
+------------------------------------------------
+
+Waveforms of the delay bench on the extracted leaves (tt, commit ef163bb)
+showed two lags after the step. The conveyor settled XMC from 276 nA to
+165 nA a unit only after about 1.2 µs, and PLG, the gate of the PL diode,
+had to rise about 90 mV against VDD while only the small excess of PL's
+current over XMK's charged it, which took about 0.6 µs more. N first rose
+from 0.60 V to 0.65 V and fell only after about 0.7 µs. An ideal capacitor
+that sped up G3 alone gave no gain. Two capacitors from VDD now carry the
+step straight to both gates: XCF3 (PMOS in accumulation, w=8u l=8u, gate on
+VDD, well on G3) and XCFP (PMOS in inversion, w=4u l=4u, gate on VSS, well
+on PLG). The delay bench gave 1.097 µs at ss_cold and 1.567 µs at ff_hot on
+the extracted leaves of commit c97b844, with conveyor margins of 48.7° at tt
+and 1.0 V, 45.5° at ff_hot and 1.0 V and 48.0° at ff_hot and 1.32 V, and iq
+stayed at 3.03 µA.
+
+The first XCFP, an accumulation PMOS with its well on VSS, stopped the delay
+bench's operating point at ff_hot. NMOS capacitors leaked 2 nA at tt and
+11.7 nA at ff_hot into G3 for 25 µm², about 3.6 mV of conveyor offset, and
+were not used. XCFP's own gate leakage, about 0.3 nA in operation, is copied
+by PL into N, and it moved the leaf's ratios at ff_hot to 1.6569
+(mirror_ratio, limit 1.6583) and 0.4918 (leg_copy_ratio, limit 0.4975).
+
+With the capacitors the free macro's operating point at 1.2 V failed at every
+corner, so the delay bench now powers the macro up in 10 µs and steps the
+supply 90 µs later. With 20 ns steps the step stopped in the npn array as the
+macro tripped at tt and ff_hot; with 10 ns it gave 0.94 µs at tt and 1.51 µs
+at ff_hot (scratch copies of the bench on commit 79b1578). The function bench's
+brown-out step at ff_hot stops in the same way at 20 ns.
+
+8.15 Start-up detector with a collapsed core
+--------------------------------------------
+
+The two states of D in note 8.13 are a core that fell back after the first
+kick, not a DC effect of the detector. In a transient at ss_cold on a 1 µs ramp
+the core collapsed after the kick was released (A near 5 mV) while NG stayed
+at about 0.27 V, right at the detector's threshold, and D crept up for about
+80 µs before it kicked again. XSA (w=1u l=1u, gate on B) in series with XSD
+now releases D only while the core's B is up as well as NG, so a collapsed
+core is kicked again at once, and the loop bench gets its operating point from
+a .nodeset of the released detector alone. Gated from A instead, the loop's
+operating point at tt and 1.32 V failed. With XSA the detector's released D
+is 2.4 mV to 5.9 mV at every corner and supply of the loop bench, the kick
+leaks 10 fA to 119 pA when off, and the loop bench gave values at ss_cold
+(core gain 21.0 dB at 0.90 V, against -2.7 dB before) and at tt and ff_hot
+at both supplies, but none at ss_cold and 1.32 V (commit 4aa501b).
+
+The startup bench still gave ok = 0 at ss_cold on the 1 µs ramp and at ff_hot
+on the 1 µs ramp (-3.30 %), and its 100 µs ramp at ss_cold stopped in the npn
+array at 142.6 µs. After the release NG overshoots to 0.45 V to 0.48 V and
+rings with a period of about 20 µs on the extraction loop, and at ss_cold the
+140 nA kick overdrives PG (B - A of about 0.1 V at release). A kick of half
+the current removed the collapse in scratch transients but not the drift, and
+was not kept. On the merged cells the function, hold and delay transients at
+ss_cold stop in the npn array 70 µs to 140 µs after power-up, during the
+settling of the core.
+

@@ -43,7 +43,7 @@ PLAN = [
     ("array",  ["XMSC", "XMNC", "XRSC"], 4),                    # their cascodes
     ("column", ["XCPN", "XCN"]),
     ("column", ["XCVN"]),                                       # own well on VSS
-    ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSA", "XSD_1", "XSD_2"]),  # start-up
+    ("column", ["XYC", "XSC", "XDI_N", "XDK_N", "XSD_1", "XSD_2"]),  # start-up
     ("column", ["XSU1", "XSU2", "XSU3", "XSU4", "XSU5", "XSU6", "XSU7", "XSU8",
                 "XCD", "XDI_P", "XDK_P"]),
 ]
