@@ -48,9 +48,9 @@ destroy all
 * ------------------------------------------------------------------------------
 alter VSUP dc = 0
 alter @VSUP[pwl] = [ 0 0 10u $top 100u $top 100.1u 0.95 130u 0.95 130.1u $top 220u $top ]
-* 20 ns at most: with 50 ns the run at tt stopped with "timestep too small"
-* in the npn array 2.5 us after the step to 0.95 V
-tran 10n 220u 0 20n
+* 10 ns at most: with 50 ns at tt and 20 ns at ff_hot the run stopped with
+* "timestep too small" in the npn array as the macro tripped after the step
+tran 10n 220u 0 10n
 let ramp_ratio = v(nrst) / max(v(vdd), 0.05)
 let ramp_from = -1
 let ramp_to = -1

@@ -1695,7 +1695,12 @@ array at 142.6 µs. After the release NG overshoots to 0.45 V to 0.48 V and
 rings with a period of about 20 µs on the extraction loop, and at ss_cold the
 140 nA kick overdrives PG (B - A of about 0.1 V at release). A kick of half
 the current removed the collapse in scratch transients but not the drift, and
-was not kept. On the merged cells the function, hold and delay transients at
-ss_cold stop in the npn array 70 µs to 140 µs after power-up, during the
-settling of the core.
+was not kept. With XSA in the cells together with the feed-forward of note
+8.14, the function, hold and delay transients at ss_cold stopped in the npn
+array 70 µs to 140 µs after power-up, with 10 ns steps and with either
+solver, so XSA was taken out again. The loop bench keeps the detector's
+.nodeset, which alone gave the same figures at ss_cold and 0.90 V (core gain
+21.04 dB, margins 62.99° core, 40.68° extraction and 48.26° conveyor) and at
+tt and 1.32 V (38.49 dB, 66.82°, 39.07° and 52.75°) on commit 3a6950b. The
+extraction margin misses 45° at both.
 
