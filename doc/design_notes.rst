@@ -312,6 +312,14 @@ commit 152ded5 gave a span of 120.38 mV (largest step 3.91 mV) at ff_hot and
 both ends, so the window is full and any further change of the leg current at
 the trip must be followed by the unit length.
 
+The mirror node's leg of 1.22 Mohm gave steps of 3.76 to 3.80 mV at tt and
+3.73 to 3.79 mV at ff_hot with a 13.2 µm unit (spans of 117.39 and
+116.66 mV, `signoff sim` of trim_range on commit b7eaca3). The unit is now
+13.61 µm, 3.1 % longer, which gave spans of 121.02 mV at tt and 120.25 mV at
+ff_hot with largest steps of 3.92 and 3.91 mV (commit 912a5c5). The ss_cold
+run gave no value (note 8.10), so its largest step, the upper end of the
+window, was not measured with the new unit.
+
 2.3 Hysteresis segment
 ----------------------
 
