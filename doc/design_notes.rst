@@ -1712,3 +1712,21 @@ solver, so XSA was taken out again. The loop bench keeps the detector's
 tt and 1.32 V (38.49 dB, 66.82°, 39.07° and 52.75°) on commit 3a6950b. The
 extraction margin misses 45° at both.
 
+8.16 No reset on a brown-out at ss_cold
+---------------------------------------
+
+The function bench at ss_cold now runs through, and it shows that the macro
+does not reset on the brown-out: after the 10 µs power-up to 1.08 V NRST is
+released, and it stays at VDD through the 30 µs dip to 0.95 V (dip_nrst =
+0.95 V), on the cells of commit b7eaca3 and of commit 79b1578 (`signoff sim`).
+The delay bench at ss_cold with a 100 µs power-up to 1.2 V, after which NRST
+is released, saw no fall of NRST in the 20 µs after the step to 0.95 V
+(scratch copy of the bench on commit e1defd0), whereas from a plain
+operating point at 1.2 V the step gave 1.097 µs (note 8.14). On the 1 µs
+ramp the macro is released at 20 mV below the rising trip (note 8.13). These
+point to a core that stops running after a fast ramp or a supply step at
+ss_cold, which leaves no PTAT current to pull N down, and to the start-up
+detector of note 8.15, which does not kick it again. This is the most serious
+open fault of the release. XSA was the attempt to re-kick such a core, and its
+transients stopped in the solver.
+
