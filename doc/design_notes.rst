@@ -1723,10 +1723,17 @@ The delay bench at ss_cold with a 100 µs power-up to 1.2 V, after which NRST
 is released, saw no fall of NRST in the 20 µs after the step to 0.95 V
 (scratch copy of the bench on commit e1defd0), whereas from a plain
 operating point at 1.2 V the step gave 1.097 µs (note 8.14). On the 1 µs
-ramp the macro is released at 20 mV below the rising trip (note 8.13). These
-point to a core that stops running after a fast ramp or a supply step at
-ss_cold, which leaves no PTAT current to pull N down, and to the start-up
-detector of note 8.15, which does not kick it again. This is the most serious
-open fault of the release. XSA was the attempt to re-kick such a core, and its
-transients stopped in the solver.
+ramp the macro is released at 20 mV below the rising trip (note 8.13).
+
+The waveforms of that delay run show the cause. After the 100 µs ramp the
+core's A sits at 9 mV and B at 59 mV, so the core is dead, while NG rests at
+0.29 V and PG at 0.86 V. The start-up detector and the keeper's headroom
+detector both read NG, whose 0.29 V lies above the detector's threshold of
+about 0.26 V, so D stays at 29 mV, the kick is off, HOLD is low and NRST is
+released at 155 µs. With no PTAT current N stays at 0.52 V to 0.61 V through
+the step, and NRST never falls. A detector that reads the extraction
+amplifier's output cannot tell a dead core from a running one at ss_cold.
+XSA (note 8.15) released D only with B up, which is the right condition, but
+its transients stopped in the solver. This is the most serious open fault of
+the release.
 
