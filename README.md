@@ -21,7 +21,10 @@ sourced current wins, which happens above
     V_trip = V_A + (c/k)·(R_L/R1)·ΔVBE
 
 with no copy of the core current at N (w = 0), so the trip is flat where the
-rise of ΔVBE/R1 cancels the fall of V_A. The block diagram is below.
+rise of ΔVBE/R1 cancels the fall of V_A. Two capacitors from VDD to G3 and to
+PL's gate carry a supply step to the copy into N before the conveyor and the
+PL diode settle, which keeps the detection delay under 2 µs. The block
+diagram is below.
 
                  TRIM4..0
                     │
@@ -67,9 +70,12 @@ Trips are measured by benches/trip.inc. The Schmitt output B is held on its
 pre-trip rail and the restorer output A at VDD/2, so the held macro has no
 loop that regenerates, and a plain DC sweep of the supply source in 2 mV steps
 and then 0.05 mV steps finds where the current that holds A changes sign. That
-supply is the trip, and a slow transient ramp of the free macro must flip
-within 2 mV past it, or the bench fails. The trip bench also prints the gain
-from VDD to N at both trips (gain_vv).
+supply is the trip. The trip bench also prints the gain from VDD to N at both
+trips (gain_vv). The bracket bench checks the method at the three corners: a
+slow transient ramp of the free macro must hold its state 2 mV before each
+held trip and flip within 2 mV past it. Every bench runs with KLU and 500
+iterations a DC point, without which the held sweeps stopped in the solver at
+ss_cold (design notes, section 8.10).
 
 The macro has the following ports.
 
@@ -129,7 +135,7 @@ replaced.
 
 ## Use
 
-    make          # the macro at typical: function, trip, delay, iq, loop and noise at tt
+    make          # the macro at typical: function, trip, bracket, delay, iq, loop and noise at tt
     make layout   # GDS of the drawn leaves and the netlists simulated for them
     make test     # the layout, pytest, then signoff run on every configuration in signoff/
     make crossings  # function, trip, delay and startup at 24 crossings of the ranges, into doc/crossings.rst
