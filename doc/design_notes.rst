@@ -1737,3 +1737,20 @@ XSA (note 8.15) released D only with B up, which is the right condition, but
 its transients stopped in the solver. This is the most serious open fault of
 the release.
 
+8.17 Crossing runs of the mirror node
+-------------------------------------
+
+`make crossings` on commit f58a828 (doc/crossings.rst) ran the function,
+trip, delay and startup benches at the 24 crossings. The held trips gave a
+value at every crossing: falling trips of 1013.1 to 1028.9 mV, rising trips
+of 1040.8 to 1056.1 mV and 18.6 to 28.8 mV of hysteresis at code 16. The node
+gain was 22.7 to 120.8 V/V and fell below 50 V/V at every 85 C crossing
+with a fast or skewed MOS corner and at ss with best-case passives, where
+the rising trip has the least gain. The function bench passed at 10
+crossings, gave ok = 0 at 5 and no value at 9, and the delay bench gave 0.92
+to 1.21 µs at 10 crossings and no value at 14. Nearly every -40 C crossing
+failed the early case or the delay bench's release before the step, as the
+dead core of note 8.16 predicts, and the 85 C crossings with fast NMOS
+stopped in the solver at the brown-out step. The startup bench settled at 6
+crossings on the 1 µs ramp and at 20 on the 100 µs ramp.
+

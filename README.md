@@ -129,9 +129,11 @@ sections 8.8 and 8.10). The delay (section 8.9), the core's headroom at
 0.90 V (section 8.6), the node gain at ff_hot and the trim unit for the new
 leg current remain to be closed.
 
-`make crossings` was not run on the cells of this release. doc/crossings.rst
-holds its run on commit 28da61e, whose decision node and trip search are
-replaced.
+`make crossings` ran on the cells of this release (doc/crossings.rst, commit
+f58a828). The held trips gave values at all 24 crossings (falling trips of
+1013.1 to 1028.9 mV at code 16), but the function and delay benches failed or
+gave no value at most -40 C crossings and at the 85 C crossings with fast
+NMOS (design notes, section 8.17).
 
 ## Use
 
