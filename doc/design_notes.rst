@@ -1633,7 +1633,8 @@ bench reads every code after code 0 by one fine sweep of 141 points, started
 8 mV above the last code's trip. The hold bench runs the early case with the
 1 µs ramp only, since a sample keeps its seed over both ramps, and steps the
 100 µs ramp at up to 100 ns. A hold run still takes 50 s to 90 s, nearly all
-of it in the power-up transients.
+of it in the power-up transients. The clean-clone CI run of commit f6a2ff8
+took 1709 s in all, against 4855 s for commit 5d8811d.
 
 8.13 Hold on the 1 µs ramp at ss_cold
 -------------------------------------

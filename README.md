@@ -52,19 +52,16 @@ device cells (layout/), and every macro bench simulates their extracted
 netlists. The configuration lists only leaf cells, and the benches include
 bor_core and artbrownout as schematics through benches/macro.inc. The drawn
 leaves are given below with their areas and own rows, from `signoff run` on
-each leaf's own configuration on commit 5d8811d (bor_coremos in the clean-clone
-CI run, the other three in the same clone after it).
+each leaf's own configuration in the clean-clone CI run of commit f6a2ff8.
 
 | Leaf | Area | Own row on the extracted netlist |
 |---|---|---|
 | bor_npn | 14697 µm² | Q2 to Q1 area ratio, met; planted layout fault caught |
-| bor_res | 25076 µm² | R_L/R1 2.375 at every corner (19 to 8 segments) |
+| bor_res | 25076 µm² | R_L/R1 at every corner (19 to 8 segments), met |
 | bor_trim | 3961 µm² | largest step error at 27 C, met |
-| bor_coremos | 124100 µm² | XMN to XMS ratio 2.062 at ss_cold and PN to XMC ratio 0.4951 at ff_hot, pending |
+| bor_coremos | 126220 µm² | XMN to XMS ratio 2.062 at ss_cold and 1.6569 at ff_hot, PN to XMC ratio 0.4918 at ff_hot, pending |
 
-DRC and LVS passed on all four leaves. The R_L/R1 row of bor_res was set to
-the 19 segments of the mirror node's leg after that run, which measured
-2.375002 against the old 11-segment limits.
+DRC and LVS passed on all four leaves.
 
 Trips are measured by benches/trip.inc. The Schmitt output B is held on its
 pre-trip rail and the restorer output A at VDD/2, so the held macro has no
@@ -89,7 +86,7 @@ The macro has the following ports.
 ## Results
 
 The table below gives each row of the specification as the clean-clone CI run
-of commit 5d8811d measured it (`.ci/run`, which calls `signoff run` on every
+of commit f6a2ff8 measured it (`.ci/run`, which calls `signoff run` on every
 configuration). Every figure is on the extracted bor_npn, bor_res, bor_trim
 and bor_coremos, with bor_hyst, bor_keeper and bor_buffer on their
 schematics, and was read from the run logs of that CI run. A row marked
@@ -97,37 +94,39 @@ pending stands in signoff/pending with its reason.
 
 | Row | Limit | Figure in the run | Status |
 |---|---|---|---|
-| function_typical | ≥ 1 | no value: the transient stops in the solver as the macro trips | pending |
-| function | ≥ 1 | no value at any corner | pending |
-| trip_trimmed | 1000 to 1040 mV | 1012.15 to 1022.28 mV where measured (codes 15 and 16), no value at -40 C at tt and ss_cold | pending |
-| release_trimmed | ≤ 1080 mV | at most 1047.65 mV where measured, no value at -40 C at tt and ss_cold | pending |
-| hysteresis | 15 to 35 mV | 24.06 mV at tt, 28.36 mV at ff_hot, no value at ss_cold | pending |
-| trip_sigma | ≤ 15 mV | 10.80 mV over 98 of 100 samples at tt | pending |
-| trim_span | ≥ 120 mV | no value; measured steps 3.76 to 3.81 mV | pending |
-| trim_step | ≤ 4 mV | no value | pending |
-| hold | ≤ 10 % | no value at ss_cold, 100.01 % at ff_hot | pending |
-| startup | ≥ 1 | 1 at tt on both ramps, 0 at ss_cold and on the 1 µs ramp at ff_hot | pending |
-| delay | ≤ 2 µs | 2.178 µs at tt, 2.637 µs at ss_cold, 1.862 µs at ff_hot | pending |
-| stability | ≥ 45 deg | 45.4 deg at tt and 1.0 V, 46.7 deg at ff_hot and 1.0 V, no value at ss_cold and at 1.32 V | pending |
-| iq | ≤ 6 µA | 3.032 µA at tt | met |
-| iq_stretch (stretch) | ≤ 3 µA | 3.032 µA at tt | missed |
-| early_hold (own row) | ≤ 10 % | no value | pending |
-| stability_extraction (own row) | ≥ 45 deg | 45.4 deg at tt and 1.0 V, 58.0 deg at ff_hot and 1.0 V, no value at ss_cold | pending |
-| stability_conveyor (own row) | ≥ 45 deg | 50.7 deg at tt and 1.0 V, 46.7 deg at ff_hot and 1.0 V, no value at ss_cold | pending |
-| core_gain (own row) | ≥ 40 dB | -2.7 dB at ss_cold and 0.90 V | pending |
-| node_gain (own row) | ≥ 50 V/V | 73.6 V/V at tt, 38.7 V/V at ff_hot, no value at ss_cold | pending |
-| hysteresis_samples (own row) | 15 to 35 mV | 22.68 to 25.32 mV over 98 of 100 samples | pending |
-| trip drift at tt (own goals) | ±8 mV | -1.93 mV from 27 to 85 C, no value at -40 C | pending at -40 C |
+| function_typical | ≥ 1 | 1 at tt | met |
+| function | ≥ 1 | 1 at tt, 0 at ss_cold (dead core), no value at ff_hot (solver) | pending |
+| trip_trimmed | 1000 to 1040 mV | 1014.18 to 1023.58 mV at all three corners and temperatures (code 16, code 15 at ss_cold) | met |
+| release_trimmed | ≤ 1080 mV | 1041.52 to 1049.75 mV | met |
+| hysteresis | 15 to 35 mV | 24.04 mV at tt, 18.66 mV at ss_cold, 28.32 mV at ff_hot | met |
+| trip_sigma | ≤ 15 mV | 11.25 mV over 99 samples at tt, sample 77 void | pending |
+| trim_span | ≥ 120 mV | 120.05 mV at ff_hot, 120.94 mV at tt, 121.37 mV at ss_cold | met |
+| trim_step | ≤ 4 mV | at most 3.925 mV (ss_cold) | met |
+| hold | ≤ 10 % | 100 % on the 1 µs ramp at ss_cold and in 8 of 18 samples at ff_hot, at most 0.0123 % on the 100 µs ramps | pending |
+| startup | ≥ 1 | 1 at tt on both ramps and at ff_hot on the 100 µs ramp, 0 otherwise | pending |
+| delay | ≤ 2 µs | 0.944 µs at tt, 1.513 µs at ff_hot, no value at ss_cold | pending |
+| stability | ≥ 45 deg | 45.31 and 39.07 deg at tt, 45.45 and 47.93 deg at ff_hot (1.0 and 1.32 V), 42.53 deg at ss_cold and 1.0 V, no value at ss_cold and 1.32 V | pending |
+| iq | ≤ 6 µA | 3.028 µA at tt | met |
+| iq_stretch (stretch) | ≤ 3 µA | 3.028 µA at tt | missed |
+| noise (stretch) | ≤ 1000 µV | 893.6 µV at tt, 825.2 µV at ff_hot, no value at ss_cold | measured |
+| early_hold (own row) | ≤ 10 % | 4.36 % at tt, 99.9996 % at ss_cold, no value at ff_hot | pending |
+| stability_extraction (own row) | ≥ 45 deg | 39.07 to 57.98 deg, as for stability | pending |
+| stability_conveyor (own row) | ≥ 45 deg | 45.45 to 52.75 deg, no value at ss_cold and 1.32 V | pending |
+| core_gain (own row) | ≥ 40 dB | 21.04 dB at ss_cold and 0.90 V | pending |
+| node_gain (own row) | ≥ 50 V/V | 73.4 V/V at tt, 124.2 V/V at ss_cold, 38.79 V/V at ff_hot | pending |
+| bracket (own row) | ≥ 1 | 1 at all three corners | met |
+| hysteresis_samples (own row) | 15 to 35 mV | 22.49 to 25.11 mV over 99 samples | pending |
+| trip drift at tt (own goals) | ±8 mV | +1.74 mV from 27 to -40 C, -1.56 mV to 85 C | met |
 
-The decision node of this release is the mirror node of the architecture.
-Its trip is nearly flat: the trim bench held code 16 at tt and ff_hot and
-code 15 at ss_cold, and the trimmed falling trips lie within 8 mV of 1.02 V
-wherever they were measured. Most rows that are still open have no value
-rather than a failing one, because a fresh operating point of the held sweeps
-or the power-up transients stops in the solver at some corners (design notes,
-sections 8.8 and 8.10). The delay (section 8.9), the core's headroom at
-0.90 V (section 8.6), the node gain at ff_hot and the trim unit for the new
-leg current remain to be closed.
+The decision node of this release is the mirror node of the architecture,
+with supply feed-forward on the conveyor and the PL diode. Its trip is nearly
+flat: the code-16 trip at tt moved +1.74 mV and -1.56 mV from 27 C to -40 C and
+85 C, and every trimmed falling trip lies within 8 mV of 1.02 V. The most
+serious open fault is at ss_cold: after a fast power-up the core can be dead
+while the start-up and headroom detectors, which read NG, take it as running,
+so the macro releases NRST and does not reset on a brown-out (design notes,
+section 8.16). The node gain at ff_hot, the extraction loop's margin, the core's
+headroom at 0.90 V and several transients that stop in the solver remain open.
 
 `make crossings` ran on the cells of this release (doc/crossings.rst, commit
 f58a828). The held trips gave values at all 24 crossings (falling trips of
@@ -157,12 +156,13 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
 met and every part of the specification not built yet.
 
-On this machine (8 cores) the clean-clone run of `.ci/run` for commit 5d8811d
-took 4855 s (81 minutes) in all, against the 30 minutes that CI aims at, and
-its `make test` stopped after the bor_coremos configuration, whose two own rows
-were not yet on the pending list. The 100 trip samples (58 s to 69 s each),
-the 80 hold runs and the trim range runs set the time, and the trip run at tt
-and -40 C reached the bench's limit of 20 minutes.
+On this machine (8 cores) the clean-clone run of `.ci/run` for commit f6a2ff8
+took 1709 s (28.5 minutes) in all, with an empty HOME, and ended with SIGNOFF
+OPEN for artbrownout and bor_coremos and SIGNOFF PASS for bor_npn, bor_res and
+bor_trim. The 100 trip samples (about 40 s each), the 80 hold runs (50 s to
+90 s) and the trim command bench set the time. The run before it, on commit
+3ee5c66, gave the same figures and took 1578 s, but failed because the
+void sample of trip_sigma was not yet on the pending list.
 
 ## Files
 
