@@ -1573,6 +1573,9 @@ changes fast. Raising the iteration limit of a DC point (itl2) from 50 to 500
 let that sweep run through, while itl1, abstol, vntol, gmin and rshunt did not
 help, and a larger gmin moved N by 30 mV. The configuration now runs every
 bench with KLU and itl2=500, except the noise bench, whose analysis KLU lacks.
+It also sets itl1=500, under which the loop bench's figures of note 8.15 were
+taken; on the trip deck at tt it changed the run time by less than the spread
+of a loaded host.
 With them the trip bench gave values at ss_cold (1024.44 and 1043.10 mV, node
 gain 135 V/V) and at tt and -40 C (1022.12 and 1040.74 mV) (`signoff sim` on
 commit d2112f4).
@@ -1583,6 +1586,14 @@ analysis stops is now run again from a start moved 4 mV (coarse) or 0.7 mV
 (fine) further from the trip, three times at most, before the bench fails.
 signoff voids a deck run whose log holds any ngspice error, so a later try
 gives a figure only in the trim search, which reads ngspice's exit code.
+
+Two faults of the bench itself were met on the way. The first retry loop used
+ngspice's continue, which left the whole control block, so the deck went on to
+print its figures from empty vectors (the stand-in tests did not reach that
+path); the loop now uses if and else. With a start off the 2 mV grid, as the
+trim range bench gives, the coarse sweep had one point more than its count and
+failed its own path check; the sweep now ends half a step past its last point
+(tests/test_trip.py, followed starts).
 
 Where a fresh operating point failed, ngspice's transient fallback sometimes
 landed on a state from which every later point of the sweep needed the

@@ -290,43 +290,47 @@ Figures are from `signoff sim` runs on the extracted leaves unless stated.
    | G1. The trimmed trip drifted about +23 mV to 85  | serious  | Fixed. No copy of I_P enters N (w = 0), the copies | trip_trimmed,          |
    | C and -24 mV to -40 C at every corner (trim      |          | run at matched drain voltages under cascodes, and  | release_trimmed,       |
    | bench, 1045.7 mV at tt and 85 C).                |          | the core amplifier's loads sit at the PG units'    | trip_drift goals       |
-   |                                                  |          | current density (design notes 8.5). With the       |                        |
-   |                                                  |          | solver options of design notes 8.10 the code-16    |                        |
-   |                                                  |          | trip at tt moved +1.77 mV from 27 to -40 C and     |                        |
-   |                                                  |          | -1.59 mV to 85 C (`signoff sim` on commit          |                        |
-   |                                                  |          | 8b715f6). The trimmed trips of the clean-clone CI  |                        |
-   |                                                  |          | run are in the README.                             |                        |
+   |                                                  |          | current density (design notes 8.5). In the clean-  |                        |
+   |                                                  |          | clone CI run of commit f6a2ff8 the code-16 trip at |                        |
+   |                                                  |          | tt moved +1.74 mV from 27 to -40 C and -1.56 mV to |                        |
+   |                                                  |          | 85 C, and the trimmed falling trips lay between    |                        |
+   |                                                  |          | 1014.18 and 1023.58 mV at all three corners and    |                        |
+   |                                                  |          | temperatures.                                      |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | G2. The decision node had 2.6 to 6.5 V/V of gain | serious  | Fixed at tt and ss_cold. The mirror node gave 73.9 | node_gain,             |
-   | and the conveyor left regulation above the trip. |          | V/V at tt and 131.8 V/V at ss_cold, but 37.8 V/V   | hysteresis_samples     |
-   |                                                  |          | at the rising trip at ff_hot (`signoff sim` on     |                        |
-   |                                                  |          | commit 8b715f6), so the row stays open.            |                        |
+   | G2. The decision node had 2.6 to 6.5 V/V of gain | serious  | Fixed at tt and ss_cold. In the clean-clone CI run | node_gain,             |
+   | and the conveyor left regulation above the trip. |          | of commit f6a2ff8 the node gain was 73.4 V/V at tt | hysteresis_samples     |
+   |                                                  |          | and 124.2 V/V at ss_cold, but 38.79 V/V at the     |                        |
+   |                                                  |          | rising trip at ff_hot, so the row stays open.      |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | G3. The core amplifier carried 1.65 to 3.25 mV   | serious  | Offset fixed: the loads sit at the PG units'       | core_gain, stability   |
    | of systematic offset and ran out of headroom     |          | current density, and the offset term of the trip   |                        |
    | near the trip at ss_cold.                        |          | split fell from -22.5 mV to -0.80 mV at tt (design |                        |
    |                                                  |          | notes 8.5, 8.8). Headroom open after three         |                        |
    |                                                  |          | recorded attempts: 21.04 dB of core loop gain at   |                        |
-   |                                                  |          | ss_cold and 0.90 V once the loop bench's operating |                        |
+   |                                                  |          | ss_cold and 0.90 V in the clean-clone CI run of    |                        |
+   |                                                  |          | commit f6a2ff8, once the loop bench's operating    |                        |
    |                                                  |          | point holds the start-up kick off (design notes    |                        |
    |                                                  |          | 8.6, 8.15).                                        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | G4. Every ss_cold row that needs a trip had no   | serious  | Mostly fixed. The trip is read from held sweeps of | every ss_cold row;     |
    | value, because the trip bench's supply path      |          | an independent supply (design notes 8.7), and with | trip, function and     |
    | stalled at the fold.                             |          | KLU and 500 iterations a DC point the trip,        | hold benches           |
-   |                                                  |          | bracket, hold and function benches give values at  |                        |
-   |                                                  |          | ss_cold (design notes 8.10). A fresh operating     |                        |
-   |                                                  |          | point can still fail, which voids the run, and the |                        |
-   |                                                  |          | trim range bench at ss_cold gave no value. The     |                        |
-   |                                                  |          | loop bench at ss_cold and 1.32 V gives none.       |                        |
+   |                                                  |          | bracket, trim, trim range, hold and function       |                        |
+   |                                                  |          | benches gave values at ss_cold in the clean-clone  |                        |
+   |                                                  |          | CI run of commit f6a2ff8 (design notes 8.10). A    |                        |
+   |                                                  |          | fresh operating point can still fail, which voids  |                        |
+   |                                                  |          | the run (one trip sample and three hold runs in    |                        |
+   |                                                  |          | that CI run), the delay bench gives no value at    |                        |
+   |                                                  |          | ss_cold (design notes 8.16) and the loop bench     |                        |
+   |                                                  |          | none at ss_cold and 1.32 V.                        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | G5. The untrimmed spread was at its limit        | serious  | Partly fixed. The sinks and copies at N are w=0.6u | trip_sigma,            |
    | because the plan's device areas were not used.   |          | l=100u and cascoded, the leg copies w=2u l=30u.    | hysteresis_samples     |
-   |                                                  |          | trip_sigma over the 100 samples at tt is in the    |                        |
-   |                                                  |          | README from the clean-clone CI run. The core       |                        |
-   |                                                  |          | amplifier's 340 um2 inputs stopped a power-up      |                        |
-   |                                                  |          | transient in the solver and were not kept (design  |                        |
-   |                                                  |          | notes 8.8).                                        |                        |
+   |                                                  |          | trip_sigma was 11.25 mV over 99 of the 100 samples |                        |
+   |                                                  |          | at tt in the clean-clone CI run of commit f6a2ff8, |                        |
+   |                                                  |          | with sample 77 void. The core amplifier's 340 um2  |                        |
+   |                                                  |          | inputs stopped a power-up transient in the solver  |                        |
+   |                                                  |          | and were not kept (design notes 8.8).              |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | G6. The conveyor loop had no stability check.    | serious  | Fixed. The loop bench opens the conveyor loop at   | stability_conveyor     |
    |                                                  |          | G3A and G3 and prints its margin, compensated by a |                        |
@@ -338,21 +342,21 @@ Figures are from `signoff sim` runs on the extracted leaves unless stated.
    |                                                  |          | (commit 3a6950b); no value at ss_cold and 1.32 V   |                        |
    |                                                  |          | (design notes 8.14, 8.15).                         |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
-   | G7. CI took 39 minutes and its slowest bench was | minor    | Partly fixed. The bracket has its own bench at the | CI time                |
-   | capped by a 3-minute time-out.                   |          | three corners, the trim range bench reads each     |                        |
-   |                                                  |          | code after the first by one fine sweep, the hold   |                        |
-   |                                                  |          | bench runs the early ramp once a sample, and each  |                        |
+   | G7. CI took 39 minutes and its slowest bench was | minor    | Fixed. The bracket has its own bench at the three  | CI time                |
+   | capped by a 3-minute time-out.                   |          | corners, the trim range bench reads each code      |                        |
+   |                                                  |          | after the first by one fine sweep, the hold bench  |                        |
+   |                                                  |          | runs the early ramp once a sample, and each        |                        |
    |                                                  |          | bench's limit is at least three times its slowest  |                        |
-   |                                                  |          | run (design notes 8.12). The time of the clean-    |                        |
-   |                                                  |          | clone CI run is in the README.                     |                        |
+   |                                                  |          | run (design notes 8.12). The clean-clone CI run of |                        |
+   |                                                  |          | commit f6a2ff8 took 1709 s.                        |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | G8. The delay was 3.73 us at ss_cold on the      | serious  | Fixed at tt and ff_hot. Capacitors from VDD to G3  | delay                  |
    | extracted leaves.                                |          | and PLG carry the step to the copy into N (design  |                        |
-   |                                                  |          | notes 8.14): 0.94 us at tt and 1.51 us at ff_hot   |                        |
-   |                                                  |          | on the extracted leaves. At ss_cold the delay      |                        |
-   |                                                  |          | bench gives no value, because after the power-up   |                        |
-   |                                                  |          | the core is dead and NRST never falls (design      |                        |
-   |                                                  |          | notes 8.16).                                       |                        |
+   |                                                  |          | notes 8.14): 0.944 us at tt and 1.513 us at ff_hot |                        |
+   |                                                  |          | in the clean-clone CI run of commit f6a2ff8. At    |                        |
+   |                                                  |          | ss_cold the delay bench gives no value, because    |                        |
+   |                                                  |          | after the power-up the core is dead (design notes  |                        |
+   |                                                  |          | 8.16).                                             |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | H1. N switched where a cascoded sink cannot run. | serious  | Fixed. The restorer's input has its source on RS,  | node_gain,             |
    |                                                  |          | a replica of the cascoded sink's drain, and N's    | trip_trimmed at ff_hot |
@@ -368,7 +372,8 @@ Figures are from `signoff sim` runs on the extracted leaves unless stated.
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | H3. The delay at ss and -40 C reached about 2.3  | serious  | k is 1/2 and N is clamped. The delay is under 2 us | delay, iq              |
    | us at k = 1/4.                                   |          | at tt and ff_hot with the supply feed-forward, and |                        |
-   |                                                  |          | iq stayed at 3.03 uA; ss_cold is open (G8).        |                        |
+   |                                                  |          | iq was 3.028 uA, in the clean-clone CI run of      |                        |
+   |                                                  |          | commit f6a2ff8; ss_cold is open (G8).              |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | H4. Plain sweeps through the fold are not a safe | serious  | Fixed in the method: B and A are held for both     | bracket, every ss_cold |
    | trip method.                                     |          | trips and the free macro only brackets, in its own | row, CI time           |
