@@ -10,7 +10,7 @@ CNRST    NRST 0  1p
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( 1 )
-* the trip bench brackets the held trip with the free macro
+* the bracket bench checks the held trips against the free macro
 set trip_bracket = 0
 .endc
 

@@ -14,7 +14,7 @@ RRAMP    RAMP 0  1meg
 .control
 set trip_codes = ( 16 )
 set trip_edges = ( 1 )
-* the trip bench brackets the held trip with the free macro
+* the bracket bench checks the held trips against the free macro
 set trip_bracket = 0
 .endc
 

@@ -1588,9 +1588,9 @@ signoff voids a deck run whose log holds any ngspice error, so a later try
 gives a figure only in the trim search, which reads ngspice's exit code.
 
 Two faults of the bench itself were met on the way. The first retry loop used
-ngspice's continue, which left the whole control block, so the deck went on to
-print its figures from empty vectors (the stand-in tests did not reach that
-path); the loop now uses if and else. With a start off the 2 mV grid, as the
+ngspice's continue, which left the whole control block, so the deck skipped
+its own failure message and stopped later on empty trip variables (the
+stand-in tests do not reach that path); the loop now uses if and else. With a start off the 2 mV grid, as the
 trim range bench gives, the coarse sweep had one point more than its count and
 failed its own path check; the sweep now ends half a step past its last point
 (tests/test_trip.py, followed starts).

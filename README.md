@@ -71,8 +71,9 @@ supply is the trip. The trip bench also prints the gain from VDD to N at both
 trips (gain_vv). The bracket bench checks the method at the three corners: a
 slow transient ramp of the free macro must hold its state 2 mV before each
 held trip and flip within 2 mV past it. Every bench runs with KLU and 500
-iterations a DC point, without which the held sweeps stopped in the solver at
-ss_cold (design notes, section 8.10).
+iterations a DC point (the noise bench returns to the default solver for its
+analysis), without which the held sweeps stopped in the solver at ss_cold
+(design notes, section 8.10).
 
 The macro has the following ports.
 
@@ -161,8 +162,9 @@ took 1709 s (28.5 minutes) in all, with an empty HOME, and ended with SIGNOFF
 OPEN for artbrownout and bor_coremos and SIGNOFF PASS for bor_npn, bor_res and
 bor_trim. The 100 trip samples (about 40 s each), the 80 hold runs (50 s to
 90 s) and the trim command bench set the time. The run before it, on commit
-3ee5c66, gave the same figures and took 1578 s, but failed because the
-void sample of trip_sigma was not yet on the pending list.
+3ee5c66, gave the same figures and took 1578 s, but failed because
+trip_sigma and hysteresis_samples, void in sample 77, were not yet on the
+pending list.
 
 ## Files
 
