@@ -1578,7 +1578,7 @@ taken; on the trip deck at tt it changed the run time by less than the spread
 of a loaded host.
 With them the trip bench gave values at ss_cold (1024.44 and 1043.10 mV, node
 gain 135 V/V) and at tt and -40 C (1022.12 and 1040.74 mV) (`signoff sim` on
-commit d2112f4).
+the sources of commit d2112f4 before the bracket moved to its own bench).
 
 A nested DC sweep (a fine offset source inside a coarse one) redoes the full
 operating point at every outer step, so it gives no continuation. A pass whose
