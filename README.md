@@ -164,7 +164,9 @@ bor_trim. The 100 trip samples (about 40 s each), the 80 hold runs (50 s to
 90 s) and the trim command bench set the time. The run before it, on commit
 3ee5c66, gave the same figures and took 1578 s, but failed because
 trip_sigma and hysteresis_samples, void in sample 77, were not yet on the
-pending list.
+pending list. A clean-clone run of the landing commit d69ba73, which
+changes only documents and comments after f6a2ff8, gave the same figures and
+verdicts in 1823 s (30.4 minutes).
 
 ## Files
 
