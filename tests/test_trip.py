@@ -180,6 +180,46 @@ def test_hold_that_misses_b_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Noise bench
+# ------------------------------------------------------------------------------
+
+def hissing_standin(ohms):
+    """The stand-in with a resistor's thermal noise added to VDD at N."""
+    standin = STANDIN.read_text().replace("(V(VDD) - {fall}", "(V(VDD) + V(HISS) - {fall}")
+    return standin.replace("XBUF   VDD", f"RHISS  HISS  VSS  {ohms}\nXBUF   VDD")
+
+
+@pytest.mark.parametrize("ohms, gain", [(1e6, 100), (4e6, 40)])
+def test_noise_of_a_known_resistor(tmp_path, ohms, gain):
+    # 4kTR over 1 Hz to 100 kHz at 27 C, whatever the node gain
+    expected = 1e6 * math.sqrt(4 * 1.380649e-23 * 300.15 * ohms * (1e5 - 1))
+    code, figures, log = run_bench(tmp_path, "noise.sp", standin=hissing_standin(ohms), gain=gain)
+    assert code == 0, log
+    assert figures["trip_uv"] == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_is_taken_at_the_falling_trip(tmp_path):
+    code, figures, log = run_bench(tmp_path, "noise.sp", standin=hissing_standin(1e6), fall=1.013)
+    assert code == 0, log
+    assert figures["fall_mv"] == pytest.approx(1013.0, abs=0.05)
+    assert figures["n_mid"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_noise_off_the_slope_of_n_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "noise.sp", standin=hissing_standin(1e6), gain=5)
+    assert code != 0
+    assert "gain from VDD to N below 10 V/V" in log
+    assert "trip_uv" not in figures
+
+
+def test_noise_without_a_trip_fails(tmp_path):
+    code, figures, log = run_bench(tmp_path, "noise.sp", standin=hissing_standin(1e6), fall=0.8)
+    assert code != 0
+    assert "no trip in the coarse held sweep" in log
+    assert "trip_uv" not in figures
+
+
+# ------------------------------------------------------------------------------
 # Trim range bench
 # ------------------------------------------------------------------------------
 
