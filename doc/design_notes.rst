@@ -1766,3 +1766,16 @@ dead core of note 8.16 predicts, and the 85 C crossings with fast NMOS
 stopped in the solver at the brown-out step. The startup bench settled at 6
 crossings on the 1 µs ramp and at 20 on the 100 µs ramp.
 
+
+8.18 Trip noise away from the trip
+----------------------------------
+
+The noise bench looked for N at 0.25 V on a DC sweep of the free macro in
+0.5 mV steps. At tt that sweep folds at 1.0285 V, 6.5 mV above the held
+trip, where N drops from 0.50 V to 0.18 V in one step (scratch copy of the
+bench on commit 8a5bf48). No point had N at 0.25 V, so the .noise ran in the
+released state with N at 0.699 V, about 170 mV above the trip. The bench now
+takes the held falling trip from trip.inc, holds B and A again with VDD on it
+and fails where the gain from VDD to N is below 10 V/V. At tt it gave
+1271.1 µV at 1021.8 mV, with N at 0.435 V and 195 V/V (`signoff sim` on
+commit 9078d50), so the stretch row is missed at the trip.

@@ -279,7 +279,9 @@ The corners and the drawn leaves of the first cut were reviewed from its
 clean-clone CI run, the netlists of every cell and plain DC sweeps of the
 whole macro at ss_cold (findings G1 to G8), and the revised decision node of
 the architecture was reviewed with the specification (findings H1 to H4).
-Table 3 gives each finding with its fix and the rows or runs that cover it.
+Finding G9 came from the run log of the noise bench at tt and from the
+power-up transients at ss_cold of design notes 8.16. Table 3 gives each
+finding with its fix and the rows or runs that cover it.
 Figures are from `signoff sim` runs on the extracted leaves unless stated.
 
 .. table:: Table 3. Findings on the corners and the revised decision node
@@ -357,6 +359,10 @@ Figures are from `signoff sim` runs on the extracted leaves unless stated.
    |                                                  |          | ss_cold the delay bench gives no value, because    |                        |
    |                                                  |          | after the power-up the core is dead (design notes  |                        |
    |                                                  |          | 8.16).                                             |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G9. The ss_cold trip rows and trip noise came    | serious  | Dead core at ss_cold: no trip (design notes 8.16). | function, noise        |
+   | from states the macro in use misses.             |          | Noise at the held falling trip: 1271.1 uV at tt,   |                        |
+   |                                                  |          | missed.                                            |                        |
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | H1. N switched where a cascoded sink cannot run. | serious  | Fixed. The restorer's input has its source on RS,  | node_gain,             |
    |                                                  |          | a replica of the cascoded sink's drain, and N's    | trip_trimmed at ff_hot |

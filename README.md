@@ -73,7 +73,8 @@ slow transient ramp of the free macro must hold its state 2 mV before each
 held trip and flip within 2 mV past it. Every bench runs with KLU and 500
 iterations a DC point (the noise bench returns to the default solver for its
 analysis), without which the held sweeps stopped in the solver at ss_cold
-(design notes, section 8.10).
+(design notes, section 8.10). The noise bench takes its .noise on the held
+macro with VDD at the held falling trip.
 
 The macro has the following ports.
 
@@ -97,9 +98,9 @@ pending stands in signoff/pending with its reason.
 |---|---|---|---|
 | function_typical | ≥ 1 | 1 at tt | met |
 | function | ≥ 1 | 1 at tt, 0 at ss_cold (dead core), no value at ff_hot (solver) | pending |
-| trip_trimmed | 1000 to 1040 mV | 1014.18 to 1023.58 mV at all three corners and temperatures (code 16, code 15 at ss_cold) | met |
-| release_trimmed | ≤ 1080 mV | 1041.52 to 1049.75 mV | met |
-| hysteresis | 15 to 35 mV | 24.04 mV at tt, 18.66 mV at ss_cold, 28.32 mV at ff_hot | met |
+| trip_trimmed | 1000 to 1040 mV | 1014.18 to 1023.58 mV at all three corners and temperatures (code 16, code 15 at ss_cold); the ss_cold figures are those of the held sweep of a running core, and after a power-up at ss_cold the core can stay dead and the macro has no falling trip (see function) | met at tt and ff_hot, fails at ss_cold in use |
+| release_trimmed | ≤ 1080 mV | 1041.52 to 1049.75 mV; at ss_cold from the held sweep of a running core, and after a power-up the macro can have no release, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use |
+| hysteresis | 15 to 35 mV | 24.04 mV at tt, 28.32 mV at ff_hot, and 18.66 mV at ss_cold from the held sweep of a running core, where after a power-up the macro can have no hysteresis, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use |
 | trip_sigma | ≤ 15 mV | 11.25 mV over 99 samples at tt, sample 77 void | pending |
 | trim_span | ≥ 120 mV | 120.05 mV at ff_hot, 120.94 mV at tt, 121.37 mV at ss_cold | met |
 | trim_step | ≤ 4 mV | at most 3.925 mV (ss_cold) | met |
@@ -109,7 +110,7 @@ pending stands in signoff/pending with its reason.
 | stability | ≥ 45 deg | 45.31 and 39.07 deg at tt, 45.45 and 47.93 deg at ff_hot (1.0 and 1.32 V), 42.53 deg at ss_cold and 1.0 V, no value at ss_cold and 1.32 V | pending |
 | iq | ≤ 6 µA | 3.028 µA at tt | met |
 | iq_stretch (stretch) | ≤ 3 µA | 3.028 µA at tt | missed |
-| noise (stretch) | ≤ 1000 µV | 893.6 µV at tt, 825.2 µV at ff_hot, no value at ss_cold | measured |
+| noise (stretch) | ≤ 1000 µV | 1271.1 µV at tt at the held falling trip of 1021.8 mV (`signoff sim` on commit 9078d50), not in the CI run | missed |
 | early_hold (own row) | ≤ 10 % | 4.36 % at tt, 99.9996 % at ss_cold, no value at ff_hot | pending |
 | stability_extraction (own row) | ≥ 45 deg | 39.07 to 57.98 deg, as for stability | pending |
 | stability_conveyor (own row) | ≥ 45 deg | 45.45 to 52.75 deg, no value at ss_cold and 1.32 V | pending |
@@ -121,13 +122,14 @@ pending stands in signoff/pending with its reason.
 
 The decision node of this release is the mirror node of the architecture,
 with supply feed-forward on the conveyor and the PL diode. Its trip is nearly
-flat: the code-16 trip at tt moved +1.74 mV and -1.56 mV from 27 C to -40 C and
-85 C, and every trimmed falling trip lies within 8 mV of 1.02 V. The most
-serious open fault is at ss_cold: after a fast power-up the core can be dead
-while the start-up and headroom detectors, which read NG, take it as running,
-so the macro releases NRST and does not reset on a brown-out (design notes,
-section 8.16). The node gain at ff_hot, the extraction loop's margin, the core's
-headroom at 0.90 V and several transients that stop in the solver remain open.
+flat: the code-16 trip at tt moved +1.74 mV and -1.56 mV from 27 C to -40 C
+and 85 C, and every trimmed falling trip of the held sweeps lies within 8 mV
+of 1.02 V. The most serious open fault is at ss_cold: after a power-up on a
+10 µs or a 100 µs ramp the core can be dead while the start-up and headroom
+detectors, which read NG, take it as running, so the macro releases NRST and
+does not reset on a brown-out (design notes, section 8.16). The node gain at
+ff_hot, the extraction loop's margin, the core's headroom at 0.90 V and
+several transients that stop in the solver remain open.
 
 `make crossings` ran on the cells of this release (doc/crossings.rst, commit
 f58a828). The held trips gave values at all 24 crossings (falling trips of
