@@ -1776,6 +1776,7 @@ trip, where N drops from 0.50 V to 0.18 V in one step (scratch copy of the
 bench on commit 8a5bf48). No point had N at 0.25 V, so the .noise ran in the
 released state with N at 0.699 V, about 170 mV above the trip. The bench now
 takes the held falling trip from trip.inc, holds B and A again with VDD on it
-and fails where the gain from VDD to N is below 10 V/V. At tt it gave
-1271.1 µV at 1021.8 mV, with N at 0.435 V and 195 V/V (`signoff sim` on
-commit 9078d50), so the stretch row is missed at the trip.
+and fails where the gain from VDD to N is below 10 V/V. In the clean-clone
+CI run of commit 8171808 it gave 1271.1 µV at tt (N at 0.435 V, 195 V/V),
+1546.2 µV at ss_cold and 926.3 µV at ff_hot, so the stretch row is missed at
+the trip at tt and ss_cold.

@@ -89,9 +89,10 @@ The macro has the following ports.
 
 The table below gives each row of the specification as the clean-clone CI run
 of commit f6a2ff8 measured it (`.ci/run`, which calls `signoff run` on every
-configuration). Every figure is on the extracted bor_npn, bor_res, bor_trim
-and bor_coremos, with bor_hyst, bor_keeper and bor_buffer on their
-schematics, and was read from the run logs of that CI run. A row marked
+configuration), except the noise row, which is from the clean-clone CI run
+of commit 8171808. Every figure is on the extracted bor_npn, bor_res,
+bor_trim and bor_coremos, with bor_hyst, bor_keeper and bor_buffer on their
+schematics, and was read from the run logs of those CI runs. A row marked
 pending stands in signoff/pending with its reason.
 
 | Row | Limit | Figure in the run | Status |
@@ -110,7 +111,7 @@ pending stands in signoff/pending with its reason.
 | stability | ≥ 45 deg | 45.31 and 39.07 deg at tt, 45.45 and 47.93 deg at ff_hot (1.0 and 1.32 V), 42.53 deg at ss_cold and 1.0 V, no value at ss_cold and 1.32 V | pending |
 | iq | ≤ 6 µA | 3.028 µA at tt | met |
 | iq_stretch (stretch) | ≤ 3 µA | 3.028 µA at tt | missed |
-| noise (stretch) | ≤ 1000 µV | 1271.1 µV at tt at the held falling trip of 1021.8 mV (`signoff sim` on commit 9078d50), not in the CI run | missed |
+| noise (stretch) | ≤ 1000 µV | 1271.1 µV at tt, 1546.2 µV at ss_cold and 926.3 µV at ff_hot, each at the held falling trip at code 16 (clean-clone CI run of commit 8171808) | missed |
 | early_hold (own row) | ≤ 10 % | 4.36 % at tt, 99.9996 % at ss_cold, no value at ff_hot | pending |
 | stability_extraction (own row) | ≥ 45 deg | 39.07 to 57.98 deg, as for stability | pending |
 | stability_conveyor (own row) | ≥ 45 deg | 45.45 to 52.75 deg, no value at ss_cold and 1.32 V | pending |
@@ -168,7 +169,9 @@ bor_trim. The 100 trip samples (about 40 s each), the 80 hold runs (50 s to
 trip_sigma and hysteresis_samples, void in sample 77, were not yet on the
 pending list. A clean-clone run of the landing commit d69ba73, which
 changes only documents and comments after f6a2ff8, gave the same figures and
-verdicts in 1823 s (30.4 minutes).
+verdicts in 1823 s (30.4 minutes). A clean-clone run of commit 8171808, whose
+noise bench takes the noise at the held falling trip, gave the same verdicts
+in 1991 s (33.2 minutes), of which `make test` took 1984 s.
 
 ## Files
 
