@@ -99,9 +99,9 @@ pending stands in signoff/pending with its reason.
 |---|---|---|---|
 | function_typical | ≥ 1 | 1 at tt | met |
 | function | ≥ 1 | 1 at tt, 0 at ss_cold (dead core), no value at ff_hot (solver) | pending |
-| trip_trimmed | 1000 to 1040 mV | 1014.18 to 1023.58 mV at all three corners and temperatures (code 16, code 15 at ss_cold); the ss_cold figures are those of the held sweep of a running core, and after a power-up at ss_cold the core can stay dead and the macro has no falling trip (see function) | met at tt and ff_hot, fails at ss_cold in use |
-| release_trimmed | ≤ 1080 mV | 1041.52 to 1049.75 mV; at ss_cold from the held sweep of a running core, and after a power-up the macro can have no release, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use |
-| hysteresis | 15 to 35 mV | 24.04 mV at tt, 28.32 mV at ff_hot, and 18.66 mV at ss_cold from the held sweep of a running core, where after a power-up the macro can have no hysteresis, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use |
+| trip_trimmed | 1000 to 1040 mV | 1014.18 to 1023.58 mV at all three corners and temperatures (code 16, code 15 at ss_cold); the ss_cold figures are those of the held sweep of a running core, and after a power-up at ss_cold the core can stay dead and the macro has no falling trip (see function) | met at tt and ff_hot, fails at ss_cold in use (pending under function) |
+| release_trimmed | ≤ 1080 mV | 1041.52 to 1049.75 mV; at ss_cold from the held sweep of a running core, and after a power-up the macro can have no release, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use (pending under function) |
+| hysteresis | 15 to 35 mV | 24.04 mV at tt, 28.32 mV at ff_hot, and 18.66 mV at ss_cold from the held sweep of a running core, where after a power-up the macro can have no hysteresis, as for trip_trimmed | met at tt and ff_hot, fails at ss_cold in use (pending under function) |
 | trip_sigma | ≤ 15 mV | 11.25 mV over 99 samples at tt, sample 77 void | pending |
 | trim_span | ≥ 120 mV | 120.05 mV at ff_hot, 120.94 mV at tt, 121.37 mV at ss_cold | met |
 | trim_step | ≤ 4 mV | at most 3.925 mV (ss_cold) | met |
@@ -110,8 +110,8 @@ pending stands in signoff/pending with its reason.
 | delay | ≤ 2 µs | 0.944 µs at tt, 1.513 µs at ff_hot, no value at ss_cold | pending |
 | stability | ≥ 45 deg | 45.31 and 39.07 deg at tt, 45.45 and 47.93 deg at ff_hot (1.0 and 1.32 V), 42.53 deg at ss_cold and 1.0 V, no value at ss_cold and 1.32 V | pending |
 | iq | ≤ 6 µA | 3.028 µA at tt | met |
-| iq_stretch (stretch) | ≤ 3 µA | 3.028 µA at tt | missed |
-| noise (stretch) | ≤ 1000 µV | 1271.1 µV at tt, 1546.2 µV at ss_cold and 926.3 µV at ff_hot, each at the held falling trip at code 16 (clean-clone CI run of commit 8171808) | missed |
+| iq_stretch (stretch) | ≤ 3 µA | 3.028 µA at tt | missed, pending |
+| noise (stretch) | ≤ 1000 µV | 1271.1 µV at tt, 1546.2 µV at ss_cold and 926.3 µV at ff_hot, each at the held falling trip at code 16 (clean-clone CI run of commit 8171808) | missed, pending |
 | early_hold (own row) | ≤ 10 % | 4.36 % at tt, 99.9996 % at ss_cold, no value at ff_hot | pending |
 | stability_extraction (own row) | ≥ 45 deg | 39.07 to 57.98 deg, as for stability | pending |
 | stability_conveyor (own row) | ≥ 45 deg | 45.45 to 52.75 deg, no value at ss_cold and 1.32 V | pending |
@@ -158,7 +158,10 @@ specification at its corners and samples and judges it against the locked
 limits in signoff/artbrownout.limits.toml. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which CI prints and which holds every row not yet
-met and every part of the specification not built yet.
+met and every part of the specification not built yet. signoff prints a
+missed stretch row only as a note and fails a plain pending row under it, so
+the two missed stretch rows, iq_stretch and noise, stand there as rows whose
+reason starts with 'tool:'.
 
 On this machine (8 cores) the clean-clone run of `.ci/run` for commit f6a2ff8
 took 1709 s (28.5 minutes) in all, with an empty HOME, and ended with SIGNOFF
@@ -171,7 +174,8 @@ pending list. A clean-clone run of the landing commit d69ba73, which
 changes only documents and comments after f6a2ff8, gave the same figures and
 verdicts in 1823 s (30.4 minutes). A clean-clone run of commit 8171808, whose
 noise bench takes the noise at the held falling trip, gave the same verdicts
-in 1991 s (33.2 minutes), of which `make test` took 1984 s.
+in 1991 s (33.2 minutes), of which `make test` took 1984 s, above the
+30-minute aim.
 
 ## Files
 
