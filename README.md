@@ -175,7 +175,9 @@ changes only documents and comments after f6a2ff8, gave the same figures and
 verdicts in 1823 s (30.4 minutes). A clean-clone run of commit 8171808, whose
 noise bench takes the noise at the held falling trip, gave the same verdicts
 in 1991 s (33.2 minutes), of which `make test` took 1984 s, above the
-30-minute aim.
+30-minute aim. A clean-clone run of commit b5533a1, which adds the two
+tool rows to signoff/pending, gave the same verdicts and noise figures in
+1783 s (29.7 minutes).
 
 ## Files
 
