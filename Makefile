@@ -8,7 +8,7 @@ PYTHON  ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 LEAVES  := bor_npn bor_res bor_trim bor_coremos
 
-.PHONY: all typical test pytest signoff cells crossings layout clean
+.PHONY: all typical test pytest widespace signoff cells crossings layout clean
 
 all: typical
 
@@ -16,10 +16,15 @@ all: typical
 typical: layout
 	signoff sim $(CONFIG) function trip bracket delay iq loop noise --corner tt --samples 0 --out build/signoff/typical
 
-test: layout pytest signoff
+test: layout pytest widespace signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# space beside wide metal lines of the drawn leaves, which the kit's deck
+# runs shielded and so does not report (tools/widespace.py)
+widespace: layout
+	$(PYTHON) tools/widespace.py $(LEAVES:%=build/gds/%.gds)
 
 # every configuration, whole; the pending list is printed first
 signoff:

@@ -954,10 +954,17 @@ drawn by the KLayout scripts in layout/, and `make layout` writes their GDS to
 build/gds/. Each leaf has its own sign-off configuration (signoff/bor_npn.toml,
 signoff/bor_res.toml, signoff/bor_coremos.toml and signoff/bor_trim.toml),
 which runs the kit's DRC deck, the LVS match, the extraction and one row on the
-extracted netlist at tt, ss_cold and ff_hot. The runs in this section are on
-the layout unless the schematic is named. The leaves measure as follows in
-`signoff run` of each configuration, in the clean-clone CI run of commit
-9de3e13.
+extracted netlist at tt, ss_cold and ff_hot. The kit's deck runs the rules on
+the space beside a wide metal line (M1.e, M1.f, Mn.e and Mn.f) with KLayout's
+default shielding, under which the wide line's own edge hides that space, so
+they report nothing on a leaf that breaks them. tools/widespace.py runs those
+four rules with the kit's values and with shielding off, on every leaf, in
+`make test`. The runs in this section are on the layout unless the schematic is
+named. The leaves measure as follows in `signoff run` of each configuration, in
+the clean-clone CI run of commit 9de3e13. bor_npn has changed since only in
+its Metal1 base-collector bars, which leaves its size, devices and own row as
+they were. The DRC column is the kit's deck and tools/widespace.py on the
+current layout, from `signoff run` of each configuration and `make widespace`.
 
 .. table::
 
@@ -974,7 +981,9 @@ The npn array is 17 × 17 of the kit's fixed npn13G2 cell, placed at its pSD
 outline (6.70 µm × 7.11 µm) so that neighbours abut. The inner 15 × 15 form
 3 × 3 units of 5 × 5, with Q1 in the centre unit and the outer ring of 64
 dummies with every terminal on VSS. The kit cell's substrate ring has no
-contacts, so each ring is contacted and tied to VSS. Emitters and rings go to
+contacts, so each ring is contacted and tied to VSS. Base and collector are
+joined on Metal1 bars 0.355 µm wide that stand 0.22 µm from the 0.70 µm emitter
+Metal1 over its 1.55 µm length, the M1.e space. Emitters and rings go to
 VSS on Metal2 row strips, and each device reaches its collector track (A or QB)
 on Metal3 through stacked vias. The extraction holds all 289 devices, and the
 LVS match drops the 64 shorted dummies. Extracted wiring adds 91 fF to A and

@@ -31,6 +31,8 @@ RING_OUTER  = (-3150, -3130, 3150, 3580)    # the cell's Activ ring, uncontacted
 RING_WIDTH  = 500
 EMITTER     = (-925, -770, 925, 785)        # emitter plate on Metal2
 PAD_Y       = (1020, 1260)                  # collector Metal1, where the net leaves
+JOIN_X      = (570, 925)                    # base-collector bars on Metal1, 0.22 um from the
+                                            # 0.70 um emitter Metal1 (M1.e), out to the base bar's end
 TRACK_QB    = -450
 TRACK_A     = 450
 TRACK_WIDTH = 400
@@ -101,8 +103,8 @@ for row in range(SIDE):
             cut(VIA1, right - RING_WIDTH // 2, y + offset)
 
         # base joined to collector
-        box(METAL1, x + 550, y - 1250, x + 925, y + 1260)
-        box(METAL1, x - 925, y - 1250, x - 550, y + 1260)
+        box(METAL1, x + JOIN_X[0], y - 1250, x + JOIN_X[1], y + 1260)
+        box(METAL1, x - JOIN_X[1], y - 1250, x - JOIN_X[0], y + 1260)
 
         kind = role(row, column)
         pad_y = y + (PAD_Y[0] + PAD_Y[1]) // 2

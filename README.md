@@ -61,7 +61,11 @@ each leaf's own configuration in the clean-clone CI run of commit f6a2ff8.
 | bor_trim | 3961 µm² | largest step error at 27 C, met |
 | bor_coremos | 126220 µm² | XMN to XMS ratio 2.062 at ss_cold and 1.6569 at ff_hot, PN to XMC ratio 0.4918 at ff_hot, pending |
 
-DRC and LVS passed on all four leaves.
+DRC and LVS passed on all four leaves in that run. The kit's DRC deck runs the
+rules on the space beside a wide metal line (M1.e, M1.f, Mn.e, Mn.f) shielded,
+so they report nothing where a wide line's own edge faces the space;
+tools/widespace.py runs the four rules unshielded on every leaf in `make test`,
+and all four leaves are clean under it.
 
 Trips are measured by benches/trip.inc. The Schmitt output B is held on its
 pre-trip rail and the restorer output A at VDD/2, so the held macro has no
@@ -142,12 +146,12 @@ NMOS (design notes, section 8.17).
 
     make          # the macro at typical: function, trip, bracket, delay, iq, loop and noise at tt
     make layout   # GDS of the drawn leaves and the netlists simulated for them
-    make test     # the layout, pytest, then signoff run on every configuration in signoff/
+    make test     # the layout, pytest, the wide-line space check, then signoff run on every configuration in signoff/
     make crossings  # function, trip, delay and startup at 24 crossings of the ranges, into doc/crossings.rst
 
 `make test` is what CI runs (.ci/run installs what it needs and calls it).
 ngspice, KLayout and signoff come with the machine image; .ci/run installs make
-and the Python packages (numpy, scipy, matplotlib, pytest) and stops if any of
+and the Python packages (numpy, scipy, matplotlib, pytest, klayout) and stops if any of
 the three tools is missing.
 
 ## Sign-off
@@ -187,6 +191,6 @@ tool rows to signoff/pending, gave the same verdicts and noise figures in
 | benches/ | ngspice decks named as the locked figures, the trim command bench, Python measurement code, the leaf benches and trip_terms (split of the falling trip, no row) |
 | signoff/ | configuration, locked limits, pending list |
 | layout/ | KLayout scripts of the drawn leaves bor_npn, bor_res, bor_trim and bor_coremos, and of their views in doc/ |
-| tools/ | netlist writer of the arrays, the filter that gives the extracted netlists the form simulated, and the crossing runs (`make crossings`, outside CI) |
-| tests/ | pytest for the measurement code; faults/ holds the planted layout fault, a patch that signoff applies to a copy |
+| tools/ | netlist writer of the arrays, the filter that gives the extracted netlists the form simulated, the unshielded wide-line space check of the drawn leaves (`make widespace`), and the crossing runs (`make crossings`, outside CI) |
+| tests/ | pytest for the measurement code and the wide-line space check; faults/ holds the planted layout fault, a patch that signoff applies to a copy |
 | doc/ | design review, design notes, crossing runs and layout views |
