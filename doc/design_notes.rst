@@ -964,7 +964,8 @@ named. The leaves measure as follows in `signoff run` of each configuration, in
 the clean-clone CI run of commit 9de3e13. bor_npn has changed since only in
 its Metal1 base-collector bars, which leaves its size, devices and own row as
 they were. The DRC column is the kit's deck and tools/widespace.py on the
-current layout, from `signoff run` of each configuration and `make widespace`.
+current layout, from `signoff run` of each configuration and `make widespace`
+in the clean-clone CI run of commit 8699ffd.
 
 .. table::
 

@@ -65,7 +65,8 @@ DRC and LVS passed on all four leaves in that run. The kit's DRC deck runs the
 rules on the space beside a wide metal line (M1.e, M1.f, Mn.e, Mn.f) shielded,
 so they report nothing where a wide line's own edge faces the space;
 tools/widespace.py runs the four rules unshielded on every leaf in `make test`,
-and all four leaves are clean under it.
+and all four leaves are clean under it in the clean-clone CI run of commit
+8699ffd.
 
 Trips are measured by benches/trip.inc. The Schmitt output B is held on its
 pre-trip rail and the restorer output A at VDD/2, so the held macro has no
@@ -181,7 +182,10 @@ noise bench takes the noise at the held falling trip, gave the same verdicts
 in 1991 s (33.2 minutes), of which `make test` took 1984 s, above the
 30-minute aim. A clean-clone run of commit b5533a1, which adds the two
 tool rows to signoff/pending, gave the same verdicts and noise figures in
-1783 s (29.7 minutes).
+1783 s (29.7 minutes). A clean-clone run of commit 8699ffd, which moves the
+base-collector bars of bor_npn to the M1.e space and adds the wide-line space
+check, gave the same verdicts in 1333 s (22.2 minutes); its noise figures
+differ from those above by 0.4 µV at most.
 
 ## Files
 
