@@ -21,8 +21,8 @@ test: layout pytest widespace signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# space beside wide metal lines of the drawn leaves, which the kit's deck
-# runs shielded and so does not report (tools/widespace.py)
+# space beside wide metal lines of the drawn leaves, unshielded; the kit's
+# deck runs these rules shielded (tools/widespace.py)
 widespace: layout
 	$(PYTHON) tools/widespace.py $(LEAVES:%=build/gds/%.gds)
 

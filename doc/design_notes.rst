@@ -957,7 +957,7 @@ which runs the kit's DRC deck, the LVS match, the extraction and one row on the
 extracted netlist at tt, ss_cold and ff_hot. The kit's deck runs the rules on
 the space beside a wide metal line (M1.e, M1.f, Mn.e and Mn.f) with KLayout's
 default shielding, under which the wide line's own edge hides that space, so
-they report nothing on a leaf that breaks them. tools/widespace.py runs those
+they missed all 578 M1.e places of note 6.17. tools/widespace.py runs those
 four rules with the kit's values and with shielding off, on every leaf, in
 `make test`. The runs in this section are on the layout unless the schematic is
 named. The leaves measure as follows in `signoff run` of each configuration, in
@@ -1293,6 +1293,20 @@ The extraction of commit 293954f gives 49 fF on N (72 fF before), 7 fF from N
 to NG, none from N to Y, and 10 fF from PG to VSS. NG keeps its 159 fF. The
 leaf is 48636 µm² and passed `signoff run` of its configuration (DRC, LVS of
 125 devices, P2/PJ ratio 2.6675 at ff_hot).
+
+6.17 Metal1 space beside the npn emitter
+----------------------------------------
+
+A KLayout DRC run on a clean checkout of commit d8981d6 reported M1.e (0.22 µm
+beside a Metal1 line wider than 0.3 µm over a run of more than 1.0 µm) at 578
+places in bor_npn, and tools/widespace.py gives the same 578 on that layout.
+The cause: the base-collector bars started 0.55 µm from the device centre, so
+they stood 0.20 µm from the kit cell's 0.70 µm emitter Metal1 over its 1.55 µm
+length, on both sides of all 289 devices. The kit's deck in `signoff run`
+reported none, because it runs the wide-line rules shielded (section 6). The
+fix: the bars start at 0.57 µm and are 0.355 µm wide, still reaching the end
+of the base bar. `signoff run` of signoff/bor_npn.toml and tools/widespace.py
+pass on the new layout in the clean-clone CI run of commit 8699ffd.
 
 7 Repairs not yet in the cells
 ==============================

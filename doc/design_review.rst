@@ -280,7 +280,8 @@ clean-clone CI run, the netlists of every cell and plain DC sweeps of the
 whole macro at ss_cold (findings G1 to G8), and the revised decision node of
 the architecture was reviewed with the specification (findings H1 to H4).
 Finding G9 came from the run log of the noise bench at tt and from the
-power-up transients at ss_cold of design notes 8.16. Table 3 gives each
+power-up transients at ss_cold of design notes 8.16. Finding G10 came from a
+KLayout DRC run on a clean checkout of commit d8981d6. Table 3 gives each
 finding with its fix and the rows or runs that cover it.
 Figures are from `signoff sim` runs on the extracted leaves unless stated.
 
@@ -363,6 +364,11 @@ Figures are from `signoff sim` runs on the extracted leaves unless stated.
    | G9. The ss_cold trip rows and trip noise came    | serious  | Dead core at ss_cold: no trip (design notes 8.16). | function, noise        |
    | from states the macro in use misses.             |          | Noise at the held falling trip: 1271.1 uV at tt,   |                        |
    |                                                  |          | missed.                                            |                        |
+   +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
+   | G10. The base-collector bars of bor_npn stood    | serious  | Fixed. The bars stand 0.22 um from the emitter     | make widespace (every  |
+   | 0.20 um from the emitter Metal1 over 1.55 um,    |          | (design notes 6.17). tools/widespace.py runs the   | leaf), signoff run of  |
+   | against the 0.22 um of M1.e (578 places). The    |          | wide-line rules unshielded on every leaf; all four | bor_npn,               |
+   | kit's deck, run shielded, reported none.         |          | are clean in the clean-clone CI run of 8699ffd.    | tests/test_widespace.py|
    +--------------------------------------------------+----------+----------------------------------------------------+------------------------+
    | H1. N switched where a cascoded sink cannot run. | serious  | Fixed. The restorer's input has its source on RS,  | node_gain,             |
    |                                                  |          | a replica of the cascoded sink's drain, and N's    | trip_trimmed at ff_hot |

@@ -105,6 +105,11 @@ def test_missing_rule_value_fails(tmp_path):
     table.write_text(json.dumps({"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}))
     with pytest.raises(widespace.Unreadable):
         widespace.rule_values(str(table))
+    table.write_text('{"drc_rules": {"M1_e": 0.22,')
+    with pytest.raises(widespace.Unreadable):
+        widespace.rule_values(str(table))
+    with pytest.raises(widespace.Unreadable):
+        widespace.rule_values(str(tmp_path / "none.json"))
 
 
 def test_exit_status_follows_the_result(tmp_path):

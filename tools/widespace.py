@@ -6,10 +6,11 @@
 # The kit's DRC deck runs M1.e, M1.f, Mn.e and Mn.f (the larger space beside a
 # wide line over a long parallel run) with KLayout's default shielding. There
 # a wide line's own edge lies on the edge of the polygon it was taken from and
-# hides the space beside it, so those rules report nothing on a leaf that
-# breaks them. This runs the same four rules with the kit's values and with
-# shielding off, on the flattened layout. Exit 0 when every leaf is clean,
-# 1 on any violation, 2 when a file, a layer table or a rule value can't be read.
+# hides the space beside it: on the bor_npn layout of commit d8981d6 the deck
+# reported none of 578 M1.e places. This runs the same four rules with the
+# kit's values and with shielding off, on the flattened layout. Exit 0 when
+# every leaf is clean, 1 on any violation, 2 when a layout, the rule table or
+# a rule value can't be read.
 
 import json
 import os

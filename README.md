@@ -63,8 +63,8 @@ each leaf's own configuration in the clean-clone CI run of commit f6a2ff8.
 
 DRC and LVS passed on all four leaves in that run. The kit's DRC deck runs the
 rules on the space beside a wide metal line (M1.e, M1.f, Mn.e, Mn.f) shielded,
-so they report nothing where a wide line's own edge faces the space;
-tools/widespace.py runs the four rules unshielded on every leaf in `make test`,
+where a wide line's own edge hides the space, and so missed the 578 M1.e
+places of design notes 6.17; tools/widespace.py runs the four rules unshielded on every leaf in `make test`,
 and all four leaves are clean under it in the clean-clone CI run of commit
 8699ffd.
 
@@ -152,8 +152,8 @@ NMOS (design notes, section 8.17).
 
 `make test` is what CI runs (.ci/run installs what it needs and calls it).
 ngspice, KLayout and signoff come with the machine image; .ci/run installs make
-and the Python packages (numpy, scipy, matplotlib, pytest, klayout) and stops if any of
-the three tools is missing.
+and the Python packages (numpy, scipy, matplotlib, pytest, klayout) and stops
+if any of the three tools is missing.
 
 ## Sign-off
 
